@@ -1,0 +1,49 @@
+# himtherm build and checks
+
+SHELL := /bin/bash
+CONFIG := signoff/himtherm.toml
+
+.PHONY: all cosim logic typical test clean
+
+all: cosim logic
+
+# ---- controller (rtl) ----
+# Targets: cosim (the d_cosim libraries the decks load) and logic (the controller's testbench).
+
+# The wrapper goes first, because vlnggen names the library after the first .v source.
+RTL := rtl/himtherm_cosim.v rtl/himtherm_controller.sv
+N_CONV_short := 64
+N_CONV_full := 2500
+
+cosim: build/cosim/short/himtherm_cosim.so build/cosim/full/himtherm_cosim.so
+
+# Build each library in its own folder, then check that d_cosim lists out_high before out_low.
+
+build/cosim/%/himtherm_cosim.so: $(RTL)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- -j 1 --x-initial-edge --top-module himtherm_cosim -GN_CONV=$(N_CONV_$*) \
+		$(abspath $(RTL))
+	test -f $@
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(@D)/himtherm_cosim_obj_dir/outputs.h)" \
+		= "$$(printf 'out_high\nout_low')"
+
+logic: build/logic/controller_tb.vvp
+	verilator --lint-only -Wall --top-module himtherm_cosim $(RTL)
+	cd build/logic && vvp -n controller_tb.vvp
+
+build/logic/controller_tb.vvp: tests/logic/controller_tb.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s controller_tb -o $@ $^
+
+# ---- converter ----
+typical: cosim
+	signoff sim $(CONFIG) conversion --corner tt --samples 0
+
+test: all
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build/cosim build/logic build/signoff

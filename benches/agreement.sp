@@ -1,0 +1,49 @@
+himtherm agreement testbench, integrator 1 over the first 6 cycles on transistors
+
+.include $ROOT/benches/converter_stimulus.inc
+
+.save v(vdd) v(xdut.precharge_n) v(xdut.xintegrator1.hold) v(xdut.vcm) v(xdut.join_in) v(xdut.ground_a_in)
++ v(xdut.ground_b_in)
+
+.control
+* relax the tolerances for the long run
+* trtol returns to ngspice's default, which it lowers to 1 for XSPICE devices, and reltol to
+* 1e-3. With the time-step guide, held tops and x1 stayed within 0.1 mV of a run at
+* reltol = 1e-4 and trtol = 1 over two cycles at tt, in a third of the time.
+set xtrtol=7
+option reltol=1e-3
+let period = 100e-9
+let cycle = 40*period
+let cycles = 6
+
+* run reset and six cycles
+let run_time = 400e-9 + (cycles + 0.5)*cycle
+tran 10n $&run_time
+let supply = v(vdd)[0]
+let half = supply/2
+
+* find cycle 0 from its precharge at clock 1.0
+meas tran first_precharge when v(xdut.precharge_n)=$&half fall=1
+let start = first_precharge - period
+
+* print integrator 1's output against vcm at the end of each transfer, and the cycle's bit
+let n = 0
+while n lt cycles
+  let held_at = start + n*cycle + 39.4*period
+  let packet_at = start + n*cycle + 37*period
+  meas tran held find v(xdut.xintegrator1.hold) at=$&held_at
+  meas tran reference find v(xdut.vcm) at=$&held_at
+  meas tran joined find v(xdut.join_in) at=$&packet_at
+  meas tran grounded find v(xdut.ground_a_in) at=$&packet_at
+  meas tran grounded_b find v(xdut.ground_b_in) at=$&packet_at
+  let int1_mv = 1000*(held - reference)
+  let bit = (grounded gt half) + (grounded_b gt half)
+  if (joined gt half) + bit ne 1
+    echo "error: cycle $&n has no single packet"
+    quit 1
+  end
+  echo "int1_mv_$&n = $&int1_mv"
+  echo "bit_$&n = $&bit"
+  let n = n + 1
+end
+.endc

@@ -1,0 +1,251 @@
+* ota1 loop gain, phase margin and settling
+
+* supply and bias
+* The stability loops run on the nominal 1 uA, the settling run on 0.8 uA (20% low).
+vdd vdd 0 {vdd}
+ireference reference_sink 0 1u
+rreference ibias reference_sink 10k
+xbias vdd 0 ibias nbias1 nbias2 vcm bias
+ilow low_sink 0 0.8u
+rlow ibias_low low_sink 10k
+xbias_low vdd 0 ibias_low nbias1_low nbias2_low vcm_low bias
+
+* static gate levels
+rhigh high vdd 100
+rlow_level low 0 100
+
+* integration loop
+* The loop is broken at ota1's inverting input, where vt and it inject for the
+* double-injection (Tian) loop gain. The 20 Mohm paths only set the operating point.
+xnetwork vdd 0 vg x1 inn vcm low high high low low high integrator1
+vt inn_ota inn dc 0 ac {1-run}
+it 0 inn dc 0 ac {run}
+xota vdd 0 vcm inn_ota x1 nbias1 ota1
+xpacket vg packet cap_cmim w=18.26u l=18.26u
+rpacket packet tops 1k
+vtops tops 0 0.6
+xsecond vdd 0 x1 x2 inn2 vcm high low low high low high high low low high integrator2
+xota2 vdd 0 vcm inn2 x2 nbias2 ota2
+xcb1 cb1 0 cap_cmim w=8.1u l=8.1u
+xsample_cb1 x1 high cb1 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+rdc_inn x1 inn 20meg
+rdc_vg vg 0 20meg
+rdc_inn2 x2 inn2 20meg
+
+* auto-zero loop
+xnetwork_az vdd 0 vg_az x1_az inn_az vcm high low low high high low integrator1
+vt_az inn_ota_az inn_az dc 0 ac {1-run}
+it_az 0 inn_az dc 0 ac {run}
+xota_az vdd 0 vcm inn_ota_az x1_az nbias1 ota1
+xpacket_az vg_az packet_az cap_cmim w=18.26u l=18.26u
+rpacket_az packet_az tops 1k
+
+* method check
+* A passive loop with one transconductor, whose loop gain is known in closed form.
+gcheck check_a 0 check_c 0 1m
+rcheck_a check_a 0 100k
+ccheck_a check_a 0 1p
+rcheck_f check_a check_x 10k
+vt_check check_y check_x dc 0 ac {1-run}
+it_check 0 check_x dc 0 ac {run}
+ccheck_y check_y 0 2p
+rcheck_c check_y check_c 5k
+ccheck_c check_c 0 3p
+
+* settling of one packet
+* Gates switch as at 34.5 (autozero off), 35.0 (integrate, sample, join) and 39.5 (sample off).
+vautozero autozero_src 0 pwl(0 {vdd} 1000n {vdd} 1000.2n 0)
+vautozero_n autozero_n_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
+vintegrate integrate_src 0 pwl(0 0 1050n 0 1050.2n {vdd})
+vintegrate_n integrate_n_src 0 pwl(0 {vdd} 1050n {vdd} 1050.2n 0)
+vsample sample_src 0 pwl(0 0 1050n 0 1050.2n {vdd} 1500n {vdd} 1500.2n 0)
+vsample_n sample_n_src 0 pwl(0 {vdd} 1050n {vdd} 1050.2n 0 1500n 0 1500.2n {vdd})
+vrelease release_src 0 pwl(0 {vdd} 1000n {vdd} 1000.2n 0)
+vrelease_n release_n_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
+vreset reset_src 0 pwl(0 {vdd} 900n {vdd} 900.2n 0)
+vreset_n reset_n_src 0 pwl(0 0 900n 0 900.2n {vdd})
+rautozero autozero_src autozero 100
+rautozero_n autozero_n_src autozero_n 100
+rintegrate integrate_src integrate 100
+rintegrate_n integrate_n_src integrate_n 100
+rsample sample_src sample 100
+rsample_n sample_n_src sample_n 100
+rrelease release_src release 100
+rrelease_n release_n_src release_n 100
+rreset reset_src reset 100
+rreset_n reset_n_src reset_n 100
+xnetwork_st vdd 0 vg_st x1_st inn_st vcm_low autozero autozero_n integrate integrate_n reset reset_n integrator1
+xota_st vdd 0 vcm_low inn_st x1_st nbias1_low ota1
+xsecond_st vdd 0 x1_st x2_st inn2_st vcm_low sample sample_n release release_n low high high low reset reset_n integrator2
+xota2_st vdd 0 vcm_low inn2_st x2_st nbias2_low ota2
+xcb1_st cb1_st 0 cap_cmim w=8.1u l=8.1u
+xsample_cb1_st x1_st sample cb1_st 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+rdc_cb1 cb1_st vcm_low 1g
+
+* packet of about 43 fC
+* The joined tops move by step through 1 kohm and 0.5 pF, which also loads vg as the packet does.
+xpacket_st vg_st packet_st cap_cmim w=18.26u l=18.26u
+rpacket_st packet_st tops_st 1k
+vtops_st tops_st 0 pwl(0 0.6 1050n 0.6 1051n {0.6+step})
+
+.param run=0 step=0.086
+
+.control
+set noaskquit
+set failed = 0
+
+* run both injections
+alterparam run=0
+reset
+ac dec 20 1 1g
+alterparam run=1
+reset
+ac dec 20 1 1g
+
+* open-loop gain into the integration load
+let gain = mag(ac1.v(x1)/(ac1.v(vcm)-ac1.v(inn_ota)))
+let gain_low = -1
+meas ac gain_low find gain at=10
+if gain_low < 0
+  echo "ota1: gain measure failed"
+  set failed = 1
+end
+
+* loop gains
+let tv = -ac1.v(inn)/(ac1.v(inn)+1)
+let ti = (ac2.i(vt)+1)/(-ac2.i(vt))
+let loop = (tv*ti-1)/(tv+ti+2)
+let tv = -ac1.v(inn_az)/(ac1.v(inn_az)+1)
+let ti = (ac2.i(vt_az)+1)/(-ac2.i(vt_az))
+let loop_az = (tv*ti-1)/(tv+ti+2)
+let tv = -ac1.v(check_x)/(ac1.v(check_x)+1)
+let ti = (ac2.i(vt_check)+1)/(-ac2.i(vt_check))
+let loop_check = (tv*ti-1)/(tv+ti+2)
+let loop_mag = mag(loop)
+let loop_az_mag = mag(loop_az)
+let margin = 180+180/pi*ph(loop)
+let margin_az = 180+180/pi*ph(loop_az)
+
+* check the method against the closed form
+let s = j(2*pi*frequency)
+let zy = 1/(s*2e-12 + 1/(5e3 + 1/(s*3e-12)))
+let za = 1/(1e-5 + s*1e-12 + 1/(1e4 + zy))
+let exact = 1e-3*za*zy/(1e4 + zy)/(1 + s*3e-12*5e3)
+let check_error = vecmax(mag(loop_check/exact - 1))
+
+* crossover and phase margin
+let crossover = -1
+let crossover_az = -1
+meas ac crossover when loop_mag=1 fall=1
+meas ac crossover_az when loop_az_mag=1 fall=1
+if crossover < 0
+  echo "ota1: integration loop never crosses unity"
+  set failed = 1
+end
+if crossover_az < 0
+  echo "ota1: auto-zero loop never crosses unity"
+  set failed = 1
+end
+let pm = -999
+let pm_az = -999
+meas ac pm find margin at=crossover
+meas ac pm_az find margin at=crossover_az
+if pm < -900
+  set failed = 1
+end
+if pm_az < -900
+  set failed = 1
+end
+
+* keep the ac figures for the end
+let gain_db = 20*log10(gain_low)
+set gain_db = "$&gain_db"
+set pm_deg = "$&pm"
+set pm_az_deg = "$&pm_az"
+let crossover_mhz = crossover/1e6
+let crossover_az_mhz = crossover_az/1e6
+set crossover_mhz = "$&crossover_mhz"
+set crossover_az_mhz = "$&crossover_az_mhz"
+set check_error = "$&check_error"
+echo "ota1: ac done"
+
+* packet run and reference run
+save v(x1_st) v(vg_st) v(xnetwork_st.hold)
+tran 0.2n 3100n
+let hold_end = -9
+let hold_final = -9
+let vg_end = -9
+let vg_final = -9
+let out_end = -9
+let out_final = -9
+meas tran hold_end find v(xnetwork_st.hold) at=1499.5n
+meas tran hold_final find v(xnetwork_st.hold) at=3050n
+meas tran vg_end find v(vg_st) at=1499.5n
+meas tran vg_final find v(vg_st) at=3050n
+meas tran out_end find v(x1_st) at=1499.5n
+meas tran out_final find v(x1_st) at=3050n
+let lowest = vecmin(hold_end)+vecmin(hold_final)+vecmin(vg_end)+vecmin(vg_final)+vecmin(out_end)+vecmin(out_final)
+set packet_ok = 1
+if lowest < -1
+  set packet_ok = 0
+end
+let q1 = hold_end - vg_end
+let q2 = hold_final - vg_final
+set charge_end = "$&q1"
+set charge_final = "$&q2"
+set out_end = "$&out_end"
+set out_final = "$&out_final"
+echo "ota1: packet run done"
+
+alterparam step=0
+reset
+tran 0.2n 3100n
+let hold_end = -9
+let hold_final = -9
+let vg_end = -9
+let vg_final = -9
+let out_end = -9
+let out_final = -9
+meas tran hold_end find v(xnetwork_st.hold) at=1499.5n
+meas tran hold_final find v(xnetwork_st.hold) at=3050n
+meas tran vg_end find v(vg_st) at=1499.5n
+meas tran vg_final find v(vg_st) at=3050n
+meas tran out_end find v(x1_st) at=1499.5n
+meas tran out_final find v(x1_st) at=3050n
+let lowest = vecmin(hold_end)+vecmin(hold_final)+vecmin(vg_end)+vecmin(vg_final)+vecmin(out_end)+vecmin(out_final)
+set reference_ok = 1
+if lowest < -1
+  set reference_ok = 0
+end
+echo "ota1: reference run done"
+
+* settling of the charge on C_int1 and of x1
+let step_end = $charge_end - (hold_end - vg_end)
+let step_final = $charge_final - (hold_final - vg_final)
+let settling = abs(step_end/step_final - 1)
+let x1_step_end = $out_end - out_end
+let x1_step_final = $out_final - out_final
+let x1_settling = abs(x1_step_end/x1_step_final - 1)
+let step_mv = 1000*x1_step_final
+
+* report
+if $failed > 0
+  echo "ota1: a loop measure failed, no ac figures"
+else
+  echo "gain_db = $gain_db"
+  echo "pm_deg = $pm_deg"
+  echo "pm_autozero_deg = $pm_az_deg"
+  echo "crossover_mhz = $crossover_mhz"
+  echo "crossover_autozero_mhz = $crossover_az_mhz"
+  echo "loop_method_error = $check_error"
+end
+if $packet_ok > 0 & $reference_ok > 0
+  echo "settling_error = $&settling"
+  echo "output_settling_error = $&x1_settling"
+  echo "packet_step_mv = $&step_mv"
+else
+  echo "ota1: a settling measure failed, no settling figures"
+end
+.endc
+
+.end

@@ -1,0 +1,128 @@
+Design review findings
+======================
+
+The plan of himtherm was reviewed before design work began, with only the requirements and the
+plan as input, and again later on the same terms. Each finding below gives the failing case, its
+severity, the fix that the design carries, and the test or run that covers it. A finding whose
+test does not exist yet says so, and its row is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The npn13G2's emission coefficient (nf = 1.018 at 27 °C, rising 1.5e-4 /K) makes an exact
+       32:1 CBD give ΔVBE 3.0% high at 105 °C, beyond the 2% row before any circuit error.
+     - serious
+     - The long cell carries an extension piece, so the current ratio is about 30. The extension
+       is sized so that the ΔVBE error is centred between -40 and 105 °C at tt.
+     - Rows dvbe and dvbe_mismatch (frontend testbench at -40 and 105 °C, every corner).
+   * - R2
+     - Swapping cells A and B every cycle locks to the bitstream near μ = 0.5: with the kit's
+       10% npn area mismatch every ΔVBE packet of the pattern 0101 uses the same ordering, and
+       the loop holds a dead band of about ±5 K.
+     - serious
+     - One role pointer for each packet type, toggled only after a cycle of that type, with bs
+       decided at the start of the cycle.
+     - The controller testbench (patterns 0101, 0011 and 011). Row inaccuracy_mismatch and a model
+       case at μ = 0.5 with 10% npn area mismatch come with the model and are pending.
+   * - R3
+     - A one-cycle front-end testbench sees one cell ordering, and about 12 of 20 mismatch seeds
+       then exceed the 2% ΔVBE row.
+     - serious
+     - The frontend testbench runs two cycles, one in each ordering, and reports the mean ΔVBE.
+     - Row dvbe_mismatch.
+   * - R4
+     - Sending the short top to VG and the long top to ground adds the short top's parasitic
+       (5 to 10 fF) times V_S to the ΔVBE packet, a CTAT error of 2 to 4.5 K after trim.
+     - serious
+     - The two tops are joined through a TG T-switch, with the short cell's pieces on ground and
+       the long cell's on VG, so matched top parasitics only move the shared midpoint.
+     - Rows int1_agreement and inaccuracy, both pending until the model exists. Row
+       function_typical runs the joined-top packet on transistors.
+   * - R5
+     - The adder had no x1 to sample, since ota1 is in auto-zero from clock 0 to 34 and C_int1's
+       output plate floats. The loop then runs to the rails.
+     - serious
+     - The adder's own b1 capacitor samples x1 at the end of the transfer and holds it. It is
+       counted in ota1's load.
+     - Rows function_typical and function_corners (conversion testbench), ota1_pm.
+   * - R6
+     - With GBW = 6 MHz, β = 0.45 and 350 ns, the ΔVBE transfer settled only to 2.6e-3 at tt and
+       about 1e-2 at 105 °C.
+     - moderate
+     - Precharge in one clock, transfer over five (450 ns), C_int1 about 4 pF with the joined-top
+       packet (β about 0.75), and settling to 1e-3 at ff_hot with ibias 20% low.
+     - The settling_error figure of the ota1 testbench at each corner. The model's integrator gain
+       and row inaccuracy are pending.
+   * - R7
+     - With both integrators reset, the first decision is made at the comparator threshold, so it
+       follows the latch's offset and noise, and one differing bit moves x1 by about 85 mV against
+       the 5 mV agreement row.
+     - serious
+     - The controller forces bs = 0 in the first cycle of every conversion, and the agreement
+       testbench drives the model with the circuit's own bitstream.
+     - The controller testbench (forced first bit). Row int1_agreement is pending until the model
+       exists.
+   * - R8
+     - Trimming α in both places of μ' leaves +1.7 °C (ff) and -1.9 °C (ss) at 105 °C.
+     - serious
+     - The trim acts on the reference term only, μ' = αX / (1 + (α + α_trim)·X), as in the
+       thesis "A Compact Sub-1V Capacitively Biased Temperature Sensor in 65nm CMOS" (section 1.3).
+     - Row inaccuracy at ss_cold and ff_hot and a model test on a PTAT-shifted VBE(T), pending
+       until the model exists.
+   * - R9
+     - The emitter node keeps charging after the discharge switch opens, so ΔVBE falls by 0.5 to
+       0.8%.
+     - moderate
+     - The emitter node is kept small and matched between cells, and the effect is part of the
+       centring of R1.
+     - Row dvbe.
+   * - R10
+     - A 20 pA leakage budget on a top node is below what a core PMOS leaks at 105 °C, and each
+       0.1 nA moves V_L by 0.16 to 0.3 mV.
+     - moderate
+     - 100 pA for each top node at ff_hot, with a stacked precharge PMOS, shown at ff, 1.32 V and
+       105 °C and at ff, 1.08 V and 105 °C.
+     - The leakage figures of the frontend testbench at ff_hot, and a run at ff, 1.08 V, 105 °C
+       recorded in doc/design_notes.md.
+   * - R11
+     - Recharging 2 pF to 1.2 V every 4 µs takes 0.6 µA, not 0.3 µA, and ota1 needs more current.
+     - moderate
+     - ota1 at 8.5 µA, total about 12 µA (14.4 µW).
+     - Row power (conversion testbench).
+   * - R12
+     - ota1's sampled noise, with Cc = 0.5 pF, is two to four times the kT/C term, for 18 to 27 mK.
+     - moderate
+     - Cc near 1 pF and the joined-top packet's 0.5 pF on VG, for about 12 to 15 mK.
+     - Row resolution, pending until the model and the noise estimate exist.
+   * - R13
+     - The 64-cycle conversion testbench takes 6 to 12 minutes of one core per corner.
+     - moderate
+     - The corners run in parallel, the driver count is kept low, and the time of each run is
+       recorded.
+     - The testbench times in doc/design_notes.md.
+   * - C1
+     - The supply and accuracy rows cannot see charge errors of the transfer. 0.5 fF of
+       uncancelled switch charge on VG, driven from 1.08 to 1.32 V, adds 0.12 fC a cycle against
+       packets of about 40 fC, which is about 0.8 °C, or 3.4 °C/V. A model fed with held voltages
+       times nominal capacitance, with integrator 1 simulated once, does not see it.
+     - serious
+     - The model takes the charge that each packet type delivers to C_int1, simulated with the
+       front-end and integrator 1 at every model temperature, supply and seed, in place of held
+       voltage times nominal capacitance.
+     - Rows pss and inaccuracy, pending until the model exists.
+   * - C2
+     - Nothing said what follows a finished conversion or how long code stays valid. With code
+       defined as the second accumulator, a read one cycle after done gets a cleared or partial
+       sum, and a bench that reads code at done passes either way.
+     - moderate
+     - Conversions repeat until reset. The final accumulator is copied into a code register that
+       holds until the next result, and done is asserted for the first cycle of the next
+       conversion.
+     - The controller testbench runs two different conversions back to back and reads code late.

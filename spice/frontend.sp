@@ -1,0 +1,122 @@
+* CBD front-end
+
+.subckt frontend_cell vdd vss vg top precharge_n discharge extend ground
++ vg_unit vg_unit_n vg_rest vg_rest_n
+
+* sampling capacitor
+* 6.615 um square pieces: 66.7 fF each at the typical 1.5 fF/um2
+xc_unit top bottom_unit cap_cmim w=6.615u l=6.615u
+xc_rest1 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest2 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest3 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest4 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest5 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest6 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest7 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest8 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest9 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest10 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest11 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest12 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest13 top bottom_rest cap_cmim w=6.615u l=6.615u
+xc_rest14 top bottom_rest cap_cmim w=6.615u l=6.615u
+
+* extension piece
+* 12.7 um long (1.91 unit pieces): centres the ΔVBE error at tt, -1.17% at -40 C, +1.20% at 105 C
+xc_extension top bottom_extension cap_cmim w=6.615u l=12.7u
+* hv: its off leakage reaches the floating plate, and so the short top, in full. 1 um holds the
+* plate above -0.3 V while the long discharge starts at ff_hot.
+xm_extension bottom_extension extend vss vss sg13_hv_nmos w=1u l=0.45u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* diode
+* Self-heating is off: at under 1 uW it warms the device by a few mK, and the model's thermal
+* node stalls the operating point while the diode carries no current.
+xq_diode top top emitter vss npn13G2 Nx=1 selft=0
+* wiring estimate
+cw_top top vss 5f
+* wiring estimate
+cw_emitter emitter vss 1f
+
+* discharge switch
+* 4 um: its resistance and that of the vss-side plate switch delay the start of the short window
+* and raise ΔVBE. Its channel charge kicks the emitter at 34.0, which made ΔVBE depend on the
+* driver's edge: 0.4% between x1 and x2 cells at 8 um, 0.1% at 4 um (ss_cold, -40 C).
+xm_discharge emitter discharge vss vss sg13_lv_nmos w=4u l=0.13u ng=2
++ ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* emitter lift
+* Pulls the emitter to vdd while the switch is open. The diode stops within a nanosecond in both
+* cells, so the held tops lose no charge into the emitter and the off switch cannot leak from them.
+* The base-emitter junction then sits at up to vdd in reverse (a VBE packet grounds the top),
+* inside the model's own 1.6 V limit (vbe_max).
+* 2 um: a weaker lift leaves the short cell's diode carrying part of the switch's charge kick.
+xm_emitter_lift emitter discharge vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* half-size dummies at both ends of the switch row, every terminal on vss
+xm_dummy_left vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xm_dummy_right vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* precharge switch
+* Two lv PMOS in series. While off, precharge_mid is pulled to vss, so the lower device has its
+* gate above a top that has discharged.
+* 2 um: with the lower device, the top reaches vdd within 20 ns at ss_cold
+xm_precharge_upper precharge_mid precharge_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1 um: with its gate at vdd it leaks about 28 pA per um into the top at ff and 105 C
+xm_precharge_lower top precharge_n precharge_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* minimum: only holds the middle node at vss
+xm_precharge_sink precharge_mid precharge_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* top to vss for the VBE packet
+* One hv NMOS, 1 um (about 5 kohm): a T-switch gains nothing against a rail, a PMOS would leak
+* into the top like the precharge device, and an lv NMOS leaks nA at 105 C.
+xm_ground top ground vss vss sg13_hv_nmos w=1u l=0.45u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* unit piece bottom plate
+* 0.3 um: only carries the packet into VG
+xm_unit_vg bottom_unit vg_unit vg vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 1.2 um: the same RC as the rest switch, so the piece follows the others in the discharge
+xm_unit_vss bottom_unit vg_unit_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
++ ad=0.408p as=0.408p pd=3.08u ps=3.08u
+
+* bottom plate of the other 14 pieces
+* 2 um: only carries the packet into VG
+xm_rest_vg bottom_rest vg_rest vg vss sg13_lv_nmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 16 um: in series with the discharge switch, so it counts in the start of the short window
+xm_rest_vss bottom_rest vg_rest_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
++ ad=3.04p as=3.64p pd=19.04u ps=23.64u
+.ends frontend_cell
+
+.subckt frontend vdd vss vg precharge_n discharge_a discharge_b extend_a extend_b join join_n
++ ground_a ground_a_n ground_b ground_b_n vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
++ vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n
+
+* cells
+* ground_a_n and ground_b_n are not used: the ground switch is a single NMOS.
+xcell_a vdd vss vg top_a precharge_n discharge_a extend_a ground_a
++ vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n frontend_cell
+xcell_b vdd vss vg top_b precharge_n discharge_b extend_b ground_b
++ vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend_cell
+
+* join T-switch
+* Each TG is an lv PMOS and an hv NMOS, because an lv NMOS leaks nA from a held top into the
+* grounded middle at 105 C. 1 um and 0.5 um settle the join within 100 ns at ss_cold and ff_hot.
+xm_join_a_n top_a join join_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_join_a_p top_a join_n join_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_join_b_n top_b join join_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xm_join_b_p top_b join_n join_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* minimum: only holds the middle node at vss
+xm_join_shunt join_mid join_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
++ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+.ends frontend

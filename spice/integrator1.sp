@@ -1,0 +1,30 @@
+* integrator 1 network
+
+.subckt integrator1 vdd vss vg x1 inn vcm autozero autozero_n integrate integrate_n reset1 reset1_n
+
+* capacitors
+xstore vg inn cap_cmim w=25.82u l=25.82u $ C_AZ 1 pF
+xintegrate vg hold cap_cmim w=51.64u l=51.64u $ C_int1 4 pF
+
+* vg to ground
+* Each dummy is driven by the complement and takes back the channel charge its switch
+* releases onto the held side.
+xground vg autozero vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 3 kohm at ss_cold, time constant about 5 ns on vg, so vg settles in the 0.5 clock after the bottom plates swap
+xground_dummy vg autozero_n vg vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ half of xground
+
+* auto-zero feedback
+* Use nmos switches only, because vcm stays below 0.45 V, where a pmos barely conducts
+* and its off-state leakage at ff_hot (about 20 pA/um) would charge hold.
+xzero x1 autozero inn vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4 kohm at ss_cold, the pole with C_AZ (37 MHz) stays above 3x the auto-zero crossover
+xzero_dummy inn autozero_n inn vss sg13_lv_nmos w=1.2u l=0.2u ng=1 ad=0.41p as=0.41p pd=2.88u ps=2.88u $ 0.6x of xzero, more than half because x1 takes less than half of the charge; vg within 0.1 mV at tt and ss_cold
+
+* output plate
+xjoin x1 integrate hold vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4 kohm at ss_cold, its pole with the 0.5 pF series load of C_int1 is near 80 MHz
+xjoin_dummy hold integrate_n hold vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xjoin
+xreset hold reset1 vcm vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, has 3.3 us to reset 4 pF
+
+* wiring estimates
+cw_vg vg vss 20f $ wiring estimate
+cw_x1 x1 vss 10f $ wiring estimate
+
+.ends integrator1
