@@ -34,24 +34,27 @@ row names another run. CI runs every row at every corner with `make test`.
 | Row | Specification | Figure | Corner | Run | Source |
 |---|---|---|---|---|---|
 | function_typical (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0090 (code 1090, μ 0.5240 against 0.5331 from the held tops) | tt | conversion | schematic |
-| function_corners | ≤ 0.01 | 0.0090 / 0.0102 (missed, pending) | tt / ss_cold | conversion | schematic |
+| function_corners | ≤ 0.01 | 0.0090 / 0.0102 (missed, pending) / 0.0090 | tt / ss_cold / ff_hot | conversion (ff_hot from CI) | schematic |
 | power | ≤ 18 µW | 13.3 µW | tt | conversion | schematic |
 | dvbe (ΔVBE against (kT/q)·ln 32) | ±2% | -1.17% at -40 °C, +1.20% at 105 °C | tt | frontend with `--at temp=-40,105` | schematic |
 | dvbe | ±2% | -1.26% / +1.37% | ss_cold | frontend with `--at temp=-40,105` | schematic |
 | dvbe | ±2% | -1.24% / +1.09% | ff_hot | frontend with `--at temp=-40,105` | schematic |
-| dvbe_mismatch | ±2% | -1.26% to -1.14% at -40 °C, +1.14% to +1.22% at 105 °C, before the extension was lengthened to 12.7 µm | tt, 20 samples | frontend with `--samples 20` | schematic |
+| dvbe_mismatch | ±2% | 40 values from -1.23% to +1.22% (-40 and 105 °C) | tt, 20 samples | CI | schematic |
 | leakage into a top node (design budget 100 pA) | | 11.9 and -16.8 pA at 105 °C | ff_hot | frontend | schematic |
 | ota1_gain | ≥ 40 dB | 59.2 / 62.6 / 53.8 dB | tt / ss_cold / ff_hot | ota1 | schematic |
 | ota1_pm | ≥ 60° | 91.2 / 98.9 / 72.2° | tt / ss_cold / ff_hot | ota1 | schematic |
 | ota1_pm_autozero | ≥ 60° | 90.8 / 100.6 / 70.5° | tt / ss_cold / ff_hot | ota1 | schematic |
 | ota2_gain | ≥ 40 dB | 59.0 / 62.8 / 50.6 dB | tt / ss_cold / ff_hot | ota2 | schematic |
 | ota2_pm | ≥ 60° | 83.2 / 94.5 / 73.2° | tt / ss_cold / ff_hot | ota2 | schematic |
+| ota1_gain_mismatch, ota1_pm_mismatch | ≥ 40 dB, ≥ 60° | 59.2 to 59.3 dB, 86.2 to 95.2° | tt, 20 samples | CI | schematic |
+| ota2_gain_mismatch, ota2_pm_mismatch | ≥ 40 dB, ≥ 60° | 58.9 to 59.1 dB, 77.1 to 88.1° | tt, 20 samples | CI | schematic |
 | int1_agreement, inaccuracy, pss, resolution | see the specification | not measured | | model not built | |
 | logic_bench, flow rows | see the specification | not measured | | bench and flow not built | |
 
-The function_corners figure at ff_hot and the mismatch figures of every row come from CI, whose
-log of each landing prints them. The open items, each with its figure or reason, are in
-signoff/pending, which `make test` prints.
+"CI" is `.ci/run` on a clean clone of revision b61a79b, which gave SIGNOFF OPEN with 13 of 23
+rows met and took 17 minutes on 8 cores. Its other figures equal the ones above, which were made
+one bench and corner at a time on the same netlists. The open items, each with its figure or
+reason, are in signoff/pending, which `make test` prints.
 
 ## Getting started
 

@@ -117,5 +117,6 @@ reason:
 
 The T-switch's middle node and the channels of its transmission gates take charge from the joined
 tops, which lowers the ΔVBE packet by about 2.4% at tt and 25 °C and is not a pure gain error.
-The conversion testbench sees it as part of its μ error. Leakage at ff_hot puts about +0.68 fC of
+The conversion testbench sees it as part of its μ error, 0.0090 at tt and 0.0102 at ss_cold
+against 0.01. Leakage at ff_hot puts about +0.68 fC of
 offset charge into integrator 1 each cycle. Both are design notes to close with the corners.
