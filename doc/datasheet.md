@@ -82,7 +82,7 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 
 ## Blocks
 
-| Block | Contents | Current at tt |
+| Block | Contents | Current at tt (schematic, operating points of the OTA testbenches) |
 |---|---|---|
 | frontend | two CBD cells of 15 + extension cap_cmim pieces (66.7 fF, 127.6 fF), diode-connected npn13G2, stacked PMOS precharge, NMOS discharge switch with emitter lift and half-size dummies, TG T-switch with a grounded middle, hv NMOS ground and extension switches | dynamic |
 | ota1 | two-stage Miller OTA, PMOS input pair, Cc 1 pF, Rz 25 kΩ | 7.9 µA |
@@ -116,7 +116,8 @@ reason:
 ## Known limits of this schematic
 
 The T-switch's middle node and the channels of its transmission gates take charge from the joined
-tops, which lowers the ΔVBE packet by about 2.4% at tt and 25 °C and is not a pure gain error.
-The conversion testbench sees it as part of its μ error, 0.0090 at tt and 0.0102 at ss_cold
-against 0.01. Leakage at ff_hot puts about +0.68 fC of
-offset charge into integrator 1 each cycle. Both are design notes to close with the corners.
+tops, which lowers the ΔVBE packet by about 2.4% at tt and 25 °C (schematic, a converter run at
+tt) and is not a pure gain error. The conversion testbench sees it as part of its μ error, 0.0090
+at tt and 0.0102 at ss_cold against 0.01 (schematic, conversion testbench). Leakage at ff_hot puts
+about +0.68 fC of offset charge into integrator 1 each cycle (schematic, a three-cycle integrator
+run without packets). Both are design notes to close with the corners.
