@@ -1,11 +1,15 @@
 * CBD front-end testbench
 
-* supply
+* supply, bias and driver rail
 vsupply vdd 0 {vdd}
+ibias ibias 0 1u
+rbias ibias 0 100meg
+xbias vdd 0 ibias nbias1 nbias2 vcm bias
+xrail vdd 0 ibias vdrv vpre driver_rail
 
 * device under test
-xfrontend vdd 0 vg precharge_n discharge_a discharge_b extend_a extend_b join join_n
-+ ground_a ground_a_n ground_b ground_b_n vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
+xfrontend vdrv vpre 0 vg precharge_a_n precharge_b_n discharge_a discharge_b extend_a extend_b join join_n
++ ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend
 
 * VG load as integrator 1 presents it
@@ -15,14 +19,18 @@ xc_integrator vg 0 cap_cmim w=51.6u l=51.6u
 cw_vg vg 0 20f
 
 * controller timing, in ns from the first clock edge
+* The long cell is precharged at clock 1.0 and the short one at 32.0, for 50 ns each.
 * Precharge and both discharge switches are on until 20 ns. With the emitters lifted and the
 * tops floating, the npn13G2 carries no current and the operating point fails.
 * Every cycle has bs = 0. Cycle 0 (B long) only sets the cells up as in a running conversion.
 * Cycle 1 has A long and cycle 2 B long. Cycle 3 (A long) stops at 34.0 and then holds both
 * tops with every switch open, for the leakage drift.
-vprecharge precharge_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0
-+ 4100n 0 4100.2n {vdd} 4150n {vdd} 4150.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 12100n 0
+vprecharge_a precharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 3200n 0 3200.2n {vdd} 3250n {vdd} 3250.2n 0 4100n 0
++ 4100.2n {vdd} 4150n {vdd} 4150.2n 0 11200n 0 11200.2n {vdd} 11250n {vdd} 11250.2n 0 12100n 0
 + 12100.2n {vdd} 12150n {vdd} 12150.2n 0)
+vprecharge_b precharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 7200n 0
++ 7200.2n {vdd} 7250n {vdd} 7250.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 15200n 0
++ 15200.2n {vdd} 15250n {vdd} 15250.2n 0)
 vdischarge_a discharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 3300n 0 3300.2n {vdd} 3400n {vdd}
 + 3400.2n 0 4200n 0 4200.2n {vdd} 7400n {vdd} 7400.2n 0 11300n 0 11300.2n {vdd} 11400n {vdd}
 + 11400.2n 0 12200n 0 12200.2n {vdd} 15400n {vdd} 15400.2n 0)
@@ -42,7 +50,8 @@ vautozero autozero_source 0 pwl(0 0 50n 0 50.2n {vdd} 3450n {vdd} 3450.2n 0 4050
 + 7450n {vdd} 7450.2n 0 8050n 0 8050.2n {vdd} 11450n {vdd} 11450.2n 0 12050n 0 12050.2n {vdd})
 
 * source impedance
-rprecharge precharge_source precharge_in 100
+rprecharge_a precharge_a_source precharge_a_in 100
+rprecharge_b precharge_b_source precharge_b_in 100
 rdischarge_a discharge_a_source discharge_a_in 100
 rdischarge_b discharge_b_source discharge_b_in 100
 rextend_a extend_a_source extend_a_in 100
@@ -52,27 +61,26 @@ rvg_a vg_a_source vg_a_in 100
 rvg_b vg_b_source vg_b_in 100
 rautozero autozero_source autozero_in 100
 
-* gate drivers
-xinv_precharge precharge_n precharge_in vdd 0 sg13g2_inv_1
-xbuf_discharge_a discharge_a discharge_a_in vdd 0 sg13g2_buf_1
-xbuf_discharge_b discharge_b discharge_b_in vdd 0 sg13g2_buf_1
-xbuf_extend_a extend_a extend_a_in vdd 0 sg13g2_buf_1
-xbuf_extend_b extend_b extend_b_in vdd 0 sg13g2_buf_1
-xbuf_join join join_in vdd 0 sg13g2_buf_1
-xinv_join join_n join_in vdd 0 sg13g2_inv_1
-xbuf_ground_a ground_a 0 vdd 0 sg13g2_buf_1
-xinv_ground_a ground_a_n 0 vdd 0 sg13g2_inv_1
-xbuf_ground_b ground_b 0 vdd 0 sg13g2_buf_1
-xinv_ground_b ground_b_n 0 vdd 0 sg13g2_inv_1
-xbuf_vg_unit_a vg_unit_a vg_a_in vdd 0 sg13g2_buf_1
-xinv_vg_unit_a vg_unit_a_n vg_a_in vdd 0 sg13g2_inv_1
-xbuf_vg_rest_a vg_rest_a vg_a_in vdd 0 sg13g2_buf_1
-xinv_vg_rest_a vg_rest_a_n vg_a_in vdd 0 sg13g2_inv_1
-xbuf_vg_unit_b vg_unit_b vg_b_in vdd 0 sg13g2_buf_1
-xinv_vg_unit_b vg_unit_b_n vg_b_in vdd 0 sg13g2_inv_1
-xbuf_vg_rest_b vg_rest_b vg_b_in vdd 0 sg13g2_buf_1
-xinv_vg_rest_b vg_rest_b_n vg_b_in vdd 0 sg13g2_inv_1
-xbuf_autozero autozero autozero_in vdd 0 sg13g2_buf_1
+* gate drivers on the rail
+xinv_precharge_a precharge_a_n precharge_a_in vdrv 0 sg13g2_inv_1
+xinv_precharge_b precharge_b_n precharge_b_in vdrv 0 sg13g2_inv_1
+xbuf_discharge_a discharge_a discharge_a_in vdrv 0 sg13g2_buf_1
+xbuf_discharge_b discharge_b discharge_b_in vdrv 0 sg13g2_buf_1
+xbuf_extend_a extend_a extend_a_in vdrv 0 sg13g2_buf_1
+xbuf_extend_b extend_b extend_b_in vdrv 0 sg13g2_buf_1
+xbuf_join join join_in vdrv 0 sg13g2_buf_1
+xinv_join join_n join_in vdrv 0 sg13g2_inv_1
+xbuf_ground_a ground_a 0 vdrv 0 sg13g2_buf_1
+xbuf_ground_b ground_b 0 vdrv 0 sg13g2_buf_1
+xbuf_vg_unit_a vg_unit_a vg_a_in vdrv 0 sg13g2_buf_1
+xinv_vg_unit_a vg_unit_a_n vg_a_in vdrv 0 sg13g2_inv_1
+xbuf_vg_rest_a vg_rest_a vg_a_in vdrv 0 sg13g2_buf_1
+xinv_vg_rest_a vg_rest_a_n vg_a_in vdrv 0 sg13g2_inv_1
+xbuf_vg_unit_b vg_unit_b vg_b_in vdrv 0 sg13g2_buf_1
+xinv_vg_unit_b vg_unit_b_n vg_b_in vdrv 0 sg13g2_inv_1
+xbuf_vg_rest_b vg_rest_b vg_b_in vdrv 0 sg13g2_buf_1
+xinv_vg_rest_b vg_rest_b_n vg_b_in vdrv 0 sg13g2_inv_1
+xbuf_autozero autozero autozero_in vdrv 0 sg13g2_buf_1
 
 * time-step guide
 * ngspice lets the step grow to tmax during a logarithmic discharge, which moves V_S by up to 2 mV.
@@ -114,6 +122,8 @@ let drift_b_start = missing
 let drift_b_end = missing
 let temperature_c = missing
 let cap_area_ff = missing
+let precharged = missing
+let before_short = missing
 
 * held tops at 34.45
 * Taken before autozero lets VG float at 34.5: its charge injection would move the long top.
@@ -124,6 +134,11 @@ meas tran short_2 find v(xfrontend.top_a) at=11445n
 meas tran temperature_c find v(temperature) at=1n
 meas tran cap_area_ff find v(cap_area) at=1n
 
+* short top of cycle 1 from clock 32.5 to 33.0
+* An off join must not drain the precharged short top into the discharging long one.
+meas tran precharged find v(xfrontend.top_b) at=7255n
+meas tran before_short find v(xfrontend.top_b) at=7295n
+
 * leakage drift from 5 to 25 us after the last window
 meas tran drift_a_start find v(xfrontend.top_a) at=20400n
 meas tran drift_a_end find v(xfrontend.top_a) at=40400n
@@ -133,7 +148,7 @@ meas tran drift_b_end find v(xfrontend.top_b) at=40400n
 * check the measures
 let failed = 0
 foreach name short_1 long_1 short_2 long_2 drift_a_start drift_a_end drift_b_start drift_b_end
-+ temperature_c cap_area_ff
++ temperature_c cap_area_ff precharged before_short
   if $name = missing
     echo "error: measure $name failed"
     let failed = 1
@@ -163,6 +178,9 @@ if failed = 0
   echo "dvbe_ab_mv = $&dvbe_ab_mv"
   echo "dvbe_ba_mv = $&dvbe_ba_mv"
   echo "dvbe_error_pct = $&dvbe_error_pct"
+  let short_sag_mv = 1000 * (precharged - before_short)
+  echo "short_sag_mv = $&short_sag_mv"
+  echo "precharge_v = $&precharged"
   echo "v_short = $&v_short"
   echo "v_long = $&v_long"
   echo "leakage_a_pa = $&leakage_a_pa"

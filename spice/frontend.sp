@@ -1,6 +1,6 @@
 * CBD front-end
 
-.subckt frontend_cell vdd vss vg top precharge_n discharge extend ground
+.subckt frontend_cell vdrv vpre vss vg top precharge_n discharge extend ground
 + vg_unit vg_unit_n vg_rest vg_rest_n
 
 * sampling capacitor
@@ -45,12 +45,12 @@ cw_emitter emitter vss 1f
 xm_discharge emitter discharge vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 + ad=0.76p as=1.36p pd=4.76u ps=9.36u
 * emitter lift
-* Pulls the emitter to vdd while the switch is open. The diode stops within a nanosecond in both
+* Pulls the emitter to vdrv while the switch is open. The diode stops within a nanosecond in both
 * cells, so the held tops lose no charge into the emitter and the off switch cannot leak from them.
-* The base-emitter junction then sits at up to vdd in reverse (a VBE packet grounds the top),
-* inside the model's own 1.6 V limit (vbe_max).
+* A VBE packet grounds the top under a lifted emitter, which reverses the base-emitter junction
+* by vdrv, inside the model's own 1.6 V limit (vbe_max).
 * 2 um: a weaker lift leaves the short cell's diode carrying part of the switch's charge kick.
-xm_emitter_lift emitter discharge vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm_emitter_lift emitter discharge vdrv vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * half-size dummies at both ends of the switch row, every terminal on vss
 xm_dummy_left vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -59,13 +59,15 @@ xm_dummy_right vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * precharge switch
-* Two lv PMOS in series. While off, precharge_mid is pulled to vss, so the lower device has its
-* gate above a top that has discharged.
-* 2 um: with the lower device, the top reaches vdd within 20 ns at ss_cold
-xm_precharge_upper precharge_mid precharge_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* Two lv PMOS in series from vpre, wells on vdrv. While off, precharge_mid is pulled to vss, so
+* the lower device has its gate above a top that has discharged, and the upper one, whose gate
+* sits only 70 mV above vpre, leaks into the sink instead of the top.
+* The long cell is precharged at clock 1, the short cell at clock 32.
+* 2 um: with the lower device, the top reaches vpre within 20 ns at ss_cold
+xm_precharge_upper precharge_mid precharge_n vpre vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 1 um: with its gate at vdd it leaks about 28 pA per um into the top at ff and 105 C
-xm_precharge_lower top precharge_n precharge_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* 1 um: its drain junction is the only path from the well into the top
+xm_precharge_lower top precharge_n precharge_mid vdrv sg13_lv_pmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * minimum: only holds the middle node at vss
 xm_precharge_sink precharge_mid precharge_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -94,29 +96,37 @@ xm_rest_vss bottom_rest vg_rest_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 + ad=3.04p as=3.64p pd=19.04u ps=23.64u
 .ends frontend_cell
 
-.subckt frontend vdd vss vg precharge_n discharge_a discharge_b extend_a extend_b join join_n
-+ ground_a ground_a_n ground_b ground_b_n vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
+.subckt frontend vdrv vpre vss vg precharge_a_n precharge_b_n discharge_a discharge_b
++ extend_a extend_b join join_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n
 
 * cells
-* ground_a_n and ground_b_n are not used: the ground switch is a single NMOS.
-xcell_a vdd vss vg top_a precharge_n discharge_a extend_a ground_a
+xcell_a vdrv vpre vss vg top_a precharge_a_n discharge_a extend_a ground_a
 + vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n frontend_cell
-xcell_b vdd vss vg top_b precharge_n discharge_b extend_b ground_b
+xcell_b vdrv vpre vss vg top_b precharge_b_n discharge_b extend_b ground_b
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend_cell
 
-* join T-switch
-* Each TG is an lv PMOS and an hv NMOS, because an lv NMOS leaks nA from a held top into the
-* grounded middle at 105 C. 1 um and 0.5 um settle the join within 100 ns at ss_cold and ff_hot.
-xm_join_a_n top_a join join_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-+ ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm_join_a_p top_a join_n join_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* join
+* One transmission gate straight between the tops, with no middle node to charge from the packet.
+* The lv NMOS carries the join when hot (joined level 0.40 V), the lv PMOS when cold (0.70 V).
+* The short cell is precharged at clock 32, not 1, because the off PMOS, with its gate at vdrv,
+* would leak about 0.3 nA from a top at vpre into the discharging long top at ff, 105 C.
+* 2 um each: about 55 kohm at ss, 1.08 V, 60 to 85 C, so the tops meet within 0.05 mV in 500 ns
+xm_join_n top_a join top_b vss sg13_lv_nmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* L 0.3 um: a quarter of the off current of 0.13 um, and still 15 kohm at ss_cold
+xm_join_p top_a join_n top_b vdrv sg13_lv_pmos w=2u l=0.3u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* join dummies
+* Half-size devices on each top, on the opposite phase, take back the channel charge and the
+* gate-edge charge that the join gives its tops.
+xm_join_dummy_a_n top_a join_n top_a vss sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm_join_b_n top_b join join_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-+ ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xm_join_b_p top_b join_n join_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm_join_dummy_a_p top_a join top_a vdrv sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum: only holds the middle node at vss
-xm_join_shunt join_mid join_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-+ ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xm_join_dummy_b_n top_b join_n top_b vss sg13_lv_nmos w=1u l=0.13u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm_join_dummy_b_p top_b join top_b vdrv sg13_lv_pmos w=1u l=0.3u ng=1
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends frontend
