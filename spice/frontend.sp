@@ -33,10 +33,6 @@ xm_extension bottom_extension extend vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * Self-heating is off: at under 1 uW it warms the device by a few mK, and the model's thermal
 * node stalls the operating point while the diode carries no current.
 xq_diode top top emitter vss npn13G2 Nx=1 selft=0
-* wiring estimate
-cw_top top vss 5f
-* wiring estimate
-cw_emitter emitter vss 1f
 
 * discharge switch
 * 4 um: its resistance and that of the vss-side plate switch delay the start of the short window
