@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 
-.PHONY: all cosim logic typical test clean
+.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout
 
 all: cosim logic
 
@@ -40,10 +40,28 @@ build/logic/controller_tb.vvp: tests/logic/controller_tb.sv $(RTL)
 typical: cosim
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
 
+# ---- front-end layout ----
+# Targets: layout (build/gds/frontend.gds), layout-png (doc/frontend_layout.png) and lvs-klayout
+# (the kit's own KLayout LVS, next to signoff's Magic and netgen).
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/frontend.py build/gds/frontend.gds
+
+layout-png: layout
+	klayout -zz -r layout/frontend_png.py
+
+lvs-klayout: layout
+	rm -rf build/lvs_klayout
+	mkdir -p build/lvs_klayout
+	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/frontend.gds --netlist=spice/frontend.sp \
+		--topcell=frontend --run_dir=build/lvs_klayout --run_mode=deep
+
 test: all
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 clean:
-	rm -rf build/cosim build/logic build/signoff
+	rm -rf build/cosim build/logic build/signoff build/gds build/lvs_klayout
