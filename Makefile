@@ -15,6 +15,12 @@ RTL := rtl/himtherm_cosim.v rtl/himtherm_controller.sv
 N_CONV_short := 64
 N_CONV_full := 2500
 
+# The 64-cycle build parks for one cycle after reset instead of 32. Its testbenches start from
+# an operating point in which the driver rail has already settled, and the long park would cost
+# about two CPU-minutes a run. The rail's own testbench shows the start-up from power-up.
+N_PARK_short := 1
+N_PARK_full := 32
+
 cosim: build/cosim/short/himtherm_cosim.so build/cosim/full/himtherm_cosim.so
 
 # Build each library in its own folder, then check that d_cosim lists out_high before out_low.
@@ -22,7 +28,7 @@ cosim: build/cosim/short/himtherm_cosim.so build/cosim/full/himtherm_cosim.so
 build/cosim/%/himtherm_cosim.so: $(RTL)
 	rm -rf $(@D)
 	mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen -- -j 1 --x-initial-edge --top-module himtherm_cosim -GN_CONV=$(N_CONV_$*) \
+	cd $(@D) && ngspice vlnggen -- -j 1 --x-initial-edge --top-module himtherm_cosim -GN_CONV=$(N_CONV_$*) -GN_PARK=$(N_PARK_$*) \
 		$(abspath $(RTL))
 	test -f $@
 	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(@D)/himtherm_cosim_obj_dir/outputs.h)" \

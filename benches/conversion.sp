@@ -12,7 +12,7 @@ himtherm conversion testbench, 64-cycle incremental conversion on transistors
 valpha alpha_level 0 {alpha}
 
 .save v(vdd) v(alpha_level) v(xdut.xfrontend.top_a) v(xdut.xfrontend.top_b) v(xdut.extend_a)
-+ v(xdut.precharge_n) v(done_level) i(vsupply)
++ v(xdut.integrate) v(done_level) i(vsupply)
 + v(c21) v(c20) v(c19) v(c18) v(c17) v(c16) v(c15) v(c14) v(c13) v(c12) v(c11)
 + v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 
@@ -27,18 +27,18 @@ let period = 100e-9
 let cycle = 40*period
 let cycles = 64
 
-* run reset, the conversion and part of the next one
-let run_time = 400e-9 + (cycles + 1)*cycle
+* run reset, the park, the conversion and part of the next one
+let run_time = 4.4e-6 + (cycles + 1)*cycle
 tran 10n $&run_time
 let supply = v(vdd)[0]
 let alpha = v(alpha_level)[0]
 let half = supply/2
 
-* find cycle 0 from its precharge at clock 1.0
-meas tran first_precharge when v(xdut.precharge_n)=$&half fall=1
-meas tran last_precharge when v(xdut.precharge_n)=$&half fall=$&cycles
-let start = first_precharge - period
-let drift = last_precharge - first_precharge - (cycles - 1)*cycle
+* find cycle 0 from its integrate window at clock 35.0
+meas tran first_integrate when v(xdut.integrate)=$&half rise=1
+meas tran last_integrate when v(xdut.integrate)=$&half rise=$&cycles
+let start = first_integrate - 35*period
+let drift = last_integrate - first_integrate - (cycles - 1)*cycle
 if abs(drift) gt 1e-9
   echo "error: the cycles are not 40 clocks long"
   quit 1

@@ -1,7 +1,8 @@
 // himtherm controller
 
 module himtherm_controller #(
-  parameter int N_CONV = 2500
+  parameter int N_CONV = 2500,
+  parameter int N_PARK = 32
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -19,7 +20,8 @@ module himtherm_controller #(
   output logic        transfer2,
   output logic        sample2,
   output logic        reset2,
-  output logic        precharge,
+  output logic        precharge_a,
+  output logic        precharge_b,
   output logic        discharge_a,
   output logic        discharge_b,
   output logic        extend_a,
@@ -33,12 +35,35 @@ module himtherm_controller #(
   output logic        vg_rest_b
 );
 
-  localparam int CYCLE_BITS = $clog2(N_CONV);
-  localparam int COUNT_BITS = $clog2(N_CONV + 1);
+  localparam int CYCLE_BITS  = $clog2(N_CONV);
+  localparam int COUNT_BITS  = $clog2(N_CONV + 1);
+  localparam int PARK_CLOCKS = 40 * N_PARK;
+  localparam int PARK_BITS   = $clog2(PARK_CLOCKS + 2);
+
+  // Hold the park after reset
+  // The analog stays parked for N_PARK cycles after rst_n rises, so that the driver rail and
+  // the precharge level settle from power-up before the first conversion. The edge that ends
+  // the park opens clock 0 of cycle 0.
+  logic                 idle;
+  logic [PARK_BITS-1:0] park_count;
+  logic                 advance;
+
+  assign advance = !idle || park_count == '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      idle       <= 1'b1;
+      park_count <= PARK_BITS'(PARK_CLOCKS);
+    end else if (park_count != '0) begin
+      park_count <= park_count - 1'b1;
+    end else begin
+      idle <= 1'b0;
+    end
+  end
 
   // Count clocks and cycles
-  // The clock counter rests at 63 in reset, so the first rising edge after reset opens clock 0
-  // of cycle 0 and no decode below matches before it.
+  // The clock counter rests at 63 in reset and in the park, so the edge that ends the park
+  // opens clock 0 of cycle 0 and no decode below matches before it.
   logic [5:0]            clock_count;
   logic [5:0]            next_count;
   logic [CYCLE_BITS-1:0] cycle_count;
@@ -53,26 +78,18 @@ module himtherm_controller #(
     if (!rst_n) begin
       clock_count <= 6'd63;
       cycle_count <= '0;
-    end else begin
+    end else if (advance) begin
       clock_count <= next_count;
       if (clock_count == 6'd39)
         cycle_count <= last_cycle ? '0 : cycle_count + 1'b1;
     end
   end
 
-  // Park the analog in reset
-  // Until the first rising edge every capacitor plate sits on a rail or on vcm, with the tops,
+  // Park the analog
+  // Until the park ends every capacitor plate sits on a rail or on vcm, with the tops,
   // emitters and extension plates on vss, so the circuit has one operating point. A short
   // cell's floating extension plate then starts from an empty capacitor, as in a running
   // conversion, and never dips below vss.
-  logic idle;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      idle <= 1'b1;
-    else
-      idle <= 1'b0;
-  end
 
   // Select the packet and the long cell at 1.0
   // Both pointers restart at A long with every conversion, so that a conversion depends on its
@@ -146,7 +163,8 @@ module himtherm_controller #(
   // falling-edge flop below.
   logic add_rise;
   logic reset1_rise;
-  logic precharge_rise;
+  logic precharge_long_rise;
+  logic precharge_short_rise;
   logic release_rise;
   logic join_rise;
   logic ground_a_rise;
@@ -167,7 +185,8 @@ module himtherm_controller #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       add_rise       <= 1'b0;
-      precharge_rise <= 1'b0;
+      precharge_long_rise  <= 1'b0;
+      precharge_short_rise <= 1'b0;
       release_rise   <= 1'b1;
       integrate      <= 1'b0;
       reset1_rise    <= 1'b0;
@@ -181,9 +200,10 @@ module himtherm_controller #(
       vg_unit_b_rise <= 1'b0;
       vg_rest_a_rise <= 1'b0;
       vg_rest_b_rise <= 1'b0;
-    end else begin
+    end else if (advance) begin
       add_rise       <= next_count == 6'd0 && !idle;
-      precharge_rise <= next_count == 6'd1;
+      precharge_long_rise  <= next_count == 6'd1;
+      precharge_short_rise <= next_count == 6'd32;
       release_rise   <= next_count <= 6'd34;
       integrate      <= next_count >= 6'd35 && next_count <= 6'd39;
       reset1_rise    <= first_cycle && next_count >= 6'd1 && next_count <= 6'd33;
@@ -202,6 +222,7 @@ module himtherm_controller #(
 
   // Register the falling-edge windows
   logic early_fall;
+  logic late_fall;
   logic autozero_fall;
   logic sample2_fall;
   logic reset2_fall;
@@ -211,6 +232,7 @@ module himtherm_controller #(
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       early_fall  <= 1'b0;
+      late_fall   <= 1'b0;
       autozero_fall <= 1'b0;
       sample_fall <= 1'b0;
       sample2_fall  <= 1'b0;
@@ -218,6 +240,7 @@ module himtherm_controller #(
       tail_fall   <= 1'b0;
     end else begin
       early_fall  <= clock_count == 6'd0;
+      late_fall   <= clock_count == 6'd31;
       autozero_fall <= clock_count <= 6'd33;
       sample_fall <= clock_count >= 6'd34 && clock_count <= 6'd38;
       sample2_fall  <= clock_count >= 6'd11 && clock_count <= 6'd38;
@@ -228,11 +251,17 @@ module himtherm_controller #(
 
   // Combine the two edges
   // Each output is a flop, or one AND of a rising-edge and a falling-edge flop, perhaps ORed
-  // with idle, which falls once at the first rising edge while the term beside it stays low.
+  // with idle, which falls once at the edge that ends the park while the term beside it stays low.
   // No two inputs of an output switch together, so the outputs cannot glitch.
   assign strobe        = add_rise & early_fall;
   assign add           = add_rise;
-  assign precharge     = precharge_rise & early_fall;
+  // The long cell is precharged at 1.0 and the short one at 32.0, half a clock each. A short
+  // top that waited at vpre through the long window would leak into the long top through the
+  // off join.
+  assign precharge_a   = (precharge_long_rise & early_fall & long_a) |
+                         (precharge_short_rise & late_fall & long_b);
+  assign precharge_b   = (precharge_long_rise & early_fall & long_b) |
+                         (precharge_short_rise & late_fall & long_a);
   assign sample        = integrate & sample_fall;
   assign release_plate = release_rise & ~sample_fall;
   assign autozero      = autozero_fall | idle;

@@ -12,17 +12,18 @@ module controller_tb;
   localparam int  MAX_CYCLES = 48 * N_SHORT;
 
   // Name the control bits of the output vector, below done and code
-  localparam int STROBE      = 21;
-  localparam int ADD         = 20;
-  localparam int AUTOZERO    = 19;
-  localparam int INTEGRATE   = 18;
-  localparam int RESET1      = 17;
-  localparam int SAMPLE      = 16;
-  localparam int RELEASE     = 15;
-  localparam int TRANSFER2   = 14;
-  localparam int SAMPLE2     = 13;
-  localparam int RESET2      = 12;
-  localparam int PRECHARGE   = 11;
+  localparam int STROBE      = 22;
+  localparam int ADD         = 21;
+  localparam int AUTOZERO    = 20;
+  localparam int INTEGRATE   = 19;
+  localparam int RESET1      = 18;
+  localparam int SAMPLE      = 17;
+  localparam int RELEASE     = 16;
+  localparam int TRANSFER2   = 15;
+  localparam int SAMPLE2     = 14;
+  localparam int RESET2      = 13;
+  localparam int PRECHARGE_A = 12;
+  localparam int PRECHARGE_B = 11;
   localparam int DISCHARGE_A = 10;
   localparam int DISCHARGE_B = 9;
   localparam int EXTEND_A    = 8;
@@ -34,6 +35,10 @@ module controller_tb;
   localparam int VG_UNIT_B   = 2;
   localparam int VG_REST_A   = 1;
   localparam int VG_REST_B   = 0;
+  localparam int CONTROLS    = 23;
+
+  // Count the clocks of the park after reset
+  localparam int PARK_CLOCKS = 40 * 32;
 
   // Name the bit patterns of a conversion
   localparam int ALTERNATE = 0;  // 0101
@@ -48,35 +53,35 @@ module controller_tb;
   logic        rst_n;
   logic        rst_full_n;
   logic        bs;
-  logic [44:0] out_short;
-  logic [44:0] out_full;
+  logic [45:0] out_short;
+  logic [45:0] out_full;
 
   himtherm_cosim #(.N_CONV(N_SHORT)) short_dut (
     .in_vec({clk, rst_n, bs}),
-    .out_high(out_short[44:32]),
+    .out_high(out_short[45:32]),
     .out_low(out_short[31:0])
   );
 
   himtherm_cosim #(.N_CONV(N_FULL)) full_dut (
     .in_vec({clk, rst_full_n, 1'b1}),
-    .out_high(out_full[44:32]),
+    .out_high(out_full[45:32]),
     .out_low(out_full[31:0])
   );
 
-  wire [21:0] code    = out_short[44:23];
-  wire        done    = out_short[22];
+  wire [21:0] code    = out_short[45:24];
+  wire        done    = out_short[23];
   // Undo the wrapper's inversion of the outputs that are high in reset
-  localparam logic [21:0] PARKED = (22'b1 << AUTOZERO) | (22'b1 << RESET1) | (22'b1 << RELEASE) |
-                                   (22'b1 << SAMPLE2) | (22'b1 << RESET2) |
-                                   (22'b1 << DISCHARGE_A) | (22'b1 << DISCHARGE_B) |
-                                   (22'b1 << EXTEND_A) | (22'b1 << EXTEND_B) |
-                                   (22'b1 << GROUND_A) | (22'b1 << GROUND_B);
-  wire [21:0] control = out_short[21:0] ^ PARKED;
+  localparam logic [22:0] PARKED = (23'b1 << AUTOZERO) | (23'b1 << RESET1) | (23'b1 << RELEASE) |
+                                   (23'b1 << SAMPLE2) | (23'b1 << RESET2) |
+                                   (23'b1 << DISCHARGE_A) | (23'b1 << DISCHARGE_B) |
+                                   (23'b1 << EXTEND_A) | (23'b1 << EXTEND_B) |
+                                   (23'b1 << GROUND_A) | (23'b1 << GROUND_B);
+  wire [22:0] control = out_short[22:0] ^ PARKED;
 
   always #(HALF) clk = ~clk;
 
   int    failures = 0;
-  string names [22];
+  string names [CONTROLS];
 
   initial begin
     names[STROBE]      = "strobe";
@@ -89,7 +94,8 @@ module controller_tb;
     names[TRANSFER2]   = "transfer2";
     names[SAMPLE2]     = "sample2";
     names[RESET2]      = "reset2";
-    names[PRECHARGE]   = "precharge";
+    names[PRECHARGE_A] = "precharge_a";
+    names[PRECHARGE_B] = "precharge_b";
     names[DISCHARGE_A] = "discharge_a";
     names[DISCHARGE_B] = "discharge_b";
     names[EXTEND_A]    = "extend_a";
@@ -115,10 +121,10 @@ module controller_tb;
   // Compute the expected control outputs in a half-clock slot of a cycle
   // The slot h covers h/2 to (h+1)/2 clock periods. The windows that run past 40.0 and the
   // roles before 1.0 belong to the previous cycle.
-  function automatic logic [21:0] expected_control(
+  function automatic logic [22:0] expected_control(
       input int h, input logic first, input logic vbe, input logic long_b,
       input logic previous, input logic previous_vbe, input logic previous_long_b);
-    logic [21:0] e;
+    logic [22:0] e;
     logic long_a, previous_a, previous_b;
     long_a     = ~long_b;
     previous_a = previous & ~previous_long_b;
@@ -134,7 +140,8 @@ module controller_tb;
     e[TRANSFER2]   = h >= 2 && h <= 21;
     e[SAMPLE2]     = h >= 23 && h <= 78;
     e[RESET2]      = first && h >= 1 && h <= 20;
-    e[PRECHARGE]   = h == 2;
+    e[PRECHARGE_A] = long_a ? h == 2 : h == 64;
+    e[PRECHARGE_B] = long_b ? h == 2 : h == 64;
     e[DISCHARGE_A] = long_a ? (h >= 4 && h <= 67) : (h == 66 || h == 67);
     e[DISCHARGE_B] = long_b ? (h >= 4 && h <= 67) : (h == 66 || h == 67);
     e[EXTEND_A]    = h >= 2 ? long_a : previous_a;
@@ -226,9 +233,9 @@ module controller_tb;
   // Every output pulse lasts at least half a clock. A pair is never high together, and each
   // rises at least half a clock after the other fell. The T-switches open at 0.5 on the same
   // edge that starts auto-zero, so that order is checked at their rising edge alone.
-  bit  partners [22][22];
-  real last_rise [22];
-  real last_fall [22];
+  bit  partners [CONTROLS][CONTROLS];
+  real last_rise [CONTROLS];
+  real last_fall [CONTROLS];
   bit  monitor_on = 0;
 
   task automatic pair(input int a, input int b);
@@ -241,11 +248,13 @@ module controller_tb;
   endtask
 
   initial begin
-    pair(PRECHARGE, DISCHARGE_A);
-    pair(PRECHARGE, DISCHARGE_B);
-    pair(PRECHARGE, JOIN);
-    pair(PRECHARGE, GROUND_A);
-    pair(PRECHARGE, GROUND_B);
+    pair(PRECHARGE_A, DISCHARGE_A);
+    pair(PRECHARGE_B, DISCHARGE_B);
+    pair(PRECHARGE_A, PRECHARGE_B);
+    pair(PRECHARGE_A, JOIN);
+    pair(PRECHARGE_B, JOIN);
+    pair(PRECHARGE_A, GROUND_A);
+    pair(PRECHARGE_B, GROUND_B);
     pair(DISCHARGE_A, JOIN);
     pair(DISCHARGE_B, JOIN);
     pair(DISCHARGE_A, GROUND_A);
@@ -265,22 +274,22 @@ module controller_tb;
   end
 
   task automatic clear_monitor();
-    for (int i = 0; i < 22; i++) begin
+    for (int i = 0; i < CONTROLS; i++) begin
       last_rise[i] = -1.0e9;
       last_fall[i] = -1.0e9;
     end
   endtask
 
   int  overlap_checks = 0;
-  logic [21:0] control_before = '0;
+  logic [22:0] control_before = '0;
 
   always @(control) begin
     if (monitor_on && rst_n === 1'b1) begin
-      for (int i = 0; i < 22; i++) begin
+      for (int i = 0; i < CONTROLS; i++) begin
         if (control[i] === 1'b1 && control_before[i] !== 1'b1) begin
           if ($realtime - last_fall[i] < HALF - 0.001)
             fail($sformatf("%s low for only %0.1f ns", names[i], $realtime - last_fall[i]));
-          for (int j = 0; j < 22; j++) begin
+          for (int j = 0; j < CONTROLS; j++) begin
             if (partners[i][j]) begin
               overlap_checks++;
               if (control[j] !== 1'b0)
@@ -323,7 +332,7 @@ module controller_tb;
     int  cycles;
     int  mismatches;
     int  ones;
-    logic [21:0] expected;
+    logic [22:0] expected;
     logic [21:0] held_code;
     logic last_long_b [2];
     logic seen_type [2];
@@ -361,7 +370,7 @@ module controller_tb;
         slot_checks++;
         if (control !== expected) begin
           mismatches++;
-          for (int i = 0; i < 22; i++)
+          for (int i = 0; i < CONTROLS; i++)
             if (control[i] !== expected[i])
               fail($sformatf("conversion %0d cycle %0d at %0.1f: %s is %b, expected %b",
                              k, c, h / 2.0, names[i], control[i], expected[i]));
@@ -454,7 +463,7 @@ module controller_tb;
   // Auto-zero, both resets, the Cs2 plates to vcm and the tops, emitters and extensions to vss
   // are on, which the wrapper sends as all zeros.
   task automatic check_reset_outputs(input string when);
-    if (^out_short === 1'bx || ^out_full[21:0] === 1'bx)
+    if (^out_short === 1'bx || ^out_full[22:0] === 1'bx)
       fail($sformatf("%s: unknown output %b", when, out_short));
     else if (out_short !== '0 || control !== PARKED)
       fail($sformatf("%s: outputs %b, expected the parked state", when, out_short));
@@ -462,26 +471,39 @@ module controller_tb;
       $display("  %s: every output known, analog parked", when);
   endtask
 
+  // Wait out the park after reset, checking that the analog stays parked
+  // Cycle 0 opens at the rising edge after PARK_CLOCKS edges of the park.
+  task automatic wait_park();
+    real release_time;
+    release_time = $realtime;
+    repeat (PARK_CLOCKS) @(posedge clk);
+    #(HALF / 2);
+    check_reset_outputs("at the last clock of the park");
+    @(posedge clk);
+    $display("  park of %0d clocks, %0.1f us from release", PARK_CLOCKS,
+             ($realtime - release_time) / 1000.0);
+  endtask
+
   // Check the full-length conversion of ones
   // Every bit but the forced first one is 1, so the code is N (N - 1) / 2.
   real full_start;
   bit  full_checked = 0;
 
-  always @(posedge out_full[22]) begin
+  always @(posedge out_full[23]) begin
     int expected;
     expected = N_FULL * (N_FULL - 1) / 2;
     if ($realtime - full_start != N_FULL * CYCLE)
       fail($sformatf("N_CONV = %0d: done after %0.1f ns", N_FULL, $realtime - full_start));
-    if (out_full[44:23] !== 22'(expected))
-      fail($sformatf("N_CONV = %0d: code %0d, expected %0d", N_FULL, out_full[44:23], expected));
+    if (out_full[45:24] !== 22'(expected))
+      fail($sformatf("N_CONV = %0d: code %0d, expected %0d", N_FULL, out_full[45:24], expected));
     else
       $display("  N_CONV = %0d, all ones: code %0d (22 bits hold up to %0d)", N_FULL,
-               out_full[44:23], (1 << 22) - 1);
+               out_full[45:24], (1 << 22) - 1);
     #(CYCLE - HALF / 2);
-    if (out_full[22] !== 1'b1)
+    if (out_full[23] !== 1'b1)
       fail("N_CONV = 2500: done shorter than a cycle");
     #(HALF);
-    if (out_full[22] !== 1'b0)
+    if (out_full[23] !== 1'b0)
       fail("N_CONV = 2500: done longer than a cycle");
     full_checked = 1;
   end
@@ -511,7 +533,7 @@ module controller_tb;
     prepare(7, 1'b1);
     rst_n = 1'b1;
     rst_full_n = 1'b1;
-    @(posedge clk);
+    wait_park();
     segment_start = $realtime;
     full_start = $realtime;
     monitor_on = 1;
@@ -536,7 +558,7 @@ module controller_tb;
     #(10);
     rst_n = 1'b1;
     clear_monitor();
-    @(posedge clk);
+    wait_park();
     segment_start = $realtime;
     $display("segment 2: 0101, then 36 random conversions");
     run_segment(37, -1, 0, 1'b0);
@@ -545,7 +567,7 @@ module controller_tb;
     #(CYCLE);
     if (!full_checked)
       fail("the N_CONV = 2500 conversion did not finish");
-    $display("%0d slot comparisons of 22 outputs, %0d discharge window checks,",
+    $display("%0d slot comparisons of 23 outputs, %0d discharge window checks,",
              slot_checks, window_checks);
     $display("%0d role checks, %0d non-overlap checks, %0d forced first bits", role_checks,
              overlap_checks, forced_checks);
