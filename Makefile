@@ -3,9 +3,9 @@
 SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 
-.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout
+.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair
 
-all: cosim logic
+all: cosim logic layout
 
 # ---- controller (rtl) ----
 # Targets: cosim (the d_cosim libraries the decks load) and logic (the controller's testbench).

@@ -126,3 +126,109 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
        holds until the next result, and done is asserted for the first cycle of the next
        conversion.
      - The controller testbench runs two different conversions back to back and reads code late.
+   * - R14
+     - The T-switch's grounded middle node and its channels take about 2.2 fC from the joined
+       tops. The loss follows V_m, not ΔVBE, so it is 3.7% of the ΔVBE packet at -40 °C and 1.4%
+       at 105 °C, which the 25 °C trim does not remove, and function_corners missed at ss_cold.
+     - serious
+     - The join is one transmission gate straight between the tops, with no middle node, and a
+       half-size dummy of each device sits on each top on the opposite phase.
+     - Row packet_loss (packet testbench, every corner, -40 to 105 °C) and function_corners.
+   * - R15
+     - The join does not settle at ss, 1.08 V, 60 to 105 °C, where the joined level is 0.40 to
+       0.55 V and the lv PMOS with its well on vdd is about 590 kΩ. The tops were left up to 36 mV
+       apart after the transfer.
+     - serious
+     - The join's lv NMOS, gated from vdrv, carries the join when hot and its lv PMOS, with its
+       well on vdrv, when cold. At 2 µm each the gate is about 55 kΩ at ss, 1.08 V, 60 to 85 °C.
+     - Row packet_gap (packet testbench, every corner, -40 to 105 °C, so ss at 1.08 V and 60, 85
+       and 105 °C).
+   * - R16
+     - The join's gate-edge charge follows vdd. The charge into the long cell's pieces rose by 0.12
+       to 0.22 fC from 1.08 to 1.32 V, 1.7 to 2.0 °C/V.
+     - serious
+     - The join and its dummies are driven from vdrv, which does not follow vdd, and the dummies
+       take back the edge and channel charge.
+     - Row packet_supply_dvbe (packet testbench, change of the ΔVBE packet from 1.08 to 1.32 V).
+   * - R17
+     - Integrator 1's dummies push thin-oxide gate current into the floating output plate (257 pA
+       at ff, 1.32 V, 105 °C), and the switch charge released at 34.5 and 40.0 follows vdd.
+     - serious
+     - Integrator 1's switches are driven from vdrv, and its dummies are rearranged (see the
+       design notes).
+     - Rows packet_offset and packet_supply_offset (packet testbench).
+   * - R18
+     - With the trim on the reference term a temperature-flat charge of 1 fC leaves +4.4 °C at
+       105 °C and -2.8 °C at -40 °C after trim, so the ±2.5 °C row allows only about 0.57 fC of
+       per-cycle charge error in all.
+     - serious
+     - Charge errors are budgeted in fC (architecture, "Charge errors"). The packet testbench
+       measures each packet type's charge, from which the model will fix A and B and state the
+       trim supply.
+     - The packet rows now. Rows inaccuracy and pss are pending until the model exists.
+   * - R19
+     - The agreement testbench read each measure without clearing it, so a failed measure printed
+       the previous cycle's value.
+     - moderate
+     - Every measure is cleared before it is read, and a missing one stops the run with an error.
+     - The agreement testbench itself. Its known-answer test is part of the pending
+       measurement_tests item.
+   * - R20
+     - The 40 pF vcm reservoir is about 27,000 µm² of MIM, because the vcm follower is about
+       100 kΩ.
+     - moderate
+     - See the design notes for the vcm follower and reservoir.
+     - The settling_error figure of the ota1 testbench.
+   * - R21
+     - The emitter lift reverses the npn13G2's base-emitter junction by up to vdd when a VBE
+       packet grounds the top.
+     - moderate
+     - The lift pulls the emitter to vdrv, so the reverse voltage is vdrv (at most 0.98 V) at
+       every supply, against the model's vbe_max of 1.6 V.
+     - The datasheet's limits table (2.1 pA at 0.96 V and 2.8 pA at 1.32 V at ff, bcs, 105 °C,
+       from a single-device operating point).
+   * - R22
+     - The 64-cycle conversion at tt gave code 1090 at 1.2 V and 1102 at 1.32 V, about 25 °C/V,
+       while μ from the held tops moved only from 0.53307 to 0.53337.
+     - serious
+     - The driver rail: the gate edges, the dummies' gate current and the precharge level that
+       reach VG, the tops and the floating plates no longer follow vdd.
+     - The recorded run `make supply-pair` (conversion at 1.08 and 1.32 V at tt) and the packet
+       testbench's supply rows.
+   * - R23
+     - The conversion at tt and 1.08 V stopped with "timestep too small" in cell A's npn13G2 when
+       the VBE packet's ground switch released a grounded top under an emitter lifted to vdd.
+     - serious
+     - The lift sits on vdrv, so the junction is reversed by about 0.96 V instead of vdd.
+     - Row function_supply (conversion testbench at 1.08 and 1.32 V at every corner).
+   * - R24
+     - The rail has a window of about 50 mV at ss_cold. Integrator 1's NMOS switches pass vcm
+       (0.442 V there), and with 0.95 V of gate drive the integration loop's phase margin falls
+       to 63° at vcm + 40 mV.
+     - serious
+     - vcm at ss_cold is moved down, and vdrv comes from a reference with a stated tolerance
+       and drift.
+     - The ota1 testbench with its switch gates at the rail's lowest level, and the rail's
+       level rows.
+   * - R25
+     - The held ΔVBE follows the precharge level through the floating extension plate, about
+       0.65 °C/V with the precharge on vdd.
+     - serious
+     - The tops are precharged from vpre, a regulated level below vdrv.
+     - The rail's rejection rows and the packet testbench's supply rows.
+   * - R26
+     - A PMOS gated high at vdrv does not turn off where its source is above vdrv. The join's
+       PMOS leaked 5.9 µA at ff, 1.32 V, 105 °C with the tops precharged to vdd.
+     - moderate
+     - The tops are precharged to vpre, about 70 mV below vdrv. That still leaves an lv PMOS
+       leaking about 0.3 nA at ff, 105 °C, so the short cell is precharged at clock 32 instead of
+       1 and never waits at vpre beside the discharging long top.
+     - The short_sag_mv figure of the frontend testbench at ff_hot and row dvbe at 105 °C.
+   * - R27
+     - The front-end's drivers draw about 40 fC from the rail at clock 34.0, an NMOS follower
+       cannot make 0.95 V from 1.08 V, and the rail's decoupling takes tens of µs to charge while
+       cycle 0 started at the first clock after reset.
+     - moderate
+     - The rail has a PMOS pass device and its own decoupling, and the controller holds the park
+       for 32 cycles (128 µs) after rst_n rises.
+     - The rail's kick and start-up rows, and the controller testbench, which checks the park.

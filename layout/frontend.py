@@ -13,7 +13,7 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/frontend.gds"
 
 # device sizes (um)
 PIECE = 6.615
-EXTENSION_LENGTH = 12.7
+EXTENSION_LENGTH = 13.8
 EXTENSION_SWITCH = dict(w=1.0, l=0.45)
 GROUND_SWITCH = dict(w=1.0, l=0.45)
 DISCHARGE = dict(w=4.0, l=0.13, ng=2)

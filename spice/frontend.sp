@@ -22,8 +22,8 @@ xc_rest13 top bottom_rest cap_cmim w=6.615u l=6.615u
 xc_rest14 top bottom_rest cap_cmim w=6.615u l=6.615u
 
 * extension piece
-* 12.7 um long (1.91 unit pieces): centres the ΔVBE error at tt, -1.17% at -40 C, +1.20% at 105 C
-xc_extension top bottom_extension cap_cmim w=6.615u l=12.7u
+* 13.8 um long (2.08 unit pieces): centres the extracted ΔVBE error at tt between -40 and 105 C
+xc_extension top bottom_extension cap_cmim w=6.615u l=13.8u
 * hv: its off leakage reaches the floating plate, and so the short top, in full. 1 um holds the
 * plate above -0.3 V while the long discharge starts at ff_hot.
 xm_extension bottom_extension extend vss vss sg13_hv_nmos w=1u l=0.45u ng=1
