@@ -46,6 +46,12 @@ build/logic/controller_tb.vvp: tests/logic/controller_tb.sv $(RTL)
 typical: cosim
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
 
+# The supply pair: the 64-cycle conversion at tt, 1.08 and 1.32 V, whose codes must lie within one
+# step of each other. Too long for CI, so its result is recorded in doc/design_notes.md.
+supply-pair: cosim layout
+	mkdir -p build
+	signoff sim $(CONFIG) conversion --corner tt --samples 0 --at vdd=1.08,1.32 2>&1 | tee build/supply_pair.log
+
 # ---- front-end layout ----
 # Targets: layout (build/gds/frontend.gds), layout-png (doc/frontend_layout.png) and lvs-klayout
 # (the kit's own KLayout LVS, next to signoff's Magic and netgen).
@@ -58,11 +64,16 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/frontend_png.py
 
+# The kit's deck reads CDL element forms, so the X instances of the kit's devices are renamed
+# to M, C and Q in a copy of the netlist.
 lvs-klayout: layout
 	rm -rf build/lvs_klayout
 	mkdir -p build/lvs_klayout
-	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/frontend.gds --netlist=spice/frontend.sp \
-		--topcell=frontend --run_dir=build/lvs_klayout --run_mode=deep
+	sed -E 's/^x(m_[a-z0-9_]+ )/M\1/; s/^x(c_[a-z0-9_]+ )/C\1/; s/^x(q_[a-z0-9_]+ )/Q\1/' \
+		spice/frontend.sp > build/lvs_klayout/frontend.cdl
+	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/frontend.gds \
+		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
+		--run_mode=deep
 
 test: all
 	signoff run $(CONFIG)
