@@ -1,0 +1,329 @@
+* Driver rail testbench
+
+* supply, rail current meter and bias
+vsupply vdd 0 {vdd}
+vrail_meter vdd vdd_rail 0
+ibias ibias 0 1u
+rbias ibias 0 100meg
+xbias vdd 0 ibias nbias1 nbias2 vcm bias
+
+* static gate levels
+rhigh_level high vdd 100
+rlow_level low 0 100
+
+* device under test
+xrail vdd_rail 0 ibias vdrv vpre driver_rail
+
+* idle switch drivers on vdrv
+* 30 cells with their inputs parked, for the leakage that the converter's drivers draw.
+xidle_inv1 idle_inv1 low vdrv 0 sg13g2_inv_1
+xidle_inv2 idle_inv2 low vdrv 0 sg13g2_inv_1
+xidle_inv3 idle_inv3 low vdrv 0 sg13g2_inv_1
+xidle_inv4 idle_inv4 low vdrv 0 sg13g2_inv_1
+xidle_inv5 idle_inv5 low vdrv 0 sg13g2_inv_1
+xidle_inv6 idle_inv6 low vdrv 0 sg13g2_inv_1
+xidle_inv7 idle_inv7 low vdrv 0 sg13g2_inv_1
+xidle_inv8 idle_inv8 low vdrv 0 sg13g2_inv_1
+xidle_inv9 idle_inv9 low vdrv 0 sg13g2_inv_1
+xidle_inv10 idle_inv10 low vdrv 0 sg13g2_inv_1
+xidle_inv11 idle_inv11 low vdrv 0 sg13g2_inv_1
+xidle_inv12 idle_inv12 low vdrv 0 sg13g2_inv_1
+xidle_inv13 idle_inv13 low vdrv 0 sg13g2_inv_1
+xidle_inv14 idle_inv14 low vdrv 0 sg13g2_inv_1
+xidle_inv15 idle_inv15 low vdrv 0 sg13g2_inv_1
+xidle_buf1 idle_buf1 high vdrv 0 sg13g2_buf_1
+xidle_buf2 idle_buf2 high vdrv 0 sg13g2_buf_1
+xidle_buf3 idle_buf3 high vdrv 0 sg13g2_buf_1
+xidle_buf4 idle_buf4 high vdrv 0 sg13g2_buf_1
+xidle_buf5 idle_buf5 high vdrv 0 sg13g2_buf_1
+xidle_buf6 idle_buf6 high vdrv 0 sg13g2_buf_1
+xidle_buf7 idle_buf7 high vdrv 0 sg13g2_buf_1
+xidle_buf8 idle_buf8 high vdrv 0 sg13g2_buf_1
+xidle_buf9 idle_buf9 high vdrv 0 sg13g2_buf_1
+xidle_buf10 idle_buf10 high vdrv 0 sg13g2_buf_1
+xidle_buf11 idle_buf11 high vdrv 0 sg13g2_buf_1
+xidle_buf12 idle_buf12 high vdrv 0 sg13g2_buf_1
+xidle_buf13 idle_buf13 high vdrv 0 sg13g2_buf_1
+xidle_buf14 idle_buf14 high vdrv 0 sg13g2_buf_1
+xidle_buf15 idle_buf15 high vdrv 0 sg13g2_buf_1
+
+* driver kick
+* Four inverters switch 6 fF each at 3.4 us of every cycle, about 40 fC from vdrv.
+vkick_meter vdrv vdrv_kick 0
+vkick kick_source 0 pulse({vdd} 0 3400n 0.1n 0.1n 400n 4u)
+rkick kick_source kick_in 1k
+xkick1 kick_out1 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load1 kick_out1 0 cap_cmim w=2u l=2u
+xkick2 kick_out2 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load2 kick_out2 0 cap_cmim w=2u l=2u
+xkick3 kick_out3 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load3 kick_out3 0 cap_cmim w=2u l=2u
+xkick4 kick_out4 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load4 kick_out4 0 cap_cmim w=2u l=2u
+
+* precharge of two 1 pF tops
+* Stacked PMOS switches as in the front-end, gated from a cell on vdrv. The tops are pulled
+* to 0.4 V between precharges, so each precharge draws about 1 pC from vpre.
+vprecharge_meter vpre vpre_switch 0
+vprecharge precharge_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 100n 4u)
+rprecharge precharge_source precharge 1k
+xprecharge_driver precharge_n precharge vdrv 0 sg13g2_inv_1
+xupper_a middle_a precharge_n vpre_switch vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlower_a top_a precharge_n middle_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsink_a middle_a precharge_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtop_a top_a 0 cap_cmim w=25.82u l=25.82u
+xupper_b middle_b precharge_n vpre_switch vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlower_b top_b precharge_n middle_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsink_b middle_b precharge_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtop_b top_b 0 cap_cmim w=25.82u l=25.82u
+* wiring estimate
+cw_top_a top_a 0 5f
+* wiring estimate
+cw_top_b top_b 0 5f
+vdischarge discharge_source 0 pulse(0 {vdd} 1000n 0.1n 0.1n 2000n 4u)
+rdischarge discharge_source discharge 1k
+vlevel level_source 0 0.4
+rlevel level_source level 1k
+xdischarge_a top_a discharge level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdischarge_b top_b discharge level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* loop-gain copy
+* The same circuit with its three loops open at their ports, for double injection (Tian).
+* Each break is active in two ac runs: voltage injection (run = 0), then current (run = 1).
+xloop vdd 0 ibias loop_vdrv loop_vpre loop_ref_out loop_ref_gate loop_feedback loop_feedback_in
++ loop_pre_feedback loop_pre_in rail_circuit
+vt_ref loop_ref_gate loop_ref_out dc 0 ac {(1-run)*open_ref}
+it_ref 0 loop_ref_out dc 0 ac {run*open_ref}
+vt_drv loop_feedback_in loop_feedback dc 0 ac {(1-run)*open_drv}
+it_drv 0 loop_feedback dc 0 ac {run*open_drv}
+vt_pre loop_pre_in loop_pre_feedback dc 0 ac {(1-run)*open_pre}
+it_pre 0 loop_pre_feedback dc 0 ac {run*open_pre}
+
+* start-up copy
+* vdd rises from 0 in 10 us. Its bias current comes from an NMOS mirror, which cannot pull
+* ibias below ground while the supply is still low.
+vramp ramp 0 pwl(0 0 10u {vdd})
+isink_reference 0 sink_gate 1u
+xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsink start_ibias sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xstart_bias ramp 0 start_ibias start_nbias1 start_nbias2 start_vcm bias
+xstart ramp 0 start_ibias start_vdrv start_vpre driver_rail
+
+* operating-point guesses
+* Without them the operating point can fail at ss_cold and silently fall back to a transient one.
+.nodeset v(vdrv)=0.965 v(vpre)=0.895 v(xrail.xcircuit.vref)=0.62 v(xrail.feedback)=0.62
++ v(xrail.pre_feedback)=0.62 v(xrail.ref_gate)={vdd-0.4} v(xrail.xcircuit.node_a)=0.65
++ v(xrail.xcircuit.node_b)=0.65 v(xrail.xcircuit.node_q)=0.6 v(xrail.xcircuit.ref_load)={vdd-0.4}
++ v(xrail.xcircuit.drv_gate)={vdd-0.35} v(xrail.xcircuit.pre_gate)={vdd-0.35}
++ v(xrail.xcircuit.drv_load)={vdd-0.35} v(xrail.xcircuit.pre_load)={vdd-0.35} v(xrail.xcircuit.start)={vdd}
+.nodeset v(loop_vdrv)=0.965 v(loop_vpre)=0.895 v(xloop.vref)=0.62 v(loop_feedback)=0.62
++ v(loop_feedback_in)=0.62 v(loop_pre_feedback)=0.62 v(loop_pre_in)=0.62
++ v(loop_ref_gate)={vdd-0.4} v(loop_ref_out)={vdd-0.4} v(xloop.node_a)=0.65 v(xloop.node_b)=0.65
++ v(xloop.node_q)=0.6 v(xloop.ref_load)={vdd-0.4} v(xloop.drv_gate)={vdd-0.35} v(xloop.pre_gate)={vdd-0.35}
++ v(xloop.drv_load)={vdd-0.35} v(xloop.pre_load)={vdd-0.35} v(xloop.start)={vdd}
+
+.param run=0 open_ref=0 open_drv=0 open_pre=0
+.param cycle=4u settle_cycles=75
+
+.control
+set noaskquit
+set num_threads=1
+set failed = 0
+
+* operating point at the corner's supply
+op
+let value = v(vdrv)
+set vdrv_dc = "$&value"
+let value = v(vpre)
+set vpre_dc = "$&value"
+let value = 1e6*i(vrail_meter)
+set idle_ua = "$&value"
+echo "driver_rail: operating point done"
+
+* dc rejection of vdd
+alter vsupply dc=1.08
+op
+let value = v(vdrv)
+set vdrv_low = "$&value"
+let value = v(vpre)
+set vpre_low = "$&value"
+alter vsupply dc=1.32
+op
+let value = v(vdrv)
+set vdrv_high = "$&value"
+let value = v(vpre)
+set vpre_high = "$&value"
+alter vsupply dc={vdd}
+let value = 20*log10(0.24/abs($vdrv_high - $vdrv_low))
+set vdrv_psrr = "$&value"
+let value = 20*log10(0.24/abs($vpre_high - $vpre_low))
+set vpre_psrr = "$&value"
+echo "driver_rail: supply pair done"
+
+* loop gains, one break at a time
+alterparam open_ref=1
+alterparam run=0
+reset
+ac dec 20 1 100meg
+set plot_ref_v = "$curplot"
+alterparam run=1
+reset
+ac dec 20 1 100meg
+set plot_ref_i = "$curplot"
+alterparam open_ref=0
+alterparam open_drv=1
+alterparam run=0
+reset
+ac dec 20 1 100meg
+set plot_drv_v = "$curplot"
+alterparam run=1
+reset
+ac dec 20 1 100meg
+set plot_drv_i = "$curplot"
+alterparam open_drv=0
+alterparam open_pre=1
+alterparam run=0
+reset
+ac dec 20 1 100meg
+set plot_pre_v = "$curplot"
+alterparam run=1
+reset
+ac dec 20 1 100meg
+set plot_pre_i = "$curplot"
+setplot $plot_pre_i
+let tv = -{$plot_ref_v}.v(loop_ref_out)/({$plot_ref_v}.v(loop_ref_out)+1)
+let ti = ({$plot_ref_i}.i(vt_ref)+1)/(-{$plot_ref_i}.i(vt_ref))
+let loop_ref = (tv*ti-1)/(tv+ti+2)
+let tv = -{$plot_drv_v}.v(loop_feedback)/({$plot_drv_v}.v(loop_feedback)+1)
+let ti = ({$plot_drv_i}.i(vt_drv)+1)/(-{$plot_drv_i}.i(vt_drv))
+let loop_drv = (tv*ti-1)/(tv+ti+2)
+let tv = -{$plot_pre_v}.v(loop_pre_feedback)/({$plot_pre_v}.v(loop_pre_feedback)+1)
+let ti = ({$plot_pre_i}.i(vt_pre)+1)/(-{$plot_pre_i}.i(vt_pre))
+let loop_pre = (tv*ti-1)/(tv+ti+2)
+let ref_mag = mag(loop_ref)
+let drv_mag = mag(loop_drv)
+let pre_mag = mag(loop_pre)
+* Phase is taken continuous from the lowest frequency, where each loop gain is real and positive.
+let ref_phase = 180+180/pi*(cph(loop_ref)-cph(loop_ref)[0])
+let drv_phase = 180+180/pi*(cph(loop_drv)-cph(loop_drv)[0])
+let pre_phase = 180+180/pi*(cph(loop_pre)-cph(loop_pre)[0])
+let ref_dc = real(loop_ref)[0]
+let drv_dc = real(loop_drv)[0]
+let pre_dc = real(loop_pre)[0]
+let ref_cross = -1
+let drv_cross = -1
+let pre_cross = -1
+meas ac ref_cross when ref_mag=1 fall=1
+meas ac drv_cross when drv_mag=1 fall=1
+meas ac pre_cross when pre_mag=1 fall=1
+if ref_cross < 0 | drv_cross < 0 | pre_cross < 0
+  echo "error: a loop gain never crosses unity"
+  set failed = 1
+end
+if ref_dc < 1 | drv_dc < 1 | pre_dc < 1
+  echo "error: a loop is not negative feedback at low frequency"
+  set failed = 1
+end
+let pm_ref = -999
+let pm_drv = -999
+let pm_pre = -999
+meas ac pm_ref find ref_phase at=ref_cross
+meas ac pm_drv find drv_phase at=drv_cross
+meas ac pm_pre find pre_phase at=pre_cross
+if pm_ref < -900 | pm_drv < -900 | pm_pre < -900
+  echo "error: a phase margin measure failed"
+  set failed = 1
+end
+let pm = min(pm_ref, min(pm_drv, pm_pre))
+let ref_cross_khz = ref_cross/1e3
+let drv_cross_khz = drv_cross/1e3
+let pre_cross_khz = pre_cross/1e3
+set pm_all = "$&pm"
+set pm_ref = "$&pm_ref"
+set pm_drv = "$&pm_drv"
+set pm_pre = "$&pm_pre"
+set ref_cross_khz = "$&ref_cross_khz"
+set drv_cross_khz = "$&drv_cross_khz"
+set pre_cross_khz = "$&pre_cross_khz"
+echo "driver_rail: loop gains done"
+
+* precharge cycles, kick and start-up
+save v(vdrv) v(vpre) v(start_vdrv) v(start_vpre) i(vrail_meter) i(vkick_meter) i(vprecharge_meter)
+tran 1n 300u 0 20n
+let last = 74*4e-6
+let before = -1
+let after = -1
+let next = -1
+let vdrv_op = -1
+let kick_before = -1
+let kick_low = -1
+let kick_q = -1
+let precharge_q = -1
+let rail_q = -1
+meas tran before find v(vpre) at={74*4u+99n}
+meas tran after find v(vpre) at={74*4u+200n}
+meas tran next find v(vpre) at={75*4u-1n}
+meas tran vdrv_op find v(vdrv) at={74*4u+99n}
+meas tran kick_before find v(vdrv) at={74*4u+3399n}
+meas tran kick_low min v(vdrv) from={74*4u+3399n} to={74*4u+3600n}
+meas tran kick_q integ i(vkick_meter) from={74*4u+3399n} to={74*4u+3700n}
+meas tran precharge_q integ i(vprecharge_meter) from={74*4u+90n} to={74*4u+300n}
+meas tran rail_q integ i(vrail_meter) from={74*4u} to={75*4u}
+if before < 0 | after < 0 | next < 0 | vdrv_op < 0 | kick_before < 0 | kick_low < 0 | kick_q < 0
+  echo "error: a cycle measure failed"
+  set failed = 1
+end
+if precharge_q < 0 | rail_q < 0
+  echo "error: a charge measure failed"
+  set failed = 1
+end
+let sag_mv = 1000*(before - after)
+let recovery_mv = 1000*(next - before)
+let gap_mv = 1000*(vdrv_op - before)
+let kick_mv = 1000*(kick_before - kick_low)
+let kick_fc = 1e15*kick_q
+let precharge_pc = 1e12*precharge_q
+let current_ua = 1e6*rail_q/4e-6
+echo "driver_rail: cycles done"
+
+* settling after the supply ramp
+* The last sample more than 1 mV from the final value, for each output.
+let final_drv = v(start_vdrv)[length(time)-1]
+let final_pre = v(start_vpre)[length(time)-1]
+let outside = (abs(v(start_vdrv)-final_drv) gt 1e-3) | (abs(v(start_vpre)-final_pre) gt 1e-3)
+let settle = vecmax(time*outside)
+let startup_us = 1e6*settle
+if settle > 290e-6
+  echo "driver_rail: the start-up copy has not settled within the run"
+end
+echo "driver_rail: start-up done"
+
+* report
+if $failed > 0
+  echo "error: driver_rail measures incomplete, no figures"
+  quit 1
+end
+echo "vdrv_v = $vdrv_dc"
+echo "vpre_idle_v = $vpre_dc"
+echo "vpre_v = $&before"
+echo "vpre_gap_mv = $&gap_mv"
+echo "vdrv_psrr_db = $vdrv_psrr"
+echo "vpre_psrr_db = $vpre_psrr"
+echo "pm_deg = $pm_all"
+echo "pm_reference_deg = $pm_ref"
+echo "pm_vdrv_deg = $pm_drv"
+echo "pm_vpre_deg = $pm_pre"
+echo "crossover_reference_khz = $ref_cross_khz"
+echo "crossover_vdrv_khz = $drv_cross_khz"
+echo "crossover_vpre_khz = $pre_cross_khz"
+echo "vdrv_kick_mv = $&kick_mv"
+echo "kick_charge_fc = $&kick_fc"
+echo "vpre_sag_mv = $&sag_mv"
+echo "vpre_recovery_mv = $&recovery_mv"
+echo "precharge_charge_pc = $&precharge_pc"
+echo "startup_us = $&startup_us"
+echo "current_ua = $&current_ua"
+echo "idle_current_ua = $idle_ua"
+.endc
+
+.end
