@@ -48,9 +48,9 @@ xidle_buf14 idle_buf14 high vdrv 0 sg13g2_buf_1
 xidle_buf15 idle_buf15 high vdrv 0 sg13g2_buf_1
 
 * driver kick
-* Four inverters switch 6 fF each at 3.4 us of every cycle, about 40 fC from vdrv.
+* Four inverters switch 6 fF each at clock 34.0, about 40 fC from vdrv.
 vkick_meter vdrv vdrv_kick 0
-vkick kick_source 0 pulse({vdd} 0 3400n 0.1n 0.1n 400n 4u)
+vkick kick_source 0 pulse({vdd} 0 3400n 0.1n 0.1n 400n {period})
 rkick kick_source kick_in 1k
 xkick1 kick_out1 kick_in vdrv_kick 0 sg13g2_inv_1
 xkick_load1 kick_out1 0 cap_cmim w=2u l=2u
@@ -61,31 +61,39 @@ xkick_load3 kick_out3 0 cap_cmim w=2u l=2u
 xkick4 kick_out4 kick_in vdrv_kick 0 sg13g2_inv_1
 xkick_load4 kick_out4 0 cap_cmim w=2u l=2u
 
-* precharge of two 1 pF tops
-* Stacked PMOS switches as in the front-end, gated from a cell on vdrv. The tops are pulled
-* to 0.4 V between precharges, so each precharge draws about 1 pC from vpre.
+* precharge of the two 1 pF tops
+* Stacked PMOS switches as in the front-end, gated from cells on vdrv. Top a is precharged at
+* clock 1.0 and top b at clock 32.0, 50 ns each, and both are pulled to 0.4 V (the lowest held
+* level) in between, so each precharge draws about 0.5 pC from vpre.
 vprecharge_meter vpre vpre_switch 0
-vprecharge precharge_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 100n 4u)
-rprecharge precharge_source precharge 1k
-xprecharge_driver precharge_n precharge vdrv 0 sg13g2_inv_1
-xupper_a middle_a precharge_n vpre_switch vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xlower_a top_a precharge_n middle_a vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsink_a middle_a precharge_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+vprecharge_a precharge_a_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 50n {period})
+rprecharge_a precharge_a_source precharge_a 1k
+xprecharge_driver_a precharge_a_n precharge_a vdrv 0 sg13g2_inv_1
+xupper_a middle_a precharge_a_n vpre_switch vdrv sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlower_a top_a precharge_a_n middle_a vdrv sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsink_a middle_a precharge_a_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xtop_a top_a 0 cap_cmim w=25.82u l=25.82u
-xupper_b middle_b precharge_n vpre_switch vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xlower_b top_b precharge_n middle_b vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xsink_b middle_b precharge_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+vprecharge_b precharge_b_source 0 pulse(0 {vdd} 3200n 0.1n 0.1n 50n {period})
+rprecharge_b precharge_b_source precharge_b 1k
+xprecharge_driver_b precharge_b_n precharge_b vdrv 0 sg13g2_inv_1
+xupper_b middle_b precharge_b_n vpre_switch vdrv sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlower_b top_b precharge_b_n middle_b vdrv sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsink_b middle_b precharge_b_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xtop_b top_b 0 cap_cmim w=25.82u l=25.82u
 * wiring estimate
 cw_top_a top_a 0 5f
 * wiring estimate
 cw_top_b top_b 0 5f
-vdischarge discharge_source 0 pulse(0 {vdd} 1000n 0.1n 0.1n 2000n 4u)
-rdischarge discharge_source discharge 1k
+
+* held level between precharges
 vlevel level_source 0 0.4
 rlevel level_source level 1k
-xdischarge_a top_a discharge level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdischarge_b top_b discharge level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vdischarge_a discharge_a_source 0 pulse(0 {vdd} 300n 0.1n 0.1n 2600n {period})
+rdischarge_a discharge_a_source discharge_a 1k
+xdischarge_a top_a discharge_a level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vdischarge_b discharge_b_source 0 pulse(0 {vdd} 3350n 0.1n 0.1n 2600n {period})
+rdischarge_b discharge_b_source discharge_b 1k
+xdischarge_b top_b discharge_b level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * loop-gain copy
 * The same circuit with its three loops open at their ports, for double injection (Tian).
@@ -109,21 +117,8 @@ xsink start_ibias sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd
 xstart_bias ramp 0 start_ibias start_nbias1 start_nbias2 start_vcm bias
 xstart ramp 0 start_ibias start_vdrv start_vpre driver_rail
 
-* operating-point guesses
-* Without them the operating point can fail at ss_cold and silently fall back to a transient one.
-.nodeset v(vdrv)=0.965 v(vpre)=0.895 v(xrail.xcircuit.vref)=0.62 v(xrail.feedback)=0.62
-+ v(xrail.pre_feedback)=0.62 v(xrail.ref_gate)={vdd-0.4} v(xrail.xcircuit.node_a)=0.65
-+ v(xrail.xcircuit.node_b)=0.65 v(xrail.xcircuit.node_q)=0.6 v(xrail.xcircuit.ref_load)={vdd-0.4}
-+ v(xrail.xcircuit.drv_gate)={vdd-0.35} v(xrail.xcircuit.pre_gate)={vdd-0.35}
-+ v(xrail.xcircuit.drv_load)={vdd-0.35} v(xrail.xcircuit.pre_load)={vdd-0.35} v(xrail.xcircuit.start)={vdd}
-.nodeset v(loop_vdrv)=0.965 v(loop_vpre)=0.895 v(xloop.vref)=0.62 v(loop_feedback)=0.62
-+ v(loop_feedback_in)=0.62 v(loop_pre_feedback)=0.62 v(loop_pre_in)=0.62
-+ v(loop_ref_gate)={vdd-0.4} v(loop_ref_out)={vdd-0.4} v(xloop.node_a)=0.65 v(xloop.node_b)=0.65
-+ v(xloop.node_q)=0.6 v(xloop.ref_load)={vdd-0.4} v(xloop.drv_gate)={vdd-0.35} v(xloop.pre_gate)={vdd-0.35}
-+ v(xloop.drv_load)={vdd-0.35} v(xloop.pre_load)={vdd-0.35} v(xloop.start)={vdd}
-
 .param run=0 open_ref=0 open_drv=0 open_pre=0
-.param cycle=4u settle_cycles=75
+.param period=4u
 
 .control
 set noaskquit
@@ -247,53 +242,72 @@ set drv_cross_khz = "$&drv_cross_khz"
 set pre_cross_khz = "$&pre_cross_khz"
 echo "driver_rail: loop gains done"
 
-* precharge cycles, kick and start-up
-save v(vdrv) v(vpre) v(start_vdrv) v(start_vpre) i(vrail_meter) i(vkick_meter) i(vprecharge_meter)
-tran 1n 300u 0 20n
-let last = 74*4e-6
-let before = -1
-let after = -1
+* two precharge cycles, the second one measured
+save v(vdrv) v(vpre) i(vrail_meter) i(vkick_meter) i(vprecharge_meter)
+tran 1n 8u 0 5n
+let before_a = -1
+let after_a = -1
+let before_b = -1
+let after_b = -1
 let next = -1
-let vdrv_op = -1
 let kick_before = -1
 let kick_low = -1
 let kick_q = -1
 let precharge_q = -1
 let rail_q = -1
-meas tran before find v(vpre) at={74*4u+99n}
-meas tran after find v(vpre) at={74*4u+200n}
-meas tran next find v(vpre) at={75*4u-1n}
-meas tran vdrv_op find v(vdrv) at={74*4u+99n}
-meas tran kick_before find v(vdrv) at={74*4u+3399n}
-meas tran kick_low min v(vdrv) from={74*4u+3399n} to={74*4u+3600n}
-meas tran kick_q integ i(vkick_meter) from={74*4u+3399n} to={74*4u+3700n}
-meas tran precharge_q integ i(vprecharge_meter) from={74*4u+90n} to={74*4u+300n}
-meas tran rail_q integ i(vrail_meter) from={74*4u} to={75*4u}
-if before < 0 | after < 0 | next < 0 | vdrv_op < 0 | kick_before < 0 | kick_low < 0 | kick_q < 0
-  echo "error: a cycle measure failed"
+let vdrv_cycle = -1
+meas tran before_a find v(vpre) at=4099n
+meas tran after_a find v(vpre) at=4151n
+meas tran before_b find v(vpre) at=7199n
+meas tran after_b find v(vpre) at=7251n
+meas tran next find v(vpre) at=7999n
+meas tran vdrv_cycle find v(vdrv) at=4099n
+meas tran kick_before find v(vdrv) at=7399n
+meas tran kick_low min v(vdrv) from=7399n to=7600n
+meas tran kick_q integ i(vkick_meter) from=7399n to=7700n
+meas tran precharge_q integ i(vprecharge_meter) from=4000n to=8000n
+meas tran rail_q integ i(vrail_meter) from=4000n to=8000n
+if before_a < 0 | after_a < 0 | before_b < 0 | after_b < 0 | next < 0 | vdrv_cycle < 0
+  echo "error: a precharge measure failed"
   set failed = 1
 end
-if precharge_q < 0 | rail_q < 0
-  echo "error: a charge measure failed"
+if kick_before < 0 | kick_low < 0 | kick_q < 0 | precharge_q < 0 | rail_q < 0
+  echo "error: a kick or charge measure failed"
   set failed = 1
 end
-let sag_mv = 1000*(before - after)
-let recovery_mv = 1000*(next - before)
-let gap_mv = 1000*(vdrv_op - before)
+let sag_a_mv = 1000*(before_a - after_a)
+let sag_b_mv = 1000*(before_b - after_b)
+let sag_mv = max(sag_a_mv, sag_b_mv)
+let recovery_mv = 1000*(next - before_a)
+let gap_mv = 1000*(vdrv_cycle - before_a)
 let kick_mv = 1000*(kick_before - kick_low)
 let kick_fc = 1e15*kick_q
 let precharge_pc = 1e12*precharge_q
 let current_ua = 1e6*rail_q/4e-6
-echo "driver_rail: cycles done"
+set before_a = "$&before_a"
+set sag_mv = "$&sag_mv"
+set sag_a_mv = "$&sag_a_mv"
+set sag_b_mv = "$&sag_b_mv"
+set recovery_mv = "$&recovery_mv"
+set gap_mv = "$&gap_mv"
+set kick_mv = "$&kick_mv"
+set kick_fc = "$&kick_fc"
+set precharge_pc = "$&precharge_pc"
+set current_ua = "$&current_ua"
+echo "driver_rail: precharge cycles done"
 
-* settling after the supply ramp
-* The last sample more than 1 mV from the final value, for each output.
+* start-up from a vdd ramp
+* Stop the clocked loads first, so that their edges do not set the step of the long run.
+alterparam period=1
+reset
+save v(start_vdrv) v(start_vpre)
+tran 0.1u 150u 0 0.25u
 let final_drv = v(start_vdrv)[length(time)-1]
 let final_pre = v(start_vpre)[length(time)-1]
 let outside = (abs(v(start_vdrv)-final_drv) gt 1e-3) | (abs(v(start_vpre)-final_pre) gt 1e-3)
 let settle = vecmax(time*outside)
 let startup_us = 1e6*settle
-if settle > 290e-6
+if settle > 140e-6
   echo "driver_rail: the start-up copy has not settled within the run"
 end
 echo "driver_rail: start-up done"
@@ -305,8 +319,8 @@ if $failed > 0
 end
 echo "vdrv_v = $vdrv_dc"
 echo "vpre_idle_v = $vpre_dc"
-echo "vpre_v = $&before"
-echo "vpre_gap_mv = $&gap_mv"
+echo "vpre_v = $before_a"
+echo "vpre_gap_mv = $gap_mv"
 echo "vdrv_psrr_db = $vdrv_psrr"
 echo "vpre_psrr_db = $vpre_psrr"
 echo "pm_deg = $pm_all"
@@ -316,13 +330,15 @@ echo "pm_vpre_deg = $pm_pre"
 echo "crossover_reference_khz = $ref_cross_khz"
 echo "crossover_vdrv_khz = $drv_cross_khz"
 echo "crossover_vpre_khz = $pre_cross_khz"
-echo "vdrv_kick_mv = $&kick_mv"
-echo "kick_charge_fc = $&kick_fc"
-echo "vpre_sag_mv = $&sag_mv"
-echo "vpre_recovery_mv = $&recovery_mv"
-echo "precharge_charge_pc = $&precharge_pc"
+echo "vdrv_kick_mv = $kick_mv"
+echo "kick_charge_fc = $kick_fc"
+echo "vpre_sag_mv = $sag_mv"
+echo "vpre_sag_long_mv = $sag_a_mv"
+echo "vpre_sag_short_mv = $sag_b_mv"
+echo "vpre_recovery_mv = $recovery_mv"
+echo "precharge_charge_pc = $precharge_pc"
 echo "startup_us = $&startup_us"
-echo "current_ua = $&current_ua"
+echo "current_ua = $current_ua"
 echo "idle_current_ua = $idle_ua"
 .endc
 

@@ -111,12 +111,19 @@ xpre_boost_diode pre_boost pre_boost vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34
 xpre_boost_tail pre_tail pre_boost vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * decoupling, hv nmos in inversion
+* vdrv takes 12 devices (about 1.4 mV for 45 fC at tt) and vpre 7 (about 17 mV for each 0.5 pC precharge).
 xdrv_decouple1 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple2 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple3 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple4 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple5 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple6 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xdrv_decouple7 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xdrv_decouple8 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xdrv_decouple9 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xdrv_decouple10 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xdrv_decouple11 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xdrv_decouple12 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple1 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple2 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple3 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
@@ -124,9 +131,6 @@ xpre_decouple4 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p 
 xpre_decouple5 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple6 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple7 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple8 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple9 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple10 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 
 .ends rail_circuit
 
