@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair
 
@@ -75,10 +76,17 @@ lvs-klayout: layout
 		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
 		--run_mode=deep
 
+# Run every configuration in signoff/, then print the open items. A failed configuration still
+# lets the others run, and fails the target at the end.
 test: all
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build/cosim build/logic build/signoff build/gds build/lvs_klayout
