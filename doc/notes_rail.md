@@ -24,7 +24,7 @@ rail_circuit holds the whole rail with its three loops brought out as port pairs
 |---|---|---|
 | vdrv decoupling | 12 × sg13_hv_nmos 100/10 µm | 12,000 µm² |
 | vpre decoupling | 7 × sg13_hv_nmos 100/10 µm | 7,000 µm² |
-| capacitors | cap_cmim 0.33 pF (reference compensation), 0.33 pF (node_a) | 670 µm² |
+| capacitors | cap_cmim 0.5 pF (reference compensation), 0.5 pF (node_a) | 670 µm² |
 | resistors | rhigh, w = 0.5 µm, about 30,000 squares in all (R1, 2 × R2, R3, one divider) | about 7,500 µm² of body before spacing |
 
 The hv NMOS capacitors were measured at 3.9 to 4.2 fF/µm² at 0.9 V (ss, -40 °C to ff, 105 °C), against 1.5 fF/µm² for cap_cmim. The vdrv kick does not depend on their channel length: 6 devices of 500/2 µm (50 fingers) gave 2.80 mV at tt against 2.82 mV for 6 of 100/10 µm, so the kick is set by the capacitance alone, and vdrv now takes 12 devices. vpre went from 10 to 7 devices, because each precharge now draws about 0.5 pC instead of 1 pC.
@@ -80,6 +80,6 @@ The rail testbench at tt (163 s of user time for `signoff sim`, three temperatur
 
 ## Open items
 
-- The rail testbench's reference loop reads -157 at 1 Hz, so the bench prints no figures and no row is measured yet. The reference compensation cap was cut from 5 pF to 0.33 pF with the larger core currents, and the reference crossover moved to 126 kHz, so the first check is the reference loop's phase over frequency with a larger cap.
+- The rail testbench's reference loop reads -157 at 1 Hz, so the bench prints no figures and no row is measured yet. The reference compensation cap was cut from 5 pF to 0.5 pF with the larger core currents, and the reference crossover moved to 126 kHz, so the first check is the reference loop's phase over frequency with a larger cap.
 - vdrv sits 6 mV higher at ff_hot than at tt because the vdrv amplifier's input offset follows the pass current through the gate diode.
 - The 20-sample mismatch run and the crossings were not run.
