@@ -14,6 +14,12 @@ rlow_level low 0 100
 * device under test
 xrail vdd_rail 0 ibias vdrv vpre driver_rail
 
+* operating-point guess
+* The reference also balances, unstably, with its pnps nearly off (loop gain about -150). A real
+* circuit leaves that point within microseconds and the start-up copy below shows the ramp reaching
+* the right one, but ngspice's operating point can settle on it, so the solver is pointed at vref.
+.nodeset v(xrail.xcircuit.vref)=0.62 v(xloop.vref)=0.62 v(vdrv)=0.96 v(vpre)=0.9 v(loop_vdrv)=0.96 v(loop_vpre)=0.9
+
 * idle switch drivers on vdrv
 * 30 cells with their inputs parked, for the leakage that the converter's drivers draw.
 xidle_inv1 idle_inv1 low vdrv 0 sg13g2_inv_1

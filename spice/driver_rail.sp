@@ -48,9 +48,9 @@ xstart_source start_n ibias vdd vdd sg13_lv_pmos w=2u l=8u ng=1 ad=0.68p as=0.68
 xstart_sense start_n vref vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ weak, so a partial start at 105 °C (vref near 0.1 V) does not hold start_n low
 xstart_pull ref_gate start_n vss vss sg13_hv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ hv, so it does not leak into the mirror gates at 105 °C
 
-* divider, vdrv at 28/18 and the vpre target at 25.5/18 of vref
-xdivider_top vdrv pre_target vss rhigh w=0.5u l={2.5*runit_len} b=0
-xdivider_mid pre_target feedback vss rhigh w=0.5u l={7.5*runit_len} b=0
+* divider, vdrv at 28/18 and the vpre target at 26/18 of vref
+xdivider_top vdrv pre_target vss rhigh w=0.5u l={2*runit_len} b=0
+xdivider_mid pre_target feedback vss rhigh w=0.5u l={8*runit_len} b=0
 xdivider_bottom feedback vss vss rhigh w=0.5u l={18*runit_len} b=0
 
 * vdrv amplifier
