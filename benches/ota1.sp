@@ -11,13 +11,16 @@ rlow ibias_low low_sink 10k
 xbias_low vdd 0 ibias_low nbias1_low nbias2_low vcm_low bias
 
 * static gate levels
+* Integrator 1's switches take their gates from the driver rail, here at its lowest level.
 rhigh high vdd 100
 rlow_level low 0 100
+vrail rail_source 0 {gate}
+rrail rail_source rail 100
 
 * integration loop
 * The loop is broken at ota1's inverting input, where vt and it inject for the
 * double-injection (Tian) loop gain. The 20 Mohm paths only set the operating point.
-xnetwork vdd 0 vg x1 inn vcm low high high low low high integrator1
+xnetwork vdd 0 vg x1 inn vcm low rail rail low low rail integrator1
 vt inn_ota inn dc 0 ac {1-run}
 it 0 inn dc 0 ac {run}
 xota vdd 0 vcm inn_ota x1 nbias1 ota1
@@ -32,8 +35,26 @@ rdc_inn x1 inn 20meg
 rdc_vg vg 0 20meg
 rdc_inn2 x2 inn2 20meg
 
+* integration loop with x1 above vcm
+* A bench current through the 20 Mohm path holds x1 at vcm + shift, where the switches that pass
+* x1 are at their weakest.
+xnetwork_swing vdd 0 vg_swing x1_swing inn_swing vcm low rail rail low low rail integrator1
+vt_swing inn_ota_swing inn_swing dc 0 ac {1-run}
+it_swing 0 inn_swing dc 0 ac {run}
+xota_swing vdd 0 vcm inn_ota_swing x1_swing nbias1 ota1
+xpacket_swing vg_swing packet_swing cap_cmim w=18.26u l=18.26u
+rpacket_swing packet_swing tops 1k
+xsecond_swing vdd 0 x1_swing x2_swing inn2_swing vcm high low low high low high high low low high integrator2
+xota2_swing vdd 0 vcm inn2_swing x2_swing nbias2 ota2
+xcb1_swing cb1_swing 0 cap_cmim w=8.1u l=8.1u
+xsample_cb1_swing x1_swing high cb1_swing 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+rdc_inn_swing x1_swing inn_swing 20meg
+ishift inn_swing 0 {shift/20meg}
+rdc_vg_swing vg_swing 0 20meg
+rdc_inn2_swing x2_swing inn2_swing 20meg
+
 * auto-zero loop
-xnetwork_az vdd 0 vg_az x1_az inn_az vcm high low low high high low integrator1
+xnetwork_az vdd 0 vg_az x1_az inn_az vcm rail low low rail rail low integrator1
 vt_az inn_ota_az inn_az dc 0 ac {1-run}
 it_az 0 inn_az dc 0 ac {run}
 xota_az vdd 0 vcm inn_ota_az x1_az nbias1 ota1
@@ -54,16 +75,18 @@ ccheck_c check_c 0 3p
 
 * settling of one packet
 * Gates switch as at 34.5 (autozero off), 35.0 (integrate, sample, join) and 39.5 (sample off).
-vautozero autozero_src 0 pwl(0 {vdd} 1000n {vdd} 1000.2n 0)
-vautozero_n autozero_n_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
-vintegrate integrate_src 0 pwl(0 0 1050n 0 1050.2n {vdd})
-vintegrate_n integrate_n_src 0 pwl(0 {vdd} 1050n {vdd} 1050.2n 0)
+vautozero autozero_src 0 pwl(0 {gate} 1000n {gate} 1000.2n 0)
+vautozero_n autozero_n_src 0 pwl(0 0 1000n 0 1000.2n {gate})
+vintegrate integrate_src 0 pwl(0 0 1050n 0 1050.2n {gate})
+vintegrate_n integrate_n_src 0 pwl(0 {gate} 1050n {gate} 1050.2n 0)
 vsample sample_src 0 pwl(0 0 1050n 0 1050.2n {vdd} 1500n {vdd} 1500.2n 0)
 vsample_n sample_n_src 0 pwl(0 {vdd} 1050n {vdd} 1050.2n 0 1500n 0 1500.2n {vdd})
 vrelease release_src 0 pwl(0 {vdd} 1000n {vdd} 1000.2n 0)
 vrelease_n release_n_src 0 pwl(0 0 1000n 0 1000.2n {vdd})
-vreset reset_src 0 pwl(0 {vdd} 900n {vdd} 900.2n 0)
-vreset_n reset_n_src 0 pwl(0 0 900n 0 900.2n {vdd})
+vreset reset_src 0 pwl(0 {gate} 900n {gate} 900.2n 0)
+vreset_n reset_n_src 0 pwl(0 0 900n 0 900.2n {gate})
+vreset2 reset2_src 0 pwl(0 {vdd} 900n {vdd} 900.2n 0)
+vreset2_n reset2_n_src 0 pwl(0 0 900n 0 900.2n {vdd})
 rautozero autozero_src autozero 100
 rautozero_n autozero_n_src autozero_n 100
 rintegrate integrate_src integrate 100
@@ -74,9 +97,11 @@ rrelease release_src release 100
 rrelease_n release_n_src release_n 100
 rreset reset_src reset 100
 rreset_n reset_n_src reset_n 100
+rreset2 reset2_src reset2 100
+rreset2_n reset2_n_src reset2_n 100
 xnetwork_st vdd 0 vg_st x1_st inn_st vcm_low autozero autozero_n integrate integrate_n reset reset_n integrator1
 xota_st vdd 0 vcm_low inn_st x1_st nbias1_low ota1
-xsecond_st vdd 0 x1_st x2_st inn2_st vcm_low sample sample_n release release_n low high high low reset reset_n integrator2
+xsecond_st vdd 0 x1_st x2_st inn2_st vcm_low sample sample_n release release_n low high high low reset2 reset2_n integrator2
 xota2_st vdd 0 vcm_low inn2_st x2_st nbias2_low ota2
 xcb1_st cb1_st 0 cap_cmim w=8.1u l=8.1u
 xsample_cb1_st x1_st sample cb1_st 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -88,7 +113,7 @@ xpacket_st vg_st packet_st cap_cmim w=18.26u l=18.26u
 rpacket_st packet_st tops_st 1k
 vtops_st tops_st 0 pwl(0 0.6 1050n 0.6 1051n {0.6+step})
 
-.param run=0 step=0.086
+.param run=0 step=0.086 gate=0.93 shift=0.04
 
 .control
 set noaskquit
@@ -118,6 +143,9 @@ let loop = (tv*ti-1)/(tv+ti+2)
 let tv = -ac1.v(inn_az)/(ac1.v(inn_az)+1)
 let ti = (ac2.i(vt_az)+1)/(-ac2.i(vt_az))
 let loop_az = (tv*ti-1)/(tv+ti+2)
+let tv = -ac1.v(inn_swing)/(ac1.v(inn_swing)+1)
+let ti = (ac2.i(vt_swing)+1)/(-ac2.i(vt_swing))
+let loop_swing = (tv*ti-1)/(tv+ti+2)
 let tv = -ac1.v(check_x)/(ac1.v(check_x)+1)
 let ti = (ac2.i(vt_check)+1)/(-ac2.i(vt_check))
 let loop_check = (tv*ti-1)/(tv+ti+2)
@@ -125,6 +153,8 @@ let loop_mag = mag(loop)
 let loop_az_mag = mag(loop_az)
 let margin = 180+180/pi*ph(loop)
 let margin_az = 180+180/pi*ph(loop_az)
+let loop_swing_mag = mag(loop_swing)
+let margin_swing = 180+180/pi*ph(loop_swing)
 
 * check the method against the closed form
 let s = j(2*pi*frequency)
@@ -136,8 +166,10 @@ let check_error = vecmax(mag(loop_check/exact - 1))
 * crossover and phase margin
 let crossover = -1
 let crossover_az = -1
+let crossover_swing = -1
 meas ac crossover when loop_mag=1 fall=1
 meas ac crossover_az when loop_az_mag=1 fall=1
+meas ac crossover_swing when loop_swing_mag=1 fall=1
 if crossover < 0
   echo "ota1: integration loop never crosses unity"
   set failed = 1
@@ -146,10 +178,19 @@ if crossover_az < 0
   echo "ota1: auto-zero loop never crosses unity"
   set failed = 1
 end
+if crossover_swing < 0
+  echo "ota1: integration loop above vcm never crosses unity"
+  set failed = 1
+end
 let pm = -999
 let pm_az = -999
+let pm_swing = -999
 meas ac pm find margin at=crossover
 meas ac pm_az find margin at=crossover_az
+meas ac pm_swing find margin at=crossover_swing
+if pm_swing < -900
+  set failed = 1
+end
 if pm < -900
   set failed = 1
 end
@@ -162,6 +203,7 @@ let gain_db = 20*log10(gain_low)
 set gain_db = "$&gain_db"
 set pm_deg = "$&pm"
 set pm_az_deg = "$&pm_az"
+set pm_swing_deg = "$&pm_swing"
 let crossover_mhz = crossover/1e6
 let crossover_az_mhz = crossover_az/1e6
 set crossover_mhz = "$&crossover_mhz"
@@ -235,6 +277,7 @@ else
   echo "gain_db = $gain_db"
   echo "pm_deg = $pm_deg"
   echo "pm_autozero_deg = $pm_az_deg"
+  echo "pm_swing_deg = $pm_swing_deg"
   echo "crossover_mhz = $crossover_mhz"
   echo "crossover_autozero_mhz = $crossover_az_mhz"
   echo "loop_method_error = $check_error"

@@ -6,20 +6,32 @@
 xreference ibias ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ 10 fingers carry the 1 uA from the pin, 0.1 uA each
 xdecouple_reference vdd ibias cap_cmim w=25.82u l=25.82u $ 1 pF, filters the bench current and supply steps
 
-* ota1 bias
+* ota bias
+* ota2's bias finger has the same size and current as a finger of this diode, so both OTAs
+* share it and nbias2 is joined to nbias1.
 xmirror1 nbias1 ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one finger, 0.1 uA
-xdiode1 nbias1 nbias1 vss vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ unit of the ota1 nmos mirror
+xdiode1 nbias1 nbias1 vss vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u $ 0.05 uA a finger, the unit of both OTA mirrors
 xdecouple1 nbias1 vss cap_cmim w=25.82u l=25.82u $ 1 pF
+xjoin_bias nbias1 nbias2 vss rppd w=0.5u l=0.5u b=0 $ a short strap, carries no current
 
-* vcm and ota2 bias
-* Route the vcm follower current into the ota2 diode, so the follower costs no extra branch.
-xmirror_vcm vcm ibias vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u $ four fingers, 0.4 uA into the follower
-xfollower nbias2 vss vcm vcm sg13_lv_pmos w=4u l=1u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ vcm is one source-gate drop above ground, own well so it does not move with vdd
-xdiode2 nbias2 nbias2 vss vss sg13_lv_nmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=10.72u ps=13.4u $ 8 fingers, 0.05 uA each like ota2's bias finger
-xdecouple2 nbias2 vss cap_cmim w=25.82u l=25.82u $ 1 pF
+* vcm level
+* vcm is a resistor drop copied by an NMOS follower, so it stays near 0.28 V over temperature
+* instead of following a PMOS threshold from 0.44 V cold to 0.25 V hot. The diode and the
+* follower carry the same current at the same size, so their gate-source drops cancel.
+xmirror_level level ibias vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ two fingers, 0.2 uA
+xlevel_diode level level drop vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ same size as the follower
+xdrop1 drop drop2 vss rppd w=0.5u l=650u b=0 $ four segments make 1.35 Mohm, 0.27 V at 0.2 uA, rppd for its 10% spread and flat temperature coefficient
+xdrop2 drop2 drop3 vss rppd w=0.5u l=650u b=0
+xdrop3 drop3 drop4 vss rppd w=0.5u l=650u b=0
+xdrop4 drop4 vss vss rppd w=0.5u l=650u b=0
+
+* vcm follower
+xfollower vdd level vcm vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 0.2 uA, about 170 kohm out
+xsink vcm nbias1 vss vss sg13_lv_nmos w=4u l=2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ four diode fingers, 0.2 uA
 
 * vcm reservoir
-* The follower alone is about 100 kohm, so the 40 pF sets how far one switched-capacitor kick moves vcm.
+* The follower alone is about 170 kohm, so the 40 pF sets how far one switched-capacitor kick
+* moves vcm during the transfer.
 xreservoir1 vcm vss cap_cmim w=57.74u l=57.74u $ 5 pF
 xreservoir2 vcm vss cap_cmim w=57.74u l=57.74u $ 5 pF
 xreservoir3 vcm vss cap_cmim w=57.74u l=57.74u $ 5 pF
