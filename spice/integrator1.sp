@@ -13,14 +13,17 @@ xground vg autozero vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p
 xground_dummy vg autozero_n vg vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ half of xground
 
 * auto-zero feedback
-* Use nmos switches only, because vcm stays below 0.45 V, where a pmos barely conducts
+* Use nmos switches only, because vcm stays below 0.31 V, where a pmos barely conducts
 * and its off-state leakage at ff_hot (about 20 pA/um) would charge hold.
-xzero x1 autozero inn vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4 kohm at ss_cold, the pole with C_AZ (37 MHz) stays above 3x the auto-zero crossover
-xzero_dummy inn autozero_n inn vss sg13_lv_nmos w=1.2u l=0.2u ng=1 ad=0.41p as=0.41p pd=2.88u ps=2.88u $ 0.6x of xzero, more than half because x1 takes less than half of the charge; vg within 0.1 mV at tt and ss_cold
+xzero x1 autozero inn vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 7 kohm at ss_cold with its gate at 0.93 V and vcm near 0.3 V, pole with C_AZ near 24 MHz
+xzero_dummy inn autozero_n inn vss sg13_lv_nmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6x of xzero, more than half because x1 takes less than half of the charge
 
 * output plate
-xjoin x1 integrate hold vss sg13_lv_nmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 4 kohm at ss_cold, its pole with the 0.5 pF series load of C_int1 is near 80 MHz
-xjoin_dummy hold integrate_n hold vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xjoin
+* The dummy's gate is high for the 3.5 us that hold floats, and its gate current (about 20 pA
+* for 1 um at ff, 105 C with a 0.95 V gate) charges hold. Half-size switches halve that leak, so
+* xjoin is no wider than the loop's settling needs.
+xjoin x1 integrate hold vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 7 kohm at ss_cold, the integration loop keeps 60 deg with x1 at vcm + 40 mV
+xjoin_dummy hold integrate_n hold vss sg13_lv_nmos w=0.48u l=0.2u ng=1 ad=0.163p as=0.163p pd=1.64u ps=1.64u $ just under half of xjoin, which centres the offset charge between -40 and 105 C
 xreset hold reset1 vcm vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, has 3.3 us to reset 4 pF
 
 * wiring estimates
