@@ -261,7 +261,7 @@ foreach supply 0 1.08 1.32
     let tc = 1 + 3.6e-6 * dt + 2e-9 * dt * dt
     let c_int1 = tc * (1e-15 * cap_area_ff * 51.64 * 51.64 + 40e-18 * 4 * 51.64)
     let c_unit = tc * (1e-15 * cap_area_ff * 6.615 * 6.615 + 40e-18 * 2 * (6.615 + 6.615))
-    let c_extension = tc * (1e-15 * cap_area_ff * 6.615 * 12.7 + 40e-18 * 2 * (6.615 + 12.7))
+    let c_extension = tc * (1e-15 * cap_area_ff * 6.615 * 13.8 + 40e-18 * 2 * (6.615 + 13.8))
     let c_check = tc * (1e-15 * cap_area_ff * 7 * 7 + 40e-18 * 4 * 7)
     let c_packet = 15 * c_unit * 15 * c_unit / (30 * c_unit + c_extension)
 
