@@ -1,0 +1,345 @@
+* Driver rail testbench
+
+* supply, rail current meter and bias
+vsupply vdd 0 {vdd}
+vrail_meter vdd vdd_rail 0
+ibias ibias 0 1u
+rbias ibias 0 100meg
+xbias vdd 0 ibias nbias1 nbias2 vcm bias
+
+* static gate levels
+rhigh_level high vdd 100
+rlow_level low 0 100
+
+* device under test
+xrail vdd_rail 0 ibias vdrv vpre driver_rail
+
+* idle switch drivers on vdrv
+* 30 cells with their inputs parked, for the leakage that the converter's drivers draw.
+xidle_inv1 idle_inv1 low vdrv 0 sg13g2_inv_1
+xidle_inv2 idle_inv2 low vdrv 0 sg13g2_inv_1
+xidle_inv3 idle_inv3 low vdrv 0 sg13g2_inv_1
+xidle_inv4 idle_inv4 low vdrv 0 sg13g2_inv_1
+xidle_inv5 idle_inv5 low vdrv 0 sg13g2_inv_1
+xidle_inv6 idle_inv6 low vdrv 0 sg13g2_inv_1
+xidle_inv7 idle_inv7 low vdrv 0 sg13g2_inv_1
+xidle_inv8 idle_inv8 low vdrv 0 sg13g2_inv_1
+xidle_inv9 idle_inv9 low vdrv 0 sg13g2_inv_1
+xidle_inv10 idle_inv10 low vdrv 0 sg13g2_inv_1
+xidle_inv11 idle_inv11 low vdrv 0 sg13g2_inv_1
+xidle_inv12 idle_inv12 low vdrv 0 sg13g2_inv_1
+xidle_inv13 idle_inv13 low vdrv 0 sg13g2_inv_1
+xidle_inv14 idle_inv14 low vdrv 0 sg13g2_inv_1
+xidle_inv15 idle_inv15 low vdrv 0 sg13g2_inv_1
+xidle_buf1 idle_buf1 high vdrv 0 sg13g2_buf_1
+xidle_buf2 idle_buf2 high vdrv 0 sg13g2_buf_1
+xidle_buf3 idle_buf3 high vdrv 0 sg13g2_buf_1
+xidle_buf4 idle_buf4 high vdrv 0 sg13g2_buf_1
+xidle_buf5 idle_buf5 high vdrv 0 sg13g2_buf_1
+xidle_buf6 idle_buf6 high vdrv 0 sg13g2_buf_1
+xidle_buf7 idle_buf7 high vdrv 0 sg13g2_buf_1
+xidle_buf8 idle_buf8 high vdrv 0 sg13g2_buf_1
+xidle_buf9 idle_buf9 high vdrv 0 sg13g2_buf_1
+xidle_buf10 idle_buf10 high vdrv 0 sg13g2_buf_1
+xidle_buf11 idle_buf11 high vdrv 0 sg13g2_buf_1
+xidle_buf12 idle_buf12 high vdrv 0 sg13g2_buf_1
+xidle_buf13 idle_buf13 high vdrv 0 sg13g2_buf_1
+xidle_buf14 idle_buf14 high vdrv 0 sg13g2_buf_1
+xidle_buf15 idle_buf15 high vdrv 0 sg13g2_buf_1
+
+* driver kick
+* Four inverters switch 6 fF each at clock 34.0, about 40 fC from vdrv.
+vkick_meter vdrv vdrv_kick 0
+vkick kick_source 0 pulse({vdd} 0 3400n 0.1n 0.1n 400n {period})
+rkick kick_source kick_in 1k
+xkick1 kick_out1 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load1 kick_out1 0 cap_cmim w=2u l=2u
+xkick2 kick_out2 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load2 kick_out2 0 cap_cmim w=2u l=2u
+xkick3 kick_out3 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load3 kick_out3 0 cap_cmim w=2u l=2u
+xkick4 kick_out4 kick_in vdrv_kick 0 sg13g2_inv_1
+xkick_load4 kick_out4 0 cap_cmim w=2u l=2u
+
+* precharge of the two 1 pF tops
+* Stacked PMOS switches as in the front-end, gated from cells on vdrv. Top a is precharged at
+* clock 1.0 and top b at clock 32.0, 50 ns each, and both are pulled to 0.4 V (the lowest held
+* level) in between, so each precharge draws about 0.5 pC from vpre.
+vprecharge_meter vpre vpre_switch 0
+vprecharge_a precharge_a_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 50n {period})
+rprecharge_a precharge_a_source precharge_a 1k
+xprecharge_driver_a precharge_a_n precharge_a vdrv 0 sg13g2_inv_1
+xupper_a middle_a precharge_a_n vpre_switch vdrv sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlower_a top_a precharge_a_n middle_a vdrv sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsink_a middle_a precharge_a_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtop_a top_a 0 cap_cmim w=25.82u l=25.82u
+vprecharge_b precharge_b_source 0 pulse(0 {vdd} 3200n 0.1n 0.1n 50n {period})
+rprecharge_b precharge_b_source precharge_b 1k
+xprecharge_driver_b precharge_b_n precharge_b vdrv 0 sg13g2_inv_1
+xupper_b middle_b precharge_b_n vpre_switch vdrv sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlower_b top_b precharge_b_n middle_b vdrv sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsink_b middle_b precharge_b_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xtop_b top_b 0 cap_cmim w=25.82u l=25.82u
+* wiring estimate
+cw_top_a top_a 0 5f
+* wiring estimate
+cw_top_b top_b 0 5f
+
+* held level between precharges
+vlevel level_source 0 0.4
+rlevel level_source level 1k
+vdischarge_a discharge_a_source 0 pulse(0 {vdd} 300n 0.1n 0.1n 2600n {period})
+rdischarge_a discharge_a_source discharge_a 1k
+xdischarge_a top_a discharge_a level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+vdischarge_b discharge_b_source 0 pulse(0 {vdd} 3350n 0.1n 0.1n 2600n {period})
+rdischarge_b discharge_b_source discharge_b 1k
+xdischarge_b top_b discharge_b level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* loop-gain copy
+* The same circuit with its three loops open at their ports, for double injection (Tian).
+* Each break is active in two ac runs: voltage injection (run = 0), then current (run = 1).
+xloop vdd 0 ibias loop_vdrv loop_vpre loop_ref_out loop_ref_gate loop_feedback loop_feedback_in
++ loop_pre_feedback loop_pre_in rail_circuit
+vt_ref loop_ref_gate loop_ref_out dc 0 ac {(1-run)*open_ref}
+it_ref 0 loop_ref_out dc 0 ac {run*open_ref}
+vt_drv loop_feedback_in loop_feedback dc 0 ac {(1-run)*open_drv}
+it_drv 0 loop_feedback dc 0 ac {run*open_drv}
+vt_pre loop_pre_in loop_pre_feedback dc 0 ac {(1-run)*open_pre}
+it_pre 0 loop_pre_feedback dc 0 ac {run*open_pre}
+
+* start-up copy
+* vdd rises from 0 in 10 us. Its bias current comes from an NMOS mirror, which cannot pull
+* ibias below ground while the supply is still low.
+vramp ramp 0 pwl(0 0 10u {vdd})
+isink_reference 0 sink_gate 1u
+xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsink start_ibias sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xstart_bias ramp 0 start_ibias start_nbias1 start_nbias2 start_vcm bias
+xstart ramp 0 start_ibias start_vdrv start_vpre driver_rail
+
+.param run=0 open_ref=0 open_drv=0 open_pre=0
+.param period=4u
+
+.control
+set noaskquit
+set num_threads=1
+set failed = 0
+
+* operating point at the corner's supply
+op
+let value = v(vdrv)
+set vdrv_dc = "$&value"
+let value = v(vpre)
+set vpre_dc = "$&value"
+let value = 1e6*i(vrail_meter)
+set idle_ua = "$&value"
+echo "driver_rail: operating point done"
+
+* dc rejection of vdd
+alter vsupply dc=1.08
+op
+let value = v(vdrv)
+set vdrv_low = "$&value"
+let value = v(vpre)
+set vpre_low = "$&value"
+alter vsupply dc=1.32
+op
+let value = v(vdrv)
+set vdrv_high = "$&value"
+let value = v(vpre)
+set vpre_high = "$&value"
+alter vsupply dc={vdd}
+let value = 20*log10(0.24/abs($vdrv_high - $vdrv_low))
+set vdrv_psrr = "$&value"
+let value = 20*log10(0.24/abs($vpre_high - $vpre_low))
+set vpre_psrr = "$&value"
+echo "driver_rail: supply pair done"
+
+* loop gains, one break at a time
+alterparam open_ref=1
+alterparam run=0
+reset
+ac dec 20 1 100meg
+set plot_ref_v = "$curplot"
+alterparam run=1
+reset
+ac dec 20 1 100meg
+set plot_ref_i = "$curplot"
+alterparam open_ref=0
+alterparam open_drv=1
+alterparam run=0
+reset
+ac dec 20 1 100meg
+set plot_drv_v = "$curplot"
+alterparam run=1
+reset
+ac dec 20 1 100meg
+set plot_drv_i = "$curplot"
+alterparam open_drv=0
+alterparam open_pre=1
+alterparam run=0
+reset
+ac dec 20 1 100meg
+set plot_pre_v = "$curplot"
+alterparam run=1
+reset
+ac dec 20 1 100meg
+set plot_pre_i = "$curplot"
+setplot $plot_pre_i
+let tv = -{$plot_ref_v}.v(loop_ref_out)/({$plot_ref_v}.v(loop_ref_out)+1)
+let ti = ({$plot_ref_i}.i(vt_ref)+1)/(-{$plot_ref_i}.i(vt_ref))
+let loop_ref = (tv*ti-1)/(tv+ti+2)
+let tv = -{$plot_drv_v}.v(loop_feedback)/({$plot_drv_v}.v(loop_feedback)+1)
+let ti = ({$plot_drv_i}.i(vt_drv)+1)/(-{$plot_drv_i}.i(vt_drv))
+let loop_drv = (tv*ti-1)/(tv+ti+2)
+let tv = -{$plot_pre_v}.v(loop_pre_feedback)/({$plot_pre_v}.v(loop_pre_feedback)+1)
+let ti = ({$plot_pre_i}.i(vt_pre)+1)/(-{$plot_pre_i}.i(vt_pre))
+let loop_pre = (tv*ti-1)/(tv+ti+2)
+let ref_mag = mag(loop_ref)
+let drv_mag = mag(loop_drv)
+let pre_mag = mag(loop_pre)
+* Phase is taken continuous from the lowest frequency, where each loop gain is real and positive.
+let ref_phase = 180+180/pi*(cph(loop_ref)-cph(loop_ref)[0])
+let drv_phase = 180+180/pi*(cph(loop_drv)-cph(loop_drv)[0])
+let pre_phase = 180+180/pi*(cph(loop_pre)-cph(loop_pre)[0])
+let ref_dc = real(loop_ref)[0]
+let drv_dc = real(loop_drv)[0]
+let pre_dc = real(loop_pre)[0]
+let ref_cross = -1
+let drv_cross = -1
+let pre_cross = -1
+meas ac ref_cross when ref_mag=1 fall=1
+meas ac drv_cross when drv_mag=1 fall=1
+meas ac pre_cross when pre_mag=1 fall=1
+if ref_cross < 0 | drv_cross < 0 | pre_cross < 0
+  echo "error: a loop gain never crosses unity"
+  set failed = 1
+end
+if ref_dc < 1 | drv_dc < 1 | pre_dc < 1
+  echo "error: a loop is not negative feedback at low frequency"
+  set failed = 1
+end
+let pm_ref = -999
+let pm_drv = -999
+let pm_pre = -999
+meas ac pm_ref find ref_phase at=ref_cross
+meas ac pm_drv find drv_phase at=drv_cross
+meas ac pm_pre find pre_phase at=pre_cross
+if pm_ref < -900 | pm_drv < -900 | pm_pre < -900
+  echo "error: a phase margin measure failed"
+  set failed = 1
+end
+let pm = min(pm_ref, min(pm_drv, pm_pre))
+let ref_cross_khz = ref_cross/1e3
+let drv_cross_khz = drv_cross/1e3
+let pre_cross_khz = pre_cross/1e3
+set pm_all = "$&pm"
+set pm_ref = "$&pm_ref"
+set pm_drv = "$&pm_drv"
+set pm_pre = "$&pm_pre"
+set ref_cross_khz = "$&ref_cross_khz"
+set drv_cross_khz = "$&drv_cross_khz"
+set pre_cross_khz = "$&pre_cross_khz"
+echo "driver_rail: loop gains done"
+
+* two precharge cycles, the second one measured
+save v(vdrv) v(vpre) i(vrail_meter) i(vkick_meter) i(vprecharge_meter)
+tran 1n 8u 0 5n
+let before_a = -1
+let after_a = -1
+let before_b = -1
+let after_b = -1
+let next = -1
+let kick_before = -1
+let kick_low = -1
+let kick_q = -1
+let precharge_q = -1
+let rail_q = -1
+let vdrv_cycle = -1
+meas tran before_a find v(vpre) at=4099n
+meas tran after_a find v(vpre) at=4151n
+meas tran before_b find v(vpre) at=7199n
+meas tran after_b find v(vpre) at=7251n
+meas tran next find v(vpre) at=7999n
+meas tran vdrv_cycle find v(vdrv) at=4099n
+meas tran kick_before find v(vdrv) at=7399n
+meas tran kick_low min v(vdrv) from=7399n to=7600n
+meas tran kick_q integ i(vkick_meter) from=7399n to=7700n
+meas tran precharge_q integ i(vprecharge_meter) from=4000n to=8000n
+meas tran rail_q integ i(vrail_meter) from=4000n to=8000n
+if before_a < 0 | after_a < 0 | before_b < 0 | after_b < 0 | next < 0 | vdrv_cycle < 0
+  echo "error: a precharge measure failed"
+  set failed = 1
+end
+if kick_before < 0 | kick_low < 0 | kick_q < 0 | precharge_q < 0 | rail_q < 0
+  echo "error: a kick or charge measure failed"
+  set failed = 1
+end
+let sag_a_mv = 1000*(before_a - after_a)
+let sag_b_mv = 1000*(before_b - after_b)
+let sag_mv = max(sag_a_mv, sag_b_mv)
+let recovery_mv = 1000*(next - before_a)
+let gap_mv = 1000*(vdrv_cycle - before_a)
+let kick_mv = 1000*(kick_before - kick_low)
+let kick_fc = 1e15*kick_q
+let precharge_pc = 1e12*precharge_q
+let current_ua = 1e6*rail_q/4e-6
+set before_a = "$&before_a"
+set sag_mv = "$&sag_mv"
+set sag_a_mv = "$&sag_a_mv"
+set sag_b_mv = "$&sag_b_mv"
+set recovery_mv = "$&recovery_mv"
+set gap_mv = "$&gap_mv"
+set kick_mv = "$&kick_mv"
+set kick_fc = "$&kick_fc"
+set precharge_pc = "$&precharge_pc"
+set current_ua = "$&current_ua"
+echo "driver_rail: precharge cycles done"
+
+* start-up from a vdd ramp
+* Stop the clocked loads first, so that their edges do not set the step of the long run.
+alterparam period=1
+reset
+save v(start_vdrv) v(start_vpre)
+tran 0.1u 150u 0 0.25u
+let final_drv = v(start_vdrv)[length(time)-1]
+let final_pre = v(start_vpre)[length(time)-1]
+let outside = (abs(v(start_vdrv)-final_drv) gt 1e-3) | (abs(v(start_vpre)-final_pre) gt 1e-3)
+let settle = vecmax(time*outside)
+let startup_us = 1e6*settle
+if settle > 140e-6
+  echo "driver_rail: the start-up copy has not settled within the run"
+end
+echo "driver_rail: start-up done"
+
+* report
+if $failed > 0
+  echo "error: driver_rail measures incomplete, no figures"
+  quit 1
+end
+echo "vdrv_v = $vdrv_dc"
+echo "vpre_idle_v = $vpre_dc"
+echo "vpre_v = $before_a"
+echo "vpre_gap_mv = $gap_mv"
+echo "vdrv_psrr_db = $vdrv_psrr"
+echo "vpre_psrr_db = $vpre_psrr"
+echo "pm_deg = $pm_all"
+echo "pm_reference_deg = $pm_ref"
+echo "pm_vdrv_deg = $pm_drv"
+echo "pm_vpre_deg = $pm_pre"
+echo "crossover_reference_khz = $ref_cross_khz"
+echo "crossover_vdrv_khz = $drv_cross_khz"
+echo "crossover_vpre_khz = $pre_cross_khz"
+echo "vdrv_kick_mv = $kick_mv"
+echo "kick_charge_fc = $kick_fc"
+echo "vpre_sag_mv = $sag_mv"
+echo "vpre_sag_long_mv = $sag_a_mv"
+echo "vpre_sag_short_mv = $sag_b_mv"
+echo "vpre_recovery_mv = $recovery_mv"
+echo "precharge_charge_pc = $precharge_pc"
+echo "startup_us = $&startup_us"
+echo "current_ua = $current_ua"
+echo "idle_current_ua = $idle_ua"
+.endc
+
+.end
