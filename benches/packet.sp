@@ -1,15 +1,11 @@
 * packet charge testbench
 
-* supply and bias
+* supply, bias and driver rail
 vsupply vdd 0 {vdd}
 ibias ibias 0 1u
 rbias ibias 0 100meg
 xbias vdd 0 ibias nbias1 nbias2 vcm bias
-
-* driver rail and precharge level
-* Bench sources at the rail's nominal levels stand in for the driver rail block until it lands.
-vrail vdrv 0 0.95
-vprecharge vpre 0 0.89
+xrail vdd 0 ibias vdrv vpre driver_rail
 
 * front-end
 xfrontend vdrv vpre 0 vg precharge_a_n precharge_b_n discharge_a discharge_b extend_a extend_b
@@ -25,7 +21,8 @@ xintegrator1 vdd 0 vg x1 inn1 vcm autozero autozero_n integrate integrate_n rese
 xota2 vdd 0 vcm inn2 x2 nbias2 ota2
 xintegrator2 vdd 0 x1 x2 inn2 vcm sample sample_n release release_n transfer2 transfer2_n
 + sample2 sample2_n reset2 reset2_n integrator2
-* adder's Cb1, whose plate is also the comparator input; 1 Gohm only sets its operating point
+* adder's Cb1 and its sampling switch
+* The 1 Gohm path only sets the operating point of the plate.
 xcb1 cb1 0 cap_cmim w=8.1u l=8.1u
 xsample_cb1 x1 sample cb1 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 rdc_cb1 cb1 vcm 1g

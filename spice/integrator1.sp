@@ -23,7 +23,7 @@ xzero_dummy inn autozero_n inn vss sg13_lv_nmos w=0.6u l=0.2u ng=1 ad=0.204p as=
 * for 1 um at ff, 105 C with a 0.95 V gate) charges hold. Half-size switches halve that leak, so
 * xjoin is no wider than the loop's settling needs.
 xjoin x1 integrate hold vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 7 kohm at ss_cold, the integration loop keeps 60 deg with x1 at vcm + 40 mV
-xjoin_dummy hold integrate_n hold vss sg13_lv_nmos w=0.48u l=0.2u ng=1 ad=0.163p as=0.163p pd=1.64u ps=1.64u $ just under half of xjoin, which centres the offset charge between -40 and 105 C
+xjoin_dummy hold integrate_n hold vss sg13_lv_nmos w=0.55u l=0.2u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u $ a little over half of xjoin, which centres the offset charge over the corners with the gates on the driver rail
 xreset hold reset1 vcm vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, has 3.3 us to reset 4 pF
 
 * wiring estimates
