@@ -3,8 +3,9 @@
 These notes record the design of integrator 1's switches, the vcm level and the packet
 testbench, the failures met on the way with their causes and fixes, and what is still open. Every
 figure names the run that made it. Unless a line says otherwise, the front-end is the extracted
-netlist that signoff simulates for every testbench, the driver rail is a bench source at 0.95 V
-and the precharge level a bench source at 0.89 V.
+netlist that signoff simulates for every testbench and vdrv and vpre come from the driver rail
+block. Runs marked "bench rail" had vdrv and vpre from bench sources at 0.95 and 0.89 V, before the
+driver rail landed.
 
 ## vcm
 
@@ -13,8 +14,8 @@ NMOS standing on 1.35 MΩ of rppd, and an identical NMOS follower, sunk by 0.2 �
 bias diode, copies the diode's gate less one gate-source drop. The level therefore follows the
 rppd sheet (±10%) instead of a PMOS threshold, and it stays between 0.25 and 0.31 V over every
 corner and crossing. ota2's bias finger matches a finger of ota1's bias diode, so both OTAs share
-that diode and nbias2 is strapped to nbias1. The bias block still draws 1.5 µA at tt, 1 µA of it
-in the ibias branch.
+that diode and nbias2 is strapped to nbias1. The bias block draws 1.53 µA at tt (1.51 µA before),
+1 µA of it in the ibias branch, and 1.51 and 1.57 µA at ss_cold and ff_hot.
 
 | Case | vcm (V) | ota1 input pair Vsd (V) | ota1 tail Vsd (V) |
 |---|---|---|---|
@@ -53,9 +54,12 @@ Integrator 1's switch gates come from kit standard cells on vdrv, so neither the
 dummies' gate currents follow vdd. The output-plate dummy is still on for the 3.5 µs that hold
 floats, and its gate current (21 pA for 1 µm by 0.2 µm at ff, 105 °C with a 0.95 V gate, 3.2 pA
 at tt and 0.5 pA at ss_cold) charges hold. The auto-zero and output switches were halved to 1 µm,
-which vcm near 0.3 V allows (6.7 kΩ at ss_cold with a 0.93 V gate, 11.2 kΩ 40 mV higher), and
-the output dummy was trimmed to 0.48 µm. That halves the gate charge to about 0.037 fC a cycle at
-ff_hot and centres the offset charge between -40 and 105 °C.
+which vcm near 0.3 V allows (6.7 kΩ at ss_cold with a 0.93 V gate, 11.2 kΩ 40 mV higher). That
+halves the dummy's gate charge to about 0.04 fC a cycle at ff_hot. The output dummy is 0.55 µm,
+tuned with the gates on the driver rail block. With 0.48 µm and a 0.95 V bench rail the offset
+charge sat between -0.016 and 0.062 fC, but the rail block's level moved it up by about 0.05 fC
+(0.109 fC at ff_hot), and 0.55 µm brought ff_hot back to 0.001 fC. The dummy moves the offset
+charge by about 1.0 fC/µm at ss_cold, 1.3 at tt and 1.7 at ff_hot.
 
 ## Testbenches
 
@@ -87,32 +91,51 @@ whichever of 1.08 and 1.32 V it is not, through alterparam, so a mismatch sample
 ## Results
 
 Packet testbench on the committed design (`signoff sim signoff/himtherm.toml packet --corner C
---samples 0 --at temp=T`, one run each). CPU is the user time of the run.
+--samples 0 --at temp=T`, one run each). CPU is the user time of the run, which covers three
+supplies at tt and two elsewhere.
 
 | Corner, temperature | q_dvbe | q_vbe | q_offset | loss (%) | gap (mV) | dq_offset | dq_dvbe | dq_vbe | check (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 °C | 33.17 | 45.07 | 0.029 | -2.69 | 0.0000 | -0.002 | 0.012 | -0.026 | -0.03 | 51 |
-| tt, 25 °C | 42.86 | 37.55 | 0.013 | -2.59 | 0.0006 | 0.003 | 0.000 | 0.003 | -0.03 | 46 |
-| tt, 60 °C | 48.17 | 33.35 | 0.014 | -2.54 | 0.0013 | -0.018 | -0.014 | 0.019 | 0.04 | 45 |
-| tt, 85 °C | 51.98 | 30.30 | 0.029 | -2.45 | 0.0009 | -0.009 | -0.013 | 0.008 | 0.01 | 48 |
-| tt, 105 °C | 55.03 | 27.83 | 0.040 | -2.38 | 0.0004 | -0.008 | -0.021 | 0.004 | -0.04 | 47 |
-| ss_cold, -40 °C | 36.34 | 50.06 | -0.003 | -2.51 | 0.0001 | 0.056 | 0.008 | -0.068 | -0.05 | 33 |
-| ss_cold, 25 °C | 47.03 | 41.95 | -0.016 | -2.46 | 0.0007 | 0.009 | -0.007 | 0.001 | -0.01 | 32 |
-| ss_cold, 60 °C | 52.91 | 37.44 | 0.000 | -2.45 | 0.0008 | -0.008 | -0.011 | 0.014 | 0.04 | 31 |
-| ss_cold, 85 °C | 57.14 | 34.17 | 0.017 | -2.43 | 0.0005 | -0.014 | -0.012 | 0.013 | 0.04 | 39 |
-| ss_cold, 105 °C | 60.53 | 31.53 | 0.023 | -2.41 | 0.0015 | -0.007 | -0.016 | 0.005 | 0.06 | 33 |
-| ff_hot, -40 °C | 30.02 | 40.30 | 0.045 | -3.04 | 0.0002 | 0.001 | 0.010 | -0.010 | -0.05 | 33 |
-| ff_hot, 25 °C | 38.73 | 33.37 | 0.037 | -2.83 | 0.0006 | -0.010 | 0.004 | 0.013 | -0.03 | 32 |
-| ff_hot, 60 °C | 43.48 | 29.50 | 0.041 | -2.67 | 0.0006 | -0.007 | 0.000 | 0.005 | -0.02 | 33 |
-| ff_hot, 85 °C | 46.88 | 26.69 | 0.050 | -2.51 | 0.0004 | -0.006 | -0.007 | 0.001 | -0.15 | 32 |
-| ff_hot, 105 °C | 49.58 | 24.41 | 0.062 | -2.35 | 0.0004 | -0.004 | 0.002 | -0.004 | -0.40 | 36 |
-| ff, 1.08 V, 105 °C | 49.58 | 24.41 | 0.067 | -2.33 | 0.0004 | -0.004 | 0.002 | -0.004 | -0.43 | 224 for five temperatures |
+| tt, -40 °C | 33.06 | 45.12 | 0.007 | -2.50 | 0.0002 | -0.005 | 0.006 | -0.026 | -0.04 | 77 |
+| tt, 25 °C | 42.76 | 37.61 | -0.024 | -2.49 | 0.0004 | 0.002 | -0.003 | 0.005 | -0.03 | 61 |
+| tt, 60 °C | 48.07 | 33.41 | -0.019 | -2.45 | 0.0006 | 0.003 | -0.012 | 0.003 | 0.02 | 62 |
+| tt, 85 °C | 51.88 | 30.36 | -0.008 | -2.38 | 0.0006 | 0.001 | -0.019 | 0.003 | 0.00 | 68 |
+| tt, 105 °C | 54.93 | 27.89 | 0.002 | -2.32 | 0.0005 | 0.004 | -0.023 | -0.003 | -0.06 | 64 |
+| ss_cold, -40 °C | 36.23 | 50.10 | -0.013 | -2.34 | 0.0001 | 0.060 | -0.008 | -0.075 | -0.06 | 42 |
+| ss, 1.08 V, 25 °C | 46.93 | 42.00 | -0.040 | -2.37 | 0.0003 | 0.020 | -0.009 | -0.009 | -0.01 | 41 |
+| ss, 1.08 V, 60 °C | 52.81 | 37.49 | -0.027 | -2.38 | 0.0005 | 0.001 | -0.017 | 0.010 | 0.04 | 40 |
+| ss, 1.08 V, 85 °C | 57.04 | 34.22 | -0.019 | -2.37 | 0.0005 | 0.001 | -0.015 | 0.003 | 0.04 | 42 |
+| ss, 1.08 V, 105 °C | 60.42 | 31.58 | -0.014 | -2.35 | 0.0007 | 0.006 | -0.024 | -0.002 | 0.08 | 47 |
+| ff, 1.32 V, -40 °C | 29.90 | 40.37 | 0.001 | -2.87 | 0.0003 | -0.002 | 0.008 | -0.008 | -0.06 | 44 |
+| ff, 1.32 V, 25 °C | 38.63 | 33.44 | -0.015 | -2.73 | 0.0007 | 0.005 | 0.013 | 0.000 | -0.04 | 42 |
+| ff, 1.32 V, 60 °C | 43.37 | 29.58 | -0.014 | -2.59 | 0.0006 | 0.001 | 0.003 | -0.002 | -0.04 | 44 |
+| ff, 1.32 V, 85 °C | 46.77 | 26.76 | -0.008 | -2.44 | 0.0004 | 0.001 | -0.003 | -0.003 | -0.16 | 45 |
+| ff_hot, 105 °C | 49.48 | 24.48 | 0.001 | -2.30 | 0.0004 | 0.002 | 0.005 | -0.008 | -0.41 | 41 |
+| ff, 1.08 V, 105 °C | 49.48 | 24.49 | -0.001 | -2.28 | 0.0004 | 0.002 | 0.005 | -0.008 | -0.41 | 44 |
 
-Charges are in fC. ss_cold at 25 to 105 °C is ss at 1.08 V, so the ss crossings at 1.08 V and
-85 or 105 °C are rows of the table. ff, 1.32 V, -40 °C is the ff_hot row at -40 °C.
+Charges are in fC. The rows at ss, 1.08 V and 85 or 105 °C and at ff, 1.32 V and -40 °C are the
+crossings. At ff, 1.08 V the corner's own supply is 1.08 V, so the dq figures repeat ff_hot's.
+
+A 20-sample mismatch run at tt, 25 °C (`--samples 20 --at temp=25`, bench rail and a 0.48 µm
+output dummy, 1067 s of CPU for the 20 samples) gave:
+
+| Figure | Mean | Standard deviation | Range |
+|---|---|---|---|
+| q_dvbe_fc | 42.869 | 0.078 | 42.710 to 43.021 |
+| q_vbe_fc | 37.581 | 0.097 | 37.399 to 37.758 |
+| q_dvbe_ab_fc, one ordering | 43.410 | 1.956 | 40.013 to 46.845 |
+| q_offset_fc | 0.017 | 0.047 | -0.093 to 0.109 |
+| dq_offset_fc | 0.002 | 0.013 | -0.026 to 0.033 |
+| dq_dvbe_fc | -0.000 | 0.015 | -0.026 to 0.037 |
+| dq_vbe_fc | 0.005 | 0.008 | -0.010 to 0.021 |
+| check_error_pct | -0.04 | 0.27 | -0.54 to 0.41 |
+
+The orderings differ by the npn area mismatch, about 2 fC each way, and their mean spreads by
+0.18%. ota1's mismatch rows hold over 20 samples at tt: gain 58.26 to 58.54 dB, phase margin
+86.0 to 91.7° (883 s of CPU).
 
 ota1 testbench (`signoff sim signoff/himtherm.toml ota1 --corner C --samples 0`, switch gates at
-0.93 V):
+0.93 V, 0.48 µm output dummy; a rerun at ss_cold with 0.55 µm gave the same figures):
 
 | Case | gain (dB) | pm (°) | pm auto-zero (°) | pm, x1 at vcm + 40 mV (°) | settling_error | CPU (s) |
 |---|---|---|---|---|---|---|
@@ -136,11 +159,11 @@ ota1 testbench (`signoff sim signoff/himtherm.toml ota1 --corner C --samples 0`,
 | dq_offset 0.056 fC and dq_vbe -0.068 fC at ss_cold, -40 °C | ota1's currents rise 13% from 1.08 to 1.32 V, because its bias sink's drain follows vdd, and the residue of the 39.5 kick at 40.0 follows them. With ota1 and the bias on a fixed 1.2 V, and every gate source fixed too, every dq fell below 0.001 fC | Three attempts, below. Open | scratch, ss_cold |
 | Supply figures could not be traced to one source | Next-stage gate levels, cell input levels, vcm level and ota1's supply all add | Runs with each held fixed: fixing the next stage's gates took dq_vbe from -0.045 to -0.032 fC and the cell inputs to -0.026 fC (schematic front-end, ss_cold) | scratch |
 
-Attempts on the ss_cold supply figures (ss, -40 °C, extracted front-end unless stated):
+Attempts on the ss_cold supply figures (ss, -40 °C, extracted front-end, bench rail and a 0.48 µm output dummy):
 
 | Attempt | dq_offset | dq_dvbe | dq_vbe | Side effect |
 |---|---|---|---|---|
-| Committed design | 0.056 | 0.008 | -0.068 | |
+| Design before the attempts | 0.056 | 0.008 | -0.068 | |
 | 1. Cascode on ota1's bias sink, gate from a PMOS level shifter on inp | 0.045 | 0.004 | -0.018 | tt -0.016, -0.022, 0.018 and ff_hot -0.010, -0.035, 0.008 fC; not taken |
 | 2. ota1 on its own quiet vcm (second follower, 2 pF) | 0.053 | -0.010 | -0.063 | none at ss_cold; helps the loss and dq_dvbe at tt and ff_hot (schematic front-end) |
 | 3. Next stage's sample ending at 39.0 instead of 39.5 | 0.013 | 0.020 | -0.013 | ff_hot dq_dvbe 0.042 fC and q_offset 0.089 fC |
@@ -151,20 +174,25 @@ proposals and are not in the netlists.
 
 ## Open items
 
-- dq_offset_fc and dq_vbe_fc miss ±0.03 fC at ss_cold, -40 °C (0.056 and -0.068 fC). Proposals 1
-  and 2 together bring every supply figure under 0.012 fC at the three corners.
+- dq_offset_fc and dq_vbe_fc miss ±0.03 fC at ss_cold, -40 °C (0.060 and -0.075 fC on the driver
+  rail). Proposals 1 and 2 together brought every supply figure under 0.012 fC at the three
+  corners (bench rail).
+- q_offset_fc reached 0.109 fC in one of the 20 mismatch samples (bench rail, 0.48 µm dummy),
+  against 0.1 fC.
+- The packet testbench takes 61 to 77 s of CPU at tt (three supplies) and 40 to 47 s elsewhere
+  with the driver rail block in it, against the aim of well under a minute. Dropping the guides
+  at 34.0 saves about 10% and moves the VBE charge by about 0.01 fC.
 - dvbe_loss_pct is -2.4 to -3.0% and vbe_loss_pct -1.6 to -2.3% with the extracted front-end,
   against -0.32 and +0.07% with the schematic front-end and the first-cut switches at tt. C_p·ΔVBE and C_u·V_L use the schematic's
   piece sizes, so the extracted plate and wiring capacitance counts as loss; the cell orderings
   also differ by 0.9% (q_dvbe 36.51 and 36.17 fC, V_L 669.1 and 674.9 mV at ss_cold). The loss row
   needs either the extracted capacitances or a front-end change.
-- check_error_pct reaches -0.40% at ff_hot and -0.43% at ff, 1.08 V, 105 °C, against 0.03% at tt.
+- check_error_pct reaches -0.41% at 105 °C on ff, and -0.16% at 85 °C, against 0.03% at tt.
   The likely cause is an offset charge that depends on x1's level at ff_hot, so that cycle 0 (x1
   at vcm) and cycle 5 (x1 about 20 mV away) differ by about 0.06 fC. The charges are good to about
   0.05 fC there.
 - The packet testbench's extension length (13.8 µm) is typed into its C_p and must follow the
   front-end.
-- The driver rail and vpre are bench sources until the driver rail block lands.
 
 ## Proposals for other blocks
 
