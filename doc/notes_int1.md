@@ -59,7 +59,10 @@ halves the dummy's gate charge to about 0.04 fC a cycle at ff_hot. The output du
 tuned with the gates on the driver rail block. With 0.48 µm and a 0.95 V bench rail the offset
 charge sat between -0.016 and 0.062 fC, but the rail block's level moved it up by about 0.05 fC
 (0.109 fC at ff_hot), and 0.55 µm brought ff_hot back to 0.001 fC. The dummy moves the offset
-charge by about 1.0 fC/µm at ss_cold, 1.3 at tt and 1.7 at ff_hot.
+charge by about 1.0 fC/µm at ss_cold, 1.3 at tt and 1.7 at ff_hot. The rail block sits at 0.964,
+0.962 and 0.970 V at tt, ss_cold and ff_hot (a 200 µs transient of the bias and rail blocks alone),
+so the offset charge moves by roughly 3 fC/V of vdrv, and the rail's 0.95 to 0.98 V window is
+worth about ±0.045 fC.
 
 ## Testbenches
 
