@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vrail_meter vdd vdd_rail 0
 ibias ibias 0 1u
 rbias ibias 0 100meg
-xbias vdd 0 ibias nbias1 nbias2 vcm bias
+xbias vdd 0 ibias nbias1 nbias2 vcm vcm1 bias
 
 * static gate levels
 rhigh_level high vdd 100
@@ -120,7 +120,7 @@ vramp ramp 0 pwl(0 0 10u {vdd})
 isink_reference 0 sink_gate 1u
 xsink_diode sink_gate sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsink start_ibias sink_gate 0 0 sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xstart_bias ramp 0 start_ibias start_nbias1 start_nbias2 start_vcm bias
+xstart_bias ramp 0 start_ibias start_nbias1 start_nbias2 start_vcm start_vcm1 bias
 xstart ramp 0 start_ibias start_vdrv start_vpre driver_rail
 
 .param run=0 open_ref=0 open_drv=0 open_pre=0

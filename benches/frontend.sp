@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 ibias ibias 0 1u
 rbias ibias 0 100meg
-xbias vdd 0 ibias nbias1 nbias2 vcm bias
+xbias vdd 0 ibias nbias1 nbias2 vcm vcm1 bias
 xrail vdd 0 ibias vdrv vpre driver_rail
 
 * device under test

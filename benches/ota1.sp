@@ -5,10 +5,10 @@
 vdd vdd 0 {vdd}
 ireference reference_sink 0 1u
 rreference ibias reference_sink 10k
-xbias vdd 0 ibias nbias1 nbias2 vcm bias
+xbias vdd 0 ibias nbias1 nbias2 vcm vcm1 bias
 ilow low_sink 0 0.8u
 rlow ibias_low low_sink 10k
-xbias_low vdd 0 ibias_low nbias1_low nbias2_low vcm_low bias
+xbias_low vdd 0 ibias_low nbias1_low nbias2_low vcm_low vcm1_low bias
 
 * static gate levels
 * Integrator 1's switches take their gates from the driver rail, here at its lowest level.
@@ -23,7 +23,7 @@ rrail rail_source rail 100
 xnetwork vdd 0 vg x1 inn vcm low rail rail low low rail integrator1
 vt inn_ota inn dc 0 ac {1-run}
 it 0 inn dc 0 ac {run}
-xota vdd 0 vcm inn_ota x1 nbias1 ota1
+xota vdd 0 vcm1 inn_ota x1 nbias1 ota1
 xpacket vg packet cap_cmim w=18.26u l=18.26u
 rpacket packet tops 1k
 vtops tops 0 0.6
@@ -41,7 +41,7 @@ rdc_inn2 x2 inn2 20meg
 xnetwork_swing vdd 0 vg_swing x1_swing inn_swing vcm low rail rail low low rail integrator1
 vt_swing inn_ota_swing inn_swing dc 0 ac {1-run}
 it_swing 0 inn_swing dc 0 ac {run}
-xota_swing vdd 0 vcm inn_ota_swing x1_swing nbias1 ota1
+xota_swing vdd 0 vcm1 inn_ota_swing x1_swing nbias1 ota1
 xpacket_swing vg_swing packet_swing cap_cmim w=18.26u l=18.26u
 rpacket_swing packet_swing tops 1k
 xsecond_swing vdd 0 x1_swing x2_swing inn2_swing vcm high low low high low high high low low high integrator2
@@ -57,7 +57,7 @@ rdc_inn2_swing x2_swing inn2_swing 20meg
 xnetwork_az vdd 0 vg_az x1_az inn_az vcm rail low low rail rail low integrator1
 vt_az inn_ota_az inn_az dc 0 ac {1-run}
 it_az 0 inn_az dc 0 ac {run}
-xota_az vdd 0 vcm inn_ota_az x1_az nbias1 ota1
+xota_az vdd 0 vcm1 inn_ota_az x1_az nbias1 ota1
 xpacket_az vg_az packet_az cap_cmim w=18.26u l=18.26u
 rpacket_az packet_az tops 1k
 
@@ -100,7 +100,7 @@ rreset_n reset_n_src reset_n 100
 rreset2 reset2_src reset2 100
 rreset2_n reset2_n_src reset2_n 100
 xnetwork_st vdd 0 vg_st x1_st inn_st vcm_low autozero autozero_n integrate integrate_n reset reset_n integrator1
-xota_st vdd 0 vcm_low inn_st x1_st nbias1_low ota1
+xota_st vdd 0 vcm1_low inn_st x1_st nbias1_low ota1
 xsecond_st vdd 0 x1_st x2_st inn2_st vcm_low sample sample_n release release_n low high high low reset2 reset2_n integrator2
 xota2_st vdd 0 vcm_low inn2_st x2_st nbias2_low ota2
 xcb1_st cb1_st 0 cap_cmim w=8.1u l=8.1u

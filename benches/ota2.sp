@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 ireference reference_sink 0 1u
 rreference ibias reference_sink 10k
-xbias vdd 0 ibias nbias1 nbias2 vcm bias
+xbias vdd 0 ibias nbias1 nbias2 vcm vcm1 bias
 
 * static gate levels
 rhigh high vdd 100

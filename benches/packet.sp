@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 ibias ibias 0 1u
 rbias ibias 0 100meg
-xbias vdd 0 ibias nbias1 nbias2 vcm bias
+xbias vdd 0 ibias nbias1 nbias2 vcm vcm1 bias
 xrail vdd 0 ibias vdrv vpre driver_rail
 
 * front-end
@@ -13,7 +13,7 @@ xfrontend vdrv vpre 0 vg precharge_a_n precharge_b_n discharge_a discharge_b ext
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend
 
 * integrator 1
-xota1 vdd 0 vcm inn1 x1 nbias1 ota1
+xota1 vdd 0 vcm1 inn1 x1 nbias1 ota1
 xintegrator1 vdd 0 vg x1 inn1 vcm autozero autozero_n integrate integrate_n reset1 reset1_n
 + integrator1
 
@@ -75,8 +75,8 @@ vreset1 reset1_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 * integrator 1 and next stage timing
 vautozero autozero_source 0 pulse({vdd} 0 3450n 0.2n 0.2n 599.8n 4000n)
 vintegrate integrate_source 0 pulse(0 {vdd} 3500n 0.2n 0.2n 499.8n 4000n)
-vsample sample_source 0 pulse(0 {vdd} 3500n 0.2n 0.2n 449.8n 4000n)
-vsample_n sample_n_source 0 pulse({vdd} 0 3500n 0.2n 0.2n 449.8n 4000n)
+vsample sample_source 0 pulse(0 {vdd} 3500n 0.2n 0.2n 399.8n 4000n)
+vsample_n sample_n_source 0 pulse({vdd} 0 3500n 0.2n 0.2n 399.8n 4000n)
 vrelease release_source 0 pulse({vdd} 0 3450n 0.2n 0.2n 549.8n 4000n)
 vrelease_n release_n_source 0 pulse(0 {vdd} 3450n 0.2n 0.2n 549.8n 4000n)
 vsample2 sample2_source 0 pulse({vdd} 0 3950n 0.2n 0.2n 1199.8n 4000n)

@@ -166,6 +166,7 @@ module himtherm_controller #(
   logic precharge_long_rise;
   logic precharge_short_rise;
   logic release_rise;
+  logic sample_rise;
   logic join_rise;
   logic ground_a_rise;
   logic ground_b_rise;
@@ -188,6 +189,7 @@ module himtherm_controller #(
       precharge_long_rise  <= 1'b0;
       precharge_short_rise <= 1'b0;
       release_rise   <= 1'b1;
+      sample_rise    <= 1'b0;
       integrate      <= 1'b0;
       reset1_rise    <= 1'b0;
       transfer2      <= 1'b0;
@@ -205,6 +207,7 @@ module himtherm_controller #(
       precharge_long_rise  <= next_count == 6'd1;
       precharge_short_rise <= next_count == 6'd32;
       release_rise   <= next_count <= 6'd34;
+      sample_rise    <= next_count >= 6'd35 && next_count <= 6'd38;
       integrate      <= next_count >= 6'd35 && next_count <= 6'd39;
       reset1_rise    <= first_cycle && next_count >= 6'd1 && next_count <= 6'd33;
       transfer2      <= next_count >= 6'd1 && next_count <= 6'd10;
@@ -262,7 +265,9 @@ module himtherm_controller #(
                          (precharge_short_rise & late_fall & long_b);
   assign precharge_b   = (precharge_long_rise & early_fall & long_b) |
                          (precharge_short_rise & late_fall & long_a);
-  assign sample        = integrate & sample_fall;
+  // x1 is sampled until 39.0, so ota1 has a whole clock to recover from the sample switches'
+  // charge before integrate opens at 40.0.
+  assign sample        = sample_rise;
   assign release_plate = release_rise & ~sample_fall;
   assign autozero      = autozero_fall | idle;
   assign reset1        = reset1_rise | idle;

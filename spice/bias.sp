@@ -1,6 +1,6 @@
 * himtherm bias and vcm
 
-.subckt bias vdd vss ibias nbias1 nbias2 vcm
+.subckt bias vdd vss ibias nbias1 nbias2 vcm vcm1
 
 * reference branch
 xreference ibias ibias vdd vdd sg13_lv_pmos w=20u l=2u ng=10 ad=3.4p as=4.08p pd=23.4u ps=28.08u $ 10 fingers carry the 1 uA from the pin, 0.1 uA each
@@ -28,6 +28,13 @@ xdrop4 drop4 vss vss rppd w=0.5u l=650u b=0
 * vcm follower
 xfollower vdd level vcm vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 0.2 uA, about 170 kohm out
 xsink vcm nbias1 vss vss sg13_lv_nmos w=4u l=2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ four diode fingers, 0.2 uA
+
+* quiet vcm for ota1
+* ota1's own copy of the level, so the kicks of the next stage's switches on vcm do not reach VG
+* through ota1's input during the transfer.
+xfollower1 vdd level vcm1 vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ as xfollower
+xsink1 vcm1 nbias1 vss vss sg13_lv_nmos w=4u l=2u ng=4 ad=0.68p as=1.02p pd=5.36u ps=8.04u $ as xsink, 0.2 uA
+xquiet vcm1 vss cap_cmim w=36.5u l=36.5u $ 2 pF, holds vcm1 against ota1's input kick
 
 * vcm reservoir
 * The follower alone is about 170 kohm, so the 40 pF sets how far one switched-capacitor kick

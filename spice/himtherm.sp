@@ -6,7 +6,7 @@
 + code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 
 * bias, driver rail and precharge level
-xbias vdd vss ibias nbias1 nbias2 vcm bias
+xbias vdd vss ibias nbias1 nbias2 vcm vcm1 bias
 xrail vdd vss ibias vdrv vpre driver_rail
 
 * front-end
@@ -15,7 +15,7 @@ xfrontend vdrv vpre vss vg precharge_a_n precharge_b_n discharge_a discharge_b e
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend
 
 * integrator 1
-xota1 vdd vss vcm inn1 x1 nbias1 ota1
+xota1 vdd vss vcm1 inn1 x1 nbias1 ota1
 xintegrator1 vdd vss vg x1 inn1 vcm autozero autozero_n integrate integrate_n reset1 reset1_n integrator1
 
 * integrator 2

@@ -135,7 +135,7 @@ module controller_tb;
     e[AUTOZERO]    = h >= 1 && h <= 68;
     e[INTEGRATE]   = h >= 70;
     e[RESET1]      = first && h >= 2 && h <= 67;
-    e[SAMPLE]      = h >= 70 && h <= 78;
+    e[SAMPLE]      = h >= 70 && h <= 77;
     e[RELEASE]     = h <= 68;
     e[TRANSFER2]   = h >= 2 && h <= 21;
     e[SAMPLE2]     = h >= 23 && h <= 78;
