@@ -4,9 +4,9 @@
 
 The driver rail makes vdrv (about 0.965 V) for the switch drivers and vpre (about 80 mV lower) for the precharge of the front-end's tops. Both come from one sub-bandgap reference, so neither follows vdd.
 
-The reference is a current-mode (Banba-type) core on vdd with branches of about 100 nA. Two pnpMPA branches, one device against eight, are held at equal voltage by a five-transistor amplifier (25 nA tail), and three equal PMOS mirrors carry VEB/R2 + ΔVEB/R1 into each branch and into the level resistor R3, which sets vref at about 0.62 V. R2 of the eight-device branch is 2% short, so the branches cannot balance with the pnps off. A start-up branch compares vref with a weak lv NMOS against 25 nA from ibias, and while vref is below about 0.4 V an hv NMOS pulls the mirror gates down. The pull device is hv because an lv device at ff, 105 °C leaks enough into the mirror gates to hold the core at too high a current.
+The reference is a current-mode (Banba-type) core on vdd with branches of about 100 nA. Two pnpMPA branches, one device against eight, are held at equal voltage by a five-transistor amplifier (25 nA tail), and three equal PMOS mirrors (8/16 µm, long so the 0.15 V drain difference between the branches and vref hardly moves their ratio with vdd) carry VEB/R2 + ΔVEB/R1 into each branch and into the level resistor R3, which sets vref at about 0.62 V. R2 of the eight-device branch is 2% short, so the branches cannot balance with the pnps off. A start-up branch compares vref with a weak lv NMOS against 25 nA from ibias, and while vref is below about 0.4 V an hv NMOS pulls the mirror gates down. The pull device is hv because an lv device at ff, 105 °C leaks enough into the mirror gates to hold the core at too high a current.
 
-One rhigh divider on vdrv (28 units, about 100 nA) gives the vdrv feedback tap at vref and the vpre target at 25.5/28 of vdrv. Each output has a PMOS pass driven by a five-transistor NMOS-input amplifier (75 nA tail). The pass gate hangs on a diode-connected PMOS of one sixteenth of the pass, so the gate node is low impedance, the decoupling sets the dominant pole and the output can slew at the pass current (up to about 1.2 µA) instead of at the tail current over a Miller cap. The vpre amplifier compares vpre with its target directly. The diode holds its output high enough that the input pair stays saturated at 0.9 V. vpre carries a 25 nA minimum load.
+One rhigh divider on vdrv (28 units, about 85 nA) gives the vdrv feedback tap at vref. A second divider on vpre (26 double units, about 40 nA) gives the vpre tap at vref level, and it is also vpre's minimum load. A 1 pF cap_cmim bypasses its top resistor, so the tap adds no pole near the vpre crossover. Each output has a PMOS pass driven by a five-transistor NMOS-input amplifier (75 nA tail) whose inputs sit at about 0.62 V. The vdrv amplifier compares its tap with vref. The vpre amplifier compares its tap with the vdrv tap, so vpre is 26/28 of vdrv and cannot overshoot while vref overshoots early in the start-up. The pass gate hangs on a diode-connected PMOS of one sixteenth of the pass, so the gate node is low impedance, the decoupling sets the dominant pole and the output can slew at up to 16 times the tail current. The amplifier loads are 8/4 µm, wide enough that both drains of the input pair sit within about 0.1 V, which keeps the amplifier's offset from moving with vdd.
 
 | Port | Direction | Expects |
 |---|---|---|
@@ -25,13 +25,14 @@ rail_circuit holds the whole rail with its three loops brought out as port pairs
 | vdrv decoupling | 12 × sg13_hv_nmos 100/10 µm | 12,000 µm² |
 | vpre decoupling | 7 × sg13_hv_nmos 100/10 µm | 7,000 µm² |
 | capacitors | cap_cmim 0.5 pF (reference compensation), 0.5 pF (node_a) | 670 µm² |
-| resistors | rhigh, w = 0.5 µm, about 30,000 squares in all (R1, 2 × R2, R3, one divider) | about 7,500 µm² of body before spacing |
+| capacitors, vpre divider bypass | cap_cmim 1 pF | 670 µm² |
+| resistors | rhigh, w = 0.5 µm, about 43,000 squares in all (R1, 2 × R2, R3, two dividers) | about 10,800 µm² of body before spacing |
 
 The hv NMOS capacitors were measured at 3.9 to 4.2 fF/µm² at 0.9 V (ss, -40 °C to ff, 105 °C), against 1.5 fF/µm² for cap_cmim. The vdrv kick does not depend on their channel length: 6 devices of 500/2 µm (50 fingers) gave 2.80 mV at tt against 2.82 mV for 6 of 100/10 µm, so the kick is set by the capacitance alone, and vdrv now takes 12 devices. vpre went from 10 to 7 devices, because each precharge now draws about 0.5 pC instead of 1 pC.
 
 ## Testbench
 
-benches/driver_rail.sp holds one rail with its loads, a copy with its three loops open for the loop-gain runs, and a copy on a vdd ramp for start-up. It runs, in order, an operating point at the corner's supply, the supply pair (1.08 and 1.32 V), six ac runs (double injection at each break), two precharge cycles (8 µs, second cycle measured), and a 150 µs start-up transient with a 0.25 µs step limit and the clocked loads stopped. The testbench has no .nodeset, so a wrong operating point shows in its figures.
+benches/driver_rail.sp holds one rail with its loads, a copy with its three loops open for the loop-gain runs, and a copy on a vdd ramp for start-up. It runs, in order, an operating point at the corner's supply, the supply pair (1.08 and 1.32 V), six ac runs (double injection at each break), two precharge cycles (8 µs, second cycle measured), and a 150 µs start-up transient with a 0.25 µs step limit and the clocked loads stopped. The testbench gives the operating point nodesets on vref, vdrv and vpre, because the reference also balances, unstably, with its pnps nearly off.
 
 Each precharge cycle draws from vpre through stacked PMOS switches gated from cells on vdrv, as in the front-end: top a at clock 1.0 and top b at clock 32.0, 50 ns each, both pulled to 0.4 V in between. vpre_sag_mv is the larger of the two drops (vpre_sag_long_mv, vpre_sag_short_mv). Four inverters on vdrv switch about 45 fC at clock 34.0 for the kick. The 30 idle driver cells stay on vdrv for their leakage.
 
@@ -39,23 +40,30 @@ ngspice alone takes 24 to 36 s of user time for one run (tt, 25 °C, `ngspice -b
 
 ## Results
 
-Second cut, `signoff sim signoff/himtherm.toml frontend --corner C --samples 0` with this rail. The operating point converges by itself at every corner and the tops are precharged from vpre, not from vdd.
+Third cut, `signoff sim signoff/himtherm.toml driver_rail --corner C --samples 0`. The level and gap rows run at -40, 25 and 105 °C; the other rows at the corner itself.
 
-| Corner | precharge_v at -40 °C (V) | precharge_v at 105 °C (V) | dvbe_error_pct at -40 °C | dvbe_error_pct at 105 °C | user CPU |
-|---|---|---|---|---|---|
-| tt | 0.8672 | 0.8569 | -1.260 | 1.296 | 22.5 s |
-| ss_cold | 0.8674 | 0.8631 | -1.252 | 1.455 | 22.6 s |
-| ff_hot | 0.8669 | 0.8534 | -1.291 | 1.197 | 23.0 s |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rail_level | 0.95 to 0.98 V | 0.9660 to 0.9679 | 0.9667 to 0.9711 | 0.9607 to 0.9636 |
+| rail_precharge (gap) | 50 to 100 mV | 71.2 to 87.4 | 68.9 to 92.6 | 69.7 to 81.5 |
+| rail_precharge_floor | at least 0.85 V | 0.879 | 0.876 | 0.890 |
+| rail_rejection | at least 40 dB | 47.9 | 40.6 | 38.7, missed |
+| rail_rejection_precharge | at least 40 dB | 43.7 | 39.7, missed | 41.4 |
+| rail_kick | at most 2 mV | 1.41 | 1.24 | 1.67 |
+| rail_sag | at most 25 mV | 16.9 | 2.64 (see open items) | 14.8 |
+| rail_startup | at most 128 µs | 43.7 | 63.8 | 53.9 |
+| rail_pm | at least 45° | 71.9 | 55.4 | 81.5 |
+| rail_current (tt only) | at most 1.0 µA | 0.938 | 0.701 | 1.168 (not judged) |
 
-Operating points and a start-up from a 10 µs vdd ramp in a scratch deck (rail, bias block, no driver load) gave the following.
+The smallest phase margin is the reference loop's at every corner (crossover 96 kHz at ss_cold). `signoff sim` took 84 s (tt), 76 s (ss_cold) and 79 s (ff_hot) of user time for the four runs of a corner.
 
-| Corner | vref (V) | vdrv (V) | vpre (V) | gap (mV) | rail current, idle (µA) | vdrv at 40 µs / 99 µs of the ramp (V) |
-|---|---|---|---|---|---|---|
-| tt | 0.6203 | 0.9639 | 0.8814 | 82.5 | 0.673 | 0.9674 / 0.9674 |
-| ss_cold | 0.6187 | 0.9623 | 0.8791 | 83.2 | 0.552 | 0.9639 / 0.9639 |
-| ff_hot | 0.6234 | 0.9702 | 0.9023 | 67.9 | 0.942 | 0.9727 / 0.9754 |
+The front-end testbench (`signoff sim signoff/himtherm.toml frontend --corner C --samples 0`) with this rail gives the following. About 23 s of user time a corner.
 
-The rail testbench at tt (163 s of user time for `signoff sim`, three temperatures) gives no figures yet: the double-injection run reports a reference loop gain of -157 at 1 Hz, while the vdrv loop (21 at dc, 7.9 kHz, 86.6°) and the vpre loop (393 at dc, 215 kHz, 82.2°) are sound. The loop copy sits at the same operating point as the rail, and the transient start-up settles, so the sign at the reference break still has to be understood before the rows can be read.
+| Corner | precharge_v at -40 °C (V) | precharge_v at 105 °C (V) | dvbe_error_pct at -40 °C | dvbe_error_pct at 105 °C |
+|---|---|---|---|---|
+| tt | 0.8789 | 0.8490 | -1.182 | 1.296 |
+| ss_cold | 0.8774 | 0.8475 | -1.174 | 1.435 |
+| ff_hot | 0.8788 | 0.8474 | -1.218 | 1.210 |
 
 ## Failures met
 
@@ -77,9 +85,17 @@ The rail testbench at tt (163 s of user time for `signoff sim`, three temperatur
 | rail testbench at tt: "a loop is not negative feedback at low frequency" | reference loop gain -157 at 1 Hz in the double-injection run, cause not found | open |
 | front-end testbench at ss_cold: the tops are precharged to 1.065 V instead of about 0.9 V | the testbench starts with precharge and discharge on, so the operating point has vpre in current limit through the npn; once they open at 20 ns the pass device charges the 40 pF to vdd, and the gate can only rise at the tail current over the Miller cap (about 0.6 mV/µs), while the divider alone discharges the reservoir | open, see below |
 | start-up over 149 µs at tt | the reference sits near vref = 0.33 V for about 100 µs: the kick holds the core current at the start comparator's threshold while node_a (1 pF on 30 MΩ) lags node_b, and the amplifier pulls the current back down; the regulators then follow vref up and overshoot | open, see below |
+| rail_pm 32.8° at ss_cold, reference loop, crossover 241 kHz | the amplifier's mirror pole (1/4 µm load) sat near the crossover | core mirrors 8/16 µm (more gate capacitance on ref_gate) and amplifier load 0.5/8 µm at the core's current density, 55.4° at ss_cold (driver_rail ss_cold, third cut) |
+| reference offset 2.6 mV at ff, 105 °C once the core mirrors were lengthened | the 1/4 µm load no longer matched the core's current density, so the pair drains sat 50 mV apart | load 0.5/8 µm, offset 0.45 mV (scratch op at ff, 105 °C) |
+| vdrv moved 3.3 mV from 1.08 to 1.32 V at ss_cold (37.3 dB) | the core mirror ratio moved with vdd (short 4 µm mirrors, drains 0.15 V apart), and the regulator's pair drains sat 0.18 V apart | 16 µm core mirrors and 8/4 µm amplifier loads, 40.6 dB (driver_rail ss_cold, third cut) |
+| vpre 10.6 mV under vdrv at ss, 1.08 V, 105 °C, and vpre rejection 23.8 to 32.2 dB | the vpre amplifier compared vpre (0.97 V) directly, so its input device had 9 mV across it and the pair balanced 68 mV off target | vpre divider to vref level, gap 68.9 mV at that point (driver_rail ss_cold, third cut) |
+| vpre tap pole, vpre phase margin 42.9° at ss_cold | the 9 MΩ tap with its gate and resistor capacitance | 1 pF bypass across the top resistor, 78.6° |
+| start-up 149 µs at ss_cold with vpre compared to vref | vref overshoots to 1.06 V at 10 µs, vpre followed it to vdd and only the 40 nA divider discharged its decoupling | vpre tap compared with the vdrv tap, 63.8 µs |
+| passes 32/1 µm instead of 16/0.3 µm did not raise the rejection | the offset change came from the amplifier's drains, not from the pass's drain | kept 16/0.3 µm |
 
 ## Open items
 
-- The rail testbench's reference loop reads -157 at 1 Hz, so the bench prints no figures and no row is measured yet. The reference compensation cap was cut from 5 pF to 0.5 pF with the larger core currents, and the reference crossover moved to 126 kHz, so the first check is the reference loop's phase over frequency with a larger cap.
-- vdrv sits 6 mV higher at ff_hot than at tt because the vdrv amplifier's input offset follows the pass current through the gate diode.
+- rail_rejection at ff_hot (38.7 dB) and rail_rejection_precharge at ss_cold (39.7 dB) still miss. Both follow the offsets of the reference and regulator amplifiers with vdd. 4/4 µm regulator loads gave 39.6 dB and 39.5 dB instead, 32 µm core mirrors gave 31.8 dB at ss_cold.
+- rail_current at tt is 0.938 µA. The regulator tails carry about 100 nA each, not 75 nA, and the start-up branch draws 28 nA at all times.
+- The 2.64 mV sag at ss_cold is a testbench fault, not a strong vpre. The precharge charge there is 0.11 pC instead of about 1 pC, because the hv NMOS that pulls each top to 0.4 V has only 0.68 V of gate drive at ss, -40 °C and barely turns on.
 - The 20-sample mismatch run and the crossings were not run.
