@@ -73,12 +73,14 @@ foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c1
 end
 let mu = code/(cycles*(cycles + 1)/2)
 
-* average the held front-end voltages at clock 34.9 of every cycle
+* average the held front-end voltages at clock 34.45 of every cycle
+* They are read before auto-zero ends at 34.5, because the charge that VG's ground switch
+* releases then moves the long top through its pieces on VG, about 2 mV on the extracted front-end.
 let n = 0
 let dvbe_sum = 0
 let long_sum = 0
 while n lt cycles
-  let held_at = start + n*cycle + 34.9*period
+  let held_at = start + n*cycle + 34.45*period
   let top_a = -1
   let top_b = -1
   let long_a = -1

@@ -96,10 +96,10 @@ vlevel level_source 0 0.4
 rlevel level_source level 1k
 vdischarge_a discharge_a_source 0 pulse(0 {vdd} 300n 0.1n 0.1n 2600n {period})
 rdischarge_a discharge_a_source discharge_a 1k
-xdischarge_a top_a discharge_a level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdischarge_a top_a discharge_a level 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vdischarge_b discharge_b_source 0 pulse(0 {vdd} 3350n 0.1n 0.1n 2600n {period})
 rdischarge_b discharge_b_source discharge_b 1k
-xdischarge_b top_b discharge_b level 0 sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xdischarge_b top_b discharge_b level 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * loop-gain copy
 * The same circuit with its three loops open at their ports, for double injection (Tian).
