@@ -2,8 +2,8 @@ himtherm conversion testbench, 64-cycle incremental conversion on transistors
 
 * capacitor ratio
 * alpha is C_p/(k C_u) with C_p = 225 C_u/(30 + e), k = 1 and e = C_ext/C_u of the front-end:
-* a 6.615 x 13.8 um extension against 6.615 x 6.615 um pieces, 138.6 fF against 66.7 fF.
-.param extension_ratio=2.077
+* a 6.615 x 17.8 um extension against 6.615 x 6.615 um pieces, 178.6 fF against 66.7 fF.
+.param extension_ratio=2.677
 .param alpha={225/(30+extension_ratio)}
 
 .include $ROOT/benches/converter_stimulus.inc

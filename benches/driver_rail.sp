@@ -68,9 +68,9 @@ xkick4 kick_out4 kick_in vdrv_kick 0 sg13g2_inv_1
 xkick_load4 kick_out4 0 cap_cmim w=2u l=2u
 
 * precharge of the two 1 pF tops
-* Stacked PMOS switches as in the front-end, gated from cells on vdrv. Top a is precharged at
-* clock 1.0 and top b at clock 32.0, 50 ns each, and both are pulled to 0.4 V (the lowest held
-* level) in between, so each precharge draws about 0.5 pC from vpre.
+* Stacked PMOS switches as in the front-end, gated from cells on vdrv. Both tops are precharged at
+* clock 1.0 for 50 ns and pulled to 0.4 V (the lowest held level) in between, so each precharge
+* draws about 1 pC from vpre.
 vprecharge_meter vpre vpre_switch 0
 vprecharge_a precharge_a_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 50n {period})
 rprecharge_a precharge_a_source precharge_a 1k
@@ -79,7 +79,7 @@ xupper_a middle_a precharge_a_n vpre_switch vdrv sg13_lv_pmos w=2u l=0.13u ng=1 
 xlower_a top_a precharge_a_n middle_a vdrv sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xsink_a middle_a precharge_a_n 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xtop_a top_a 0 cap_cmim w=25.82u l=25.82u
-vprecharge_b precharge_b_source 0 pulse(0 {vdd} 3200n 0.1n 0.1n 50n {period})
+vprecharge_b precharge_b_source 0 pulse(0 {vdd} 100n 0.1n 0.1n 50n {period})
 rprecharge_b precharge_b_source precharge_b 1k
 xprecharge_driver_b precharge_b_n precharge_b vdrv 0 sg13g2_inv_1
 xupper_b middle_b precharge_b_n vpre_switch vdrv sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -97,7 +97,7 @@ rlevel level_source level 1k
 vdischarge_a discharge_a_source 0 pulse(0 {vdd} 300n 0.1n 0.1n 2600n {period})
 rdischarge_a discharge_a_source discharge_a 1k
 xdischarge_a top_a discharge_a level 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-vdischarge_b discharge_b_source 0 pulse(0 {vdd} 3350n 0.1n 0.1n 2600n {period})
+vdischarge_b discharge_b_source 0 pulse(0 {vdd} 300n 0.1n 0.1n 2600n {period})
 rdischarge_b discharge_b_source discharge_b 1k
 xdischarge_b top_b discharge_b level 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
@@ -253,8 +253,6 @@ save v(vdrv) v(vpre) i(vrail_meter) i(vkick_meter) i(vprecharge_meter)
 tran 1n 8u 0 5n
 let before_a = -1
 let after_a = -1
-let before_b = -1
-let after_b = -1
 let next = -1
 let kick_before = -1
 let kick_low = -1
@@ -264,8 +262,6 @@ let rail_q = -1
 let vdrv_cycle = -1
 meas tran before_a find v(vpre) at=4099n
 meas tran after_a find v(vpre) at=4151n
-meas tran before_b find v(vpre) at=7199n
-meas tran after_b find v(vpre) at=7251n
 meas tran next find v(vpre) at=7999n
 meas tran vdrv_cycle find v(vdrv) at=4099n
 meas tran kick_before find v(vdrv) at=7399n
@@ -273,7 +269,7 @@ meas tran kick_low min v(vdrv) from=7399n to=7600n
 meas tran kick_q integ i(vkick_meter) from=7399n to=7700n
 meas tran precharge_q integ i(vprecharge_meter) from=4000n to=8000n
 meas tran rail_q integ i(vrail_meter) from=4000n to=8000n
-if before_a < 0 | after_a < 0 | before_b < 0 | after_b < 0 | next < 0 | vdrv_cycle < 0
+if before_a < 0 | after_a < 0 | next < 0 | vdrv_cycle < 0
   echo "error: a precharge measure failed"
   set failed = 1
 end
@@ -281,9 +277,7 @@ if kick_before < 0 | kick_low < 0 | kick_q < 0 | precharge_q < 0 | rail_q < 0
   echo "error: a kick or charge measure failed"
   set failed = 1
 end
-let sag_a_mv = 1000*(before_a - after_a)
-let sag_b_mv = 1000*(before_b - after_b)
-let sag_mv = max(sag_a_mv, sag_b_mv)
+let sag_mv = 1000*(before_a - after_a)
 let recovery_mv = 1000*(next - before_a)
 let gap_mv = 1000*(vdrv_cycle - before_a)
 let kick_mv = 1000*(kick_before - kick_low)
@@ -292,8 +286,6 @@ let precharge_pc = 1e12*precharge_q
 let current_ua = 1e6*rail_q/4e-6
 set before_a = "$&before_a"
 set sag_mv = "$&sag_mv"
-set sag_a_mv = "$&sag_a_mv"
-set sag_b_mv = "$&sag_b_mv"
 set recovery_mv = "$&recovery_mv"
 set gap_mv = "$&gap_mv"
 set kick_mv = "$&kick_mv"
@@ -339,8 +331,6 @@ echo "crossover_vpre_khz = $pre_cross_khz"
 echo "vdrv_kick_mv = $kick_mv"
 echo "kick_charge_fc = $kick_fc"
 echo "vpre_sag_mv = $sag_mv"
-echo "vpre_sag_long_mv = $sag_a_mv"
-echo "vpre_sag_short_mv = $sag_b_mv"
 echo "vpre_recovery_mv = $recovery_mv"
 echo "precharge_charge_pc = $precharge_pc"
 echo "startup_us = $&startup_us"

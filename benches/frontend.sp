@@ -9,7 +9,7 @@ xrail vdd 0 ibias vdrv vpre driver_rail
 
 * device under test
 xfrontend vdrv vpre 0 vg precharge_a_n precharge_b_n discharge_a discharge_b extend_a extend_b join join_n
-+ ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
++ join_vdd join_vdd_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend
 
 * VG load as integrator 1 presents it
@@ -19,24 +19,29 @@ xc_integrator vg 0 cap_cmim w=51.6u l=51.6u
 cw_vg vg 0 20f
 
 * controller timing, in ns from the first clock edge
-* The long cell is precharged at clock 1.0 and the short one at 32.0, for 50 ns each.
-* Precharge and both discharge switches are on until 20 ns. With the emitters lifted and the
-* tops floating, the npn13G2 carries no current and the operating point fails.
+* Both tops are precharged at clock 1.0, and the short cell discharges for clock 2 and is
+* precharged again at 32.0, as the controller does. Precharge and both discharge switches are on
+* until 20 ns. With the emitters lifted and the tops floating, the npn13G2 carries no current and
+* the operating point fails.
 * Every cycle has bs = 0. Cycle 0 (B long) only sets the cells up as in a running conversion.
 * Cycle 1 has A long and cycle 2 B long. Cycle 3 (A long) stops at 34.0 and then holds both
 * tops with every switch open, for the leakage drift.
-vprecharge_a precharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 3200n 0 3200.2n {vdd} 3250n {vdd} 3250.2n 0 4100n 0
-+ 4100.2n {vdd} 4150n {vdd} 4150.2n 0 11200n 0 11200.2n {vdd} 11250n {vdd} 11250.2n 0 12100n 0
-+ 12100.2n {vdd} 12150n {vdd} 12150.2n 0)
-vprecharge_b precharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 7200n 0
-+ 7200.2n {vdd} 7250n {vdd} 7250.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 15200n 0
-+ 15200.2n {vdd} 15250n {vdd} 15250.2n 0)
-vdischarge_a discharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 3300n 0 3300.2n {vdd} 3400n {vdd}
-+ 3400.2n 0 4200n 0 4200.2n {vdd} 7400n {vdd} 7400.2n 0 11300n 0 11300.2n {vdd} 11400n {vdd}
-+ 11400.2n 0 12200n 0 12200.2n {vdd} 15400n {vdd} 15400.2n 0)
+vprecharge_a precharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 150n {vdd}
++ 150.2n 0 3200n 0 3200.2n {vdd} 3250n {vdd} 3250.2n 0 4100n 0 4100.2n {vdd} 4150n {vdd} 4150.2n 0
++ 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 11200n 0 11200.2n {vdd} 11250n {vdd} 11250.2n 0
++ 12100n 0 12100.2n {vdd} 12150n {vdd} 12150.2n 0)
+vprecharge_b precharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 100n 0 100.2n {vdd} 150n {vdd}
++ 150.2n 0 4100n 0 4100.2n {vdd} 4150n {vdd} 4150.2n 0 7200n 0 7200.2n {vdd} 7250n {vdd} 7250.2n 0
++ 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 12100n 0 12100.2n {vdd} 12150n {vdd} 12150.2n 0
++ 15200n 0 15200.2n {vdd} 15250n {vdd} 15250.2n 0)
+vdischarge_a discharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 300n {vdd}
++ 300.2n 0 3300n 0 3300.2n {vdd} 3400n {vdd} 3400.2n 0 4200n 0 4200.2n {vdd} 7400n {vdd} 7400.2n 0
++ 8200n 0 8200.2n {vdd} 8300n {vdd} 8300.2n 0 11300n 0 11300.2n {vdd} 11400n {vdd} 11400.2n 0
++ 12200n 0 12200.2n {vdd} 15400n {vdd} 15400.2n 0)
 vdischarge_b discharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 3400n {vdd}
-+ 3400.2n 0 7300n 0 7300.2n {vdd} 7400n {vdd} 7400.2n 0 8200n 0 8200.2n {vdd} 11400n {vdd} 11400.2n
-+ 0 15300n 0 15300.2n {vdd} 15400n {vdd} 15400.2n 0)
++ 3400.2n 0 4200n 0 4200.2n {vdd} 4300n {vdd} 4300.2n 0 7300n 0 7300.2n {vdd} 7400n {vdd} 7400.2n 0
++ 8200n 0 8200.2n {vdd} 11400n {vdd} 11400.2n 0 12200n 0 12200.2n {vdd} 12300n {vdd} 12300.2n 0
++ 15300n 0 15300.2n {vdd} 15400n {vdd} 15400.2n 0)
 vextend_a extend_a_source 0 pwl(0 0 4100n 0 4100.2n {vdd} 8100n {vdd} 8100.2n 0 12100n 0 12100.2n
 + {vdd} 15400n {vdd} 15400.2n 0)
 vextend_b extend_b_source 0 pwl(0 0 100n 0 100.2n {vdd} 4100n {vdd} 4100.2n 0 8100n 0 8100.2n {vdd}
@@ -70,6 +75,8 @@ xbuf_extend_a extend_a extend_a_in vdrv 0 sg13g2_buf_1
 xbuf_extend_b extend_b extend_b_in vdrv 0 sg13g2_buf_1
 xbuf_join join join_in vdrv 0 sg13g2_buf_1
 xinv_join join_n join_in vdrv 0 sg13g2_inv_1
+xbuf_join_vdd join_vdd join_in vdd 0 sg13g2_buf_1
+xinv_join_vdd join_vdd_n join_in vdd 0 sg13g2_inv_1
 xbuf_ground_a ground_a 0 vdrv 0 sg13g2_buf_1
 xbuf_ground_b ground_b 0 vdrv 0 sg13g2_buf_1
 xbuf_vg_unit_a vg_unit_a vg_a_in vdrv 0 sg13g2_buf_1

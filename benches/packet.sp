@@ -9,7 +9,7 @@ xrail vdd 0 ibias vdrv vpre driver_rail
 
 * front-end
 xfrontend vdrv vpre 0 vg precharge_a_n precharge_b_n discharge_a discharge_b extend_a extend_b
-+ join join_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
++ join join_n join_vdd join_vdd_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend
 
 * integrator 1
@@ -39,21 +39,27 @@ vcheck check_source 0 pwl(0 0 23550n 0 23551n 0.2)
 * cycle 5. Cycles 1 and 2 carry ΔVBE packets with A and then B long, cycles 3 and 4 VBE packets
 * with A and then B long.
 vprecharge_a precharge_a_source 0 pwl(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 4100n 0
-+ 4100.2n {vdd} 4150n {vdd} 4150.2n 0 11200n 0 11200.2n {vdd} 11250n {vdd} 11250.2n 0 12100n 0
-+ 12100.2n {vdd} 12150n {vdd} 12150.2n 0 19200n 0 19200.2n {vdd} 19250n {vdd} 19250.2n 0
-+ 20100n 0 20100.2n {vdd} 20150n {vdd} 20150.2n 0)
-vprecharge_b precharge_b_source 0 pwl(0 0 3200n 0 3200.2n {vdd} 3250n {vdd} 3250.2n 0 7200n 0
-+ 7200.2n {vdd} 7250n {vdd} 7250.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 15200n 0
-+ 15200.2n {vdd} 15250n {vdd} 15250.2n 0 16100n 0 16100.2n {vdd} 16150n {vdd} 16150.2n 0
-+ 23200n 0 23200.2n {vdd} 23250n {vdd} 23250.2n 0)
++ 4100.2n {vdd} 4150n {vdd} 4150.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 11200n 0
++ 11200.2n {vdd} 11250n {vdd} 11250.2n 0 12100n 0 12100.2n {vdd} 12150n {vdd} 12150.2n 0 16100n 0
++ 16100.2n {vdd} 16150n {vdd} 16150.2n 0 19200n 0 19200.2n {vdd} 19250n {vdd} 19250.2n 0 20100n 0
++ 20100.2n {vdd} 20150n {vdd} 20150.2n 0)
+vprecharge_b precharge_b_source 0 pwl(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 3200n 0
++ 3200.2n {vdd} 3250n {vdd} 3250.2n 0 4100n 0 4100.2n {vdd} 4150n {vdd} 4150.2n 0 7200n 0
++ 7200.2n {vdd} 7250n {vdd} 7250.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 12100n 0
++ 12100.2n {vdd} 12150n {vdd} 12150.2n 0 15200n 0 15200.2n {vdd} 15250n {vdd} 15250.2n 0 16100n 0
++ 16100.2n {vdd} 16150n {vdd} 16150.2n 0 20100n 0 20100.2n {vdd} 20150n {vdd} 20150.2n 0 23200n 0
++ 23200.2n {vdd} 23250n {vdd} 23250.2n 0)
 vdischarge_a discharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 3400n {vdd}
-+ 3400.2n 0 4200n 0 4200.2n {vdd} 7400n {vdd} 7400.2n 0 11300n 0 11300.2n {vdd} 11400n {vdd}
-+ 11400.2n 0 12200n 0 12200.2n {vdd} 15400n {vdd} 15400.2n 0 19300n 0 19300.2n {vdd}
-+ 19400n {vdd} 19400.2n 0 20200n 0 20200.2n {vdd} 23400n {vdd} 23400.2n 0)
-vdischarge_b discharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 3300n 0 3300.2n {vdd}
-+ 3400n {vdd} 3400.2n 0 7300n 0 7300.2n {vdd} 7400n {vdd} 7400.2n 0 8200n 0 8200.2n {vdd}
-+ 11400n {vdd} 11400.2n 0 15300n 0 15300.2n {vdd} 15400n {vdd} 15400.2n 0 16200n 0
-+ 16200.2n {vdd} 19400n {vdd} 19400.2n 0 23300n 0 23300.2n {vdd} 23400n {vdd} 23400.2n 0)
++ 3400.2n 0 4200n 0 4200.2n {vdd} 7400n {vdd} 7400.2n 0 8200n 0 8200.2n {vdd} 8300n {vdd} 8300.2n 0
++ 11300n 0 11300.2n {vdd} 11400n {vdd} 11400.2n 0 12200n 0 12200.2n {vdd} 15400n {vdd} 15400.2n 0
++ 16200n 0 16200.2n {vdd} 16300n {vdd} 16300.2n 0 19300n 0 19300.2n {vdd} 19400n {vdd} 19400.2n 0
++ 20200n 0 20200.2n {vdd} 23400n {vdd} 23400.2n 0)
+vdischarge_b discharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 300n {vdd}
++ 300.2n 0 3300n 0 3300.2n {vdd} 3400n {vdd} 3400.2n 0 4200n 0 4200.2n {vdd} 4300n {vdd} 4300.2n 0
++ 7300n 0 7300.2n {vdd} 7400n {vdd} 7400.2n 0 8200n 0 8200.2n {vdd} 11400n {vdd} 11400.2n 0
++ 12200n 0 12200.2n {vdd} 12300n {vdd} 12300.2n 0 15300n 0 15300.2n {vdd} 15400n {vdd} 15400.2n 0
++ 16200n 0 16200.2n {vdd} 19400n {vdd} 19400.2n 0 20200n 0 20200.2n {vdd} 20300n {vdd} 20300.2n 0
++ 23300n 0 23300.2n {vdd} 23400n {vdd} 23400.2n 0)
 vextend_a extend_a_source 0 pwl(0 {vdd} 8100n {vdd} 8100.2n 0 12100n 0 12100.2n {vdd}
 + 16100n {vdd} 16100.2n 0 20100n 0 20100.2n {vdd})
 vextend_b extend_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 8100n 0 8100.2n {vdd} 12100n {vdd}
@@ -123,6 +129,8 @@ xbuf_extend_a extend_a extend_a_in vdrv 0 sg13g2_buf_1
 xbuf_extend_b extend_b extend_b_in vdrv 0 sg13g2_buf_1
 xbuf_join join join_in vdrv 0 sg13g2_buf_1
 xinv_join join_n join_in vdrv 0 sg13g2_inv_1
+xbuf_join_vdd join_vdd join_in vdd 0 sg13g2_buf_1
+xinv_join_vdd join_vdd_n join_in vdd 0 sg13g2_inv_1
 xbuf_ground_a ground_a ground_a_in vdrv 0 sg13g2_buf_1
 xbuf_ground_b ground_b ground_b_in vdrv 0 sg13g2_buf_1
 xbuf_vg_unit_a vg_unit_a vg_unit_a_in vdrv 0 sg13g2_buf_1
@@ -258,7 +266,7 @@ foreach supply 0 1.08 1.32
     let tc = 1 + 3.6e-6 * dt + 2e-9 * dt * dt
     let c_int1 = tc * (1e-15 * cap_area_ff * 51.64 * 51.64 + 40e-18 * 4 * 51.64)
     let c_unit = tc * (1e-15 * cap_area_ff * 6.615 * 6.615 + 40e-18 * 2 * (6.615 + 6.615))
-    let c_extension = tc * (1e-15 * cap_area_ff * 6.615 * 13.8 + 40e-18 * 2 * (6.615 + 13.8))
+    let c_extension = tc * (1e-15 * cap_area_ff * 6.615 * 17.8 + 40e-18 * 2 * (6.615 + 17.8))
     let c_check = tc * (1e-15 * cap_area_ff * 7 * 7 + 40e-18 * 4 * 7)
     let c_packet = 15 * c_unit * 15 * c_unit / (30 * c_unit + c_extension)
 

@@ -13,7 +13,8 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/frontend.gds"
 
 # device sizes (um)
 PIECE = 6.615
-EXTENSION_LENGTH = 13.8
+EXTENSION_LENGTH = 17.8
+EXTENSION_WIDTH = PIECE
 EXTENSION_SWITCH = dict(w=1.0, l=0.45)
 GROUND_SWITCH = dict(w=1.0, l=0.45)
 DISCHARGE = dict(w=4.0, l=0.13, ng=2)
@@ -45,8 +46,8 @@ GAP = 1.0
 TRACKS = ["emitter", "vss", "top_a", "vss", "top_b", "vss", "precharge_mid", "bottom_unit",
           "bottom_rest", "bottom_extension", "vg", "vpre", "vdrv"]
 GATES = ["precharge_n", "discharge", "extend", "ground", "vg_unit", "vg_unit_n", "vg_rest",
-         "vg_rest_n", "join", "join_n"]
-PORTS = ["vdrv", "vpre", "vss", "vg", "join", "join_n"]
+         "vg_rest_n", "join", "join_n", "join_vdd", "join_vdd_n"]
+PORTS = ["vdrv", "vpre", "vss", "vg", "join", "join_n", "join_vdd", "join_vdd_n"]
 LOCAL_PORTS = ["precharge_n", "discharge", "extend", "ground", "vg_unit", "vg_unit_n",
                "vg_rest", "vg_rest_n"]
 
@@ -156,7 +157,7 @@ EXTENSION_ROW = UNIT_ROWS
 UNIT_SLOT = (2, 2)
 RING = [(c, r) for c in range(-1, COLUMNS + 1) for r in (-1, EXTENSION_ROW + 1)] \
     + [(c, r) for c in (-1, COLUMNS) for r in range(EXTENSION_ROW + 1)]
-SPARE = [(0, EXTENSION_ROW), (COLUMNS - 1, EXTENSION_ROW)]
+SPARE = []
 
 # Cell A takes columns 1, 2 and 5 and cell B columns 0, 3 and 4, so mirroring the array about
 # its centre line maps one cell onto the other. Whole columns keep the two tops apart: a
@@ -164,7 +165,7 @@ SPARE = [(0, EXTENSION_ROW), (COLUMNS - 1, EXTENSION_ROW)]
 A_COLUMNS = (1, 2, 5)
 A_SLOTS = [(c, r) for r in range(UNIT_ROWS) for c in A_COLUMNS]
 piece = pcell("cmim", w=PIECE, l=PIECE)
-extension = pcell("cmim", w=PIECE, l=EXTENSION_LENGTH)
+extension = pcell("cmim", w=EXTENSION_WIDTH, l=EXTENSION_LENGTH)
 
 
 def slot_x(c):
@@ -185,8 +186,10 @@ for c, r in A_SLOTS:
     for side in "ab":
         place(piece, slot_x(c), slot_y(r), side)
 
-# place the extension pieces lengthwise across columns 1 and 2 (A) and 3 and 4 (B)
-extension_x = nm((slot_x(1) + slot_x(2) + PIECE) / 2 - EXTENSION_LENGTH / 2) / 1000
+# place the extension pieces lengthwise, ending with column 2 (A) and starting with column 3 (B)
+# They keep the unit pieces' edge at the centre line, so the top vias of columns 1 and 2 sit
+# inside them as they do in a unit piece. 23 um is the most that columns 0 to 2 can take.
+extension_x = nm(slot_x(2) + PIECE - EXTENSION_LENGTH) / 1000
 for side in "ab":
     left = extension_x if side == "a" else mirror(extension_x + EXTENSION_LENGTH, "b")
     place(extension, left + EXTENSION_LENGTH, slot_y(EXTENSION_ROW), rotation=db.Trans.R90)
@@ -417,9 +420,9 @@ x = mos("nmos", JOIN_DUMMY_N, x, ("top_a", "join_n", "top_a"), "a") + 0.6
 x = mos("nmos", JOIN_N, x, ("top_a", "join", "top_b"), "a") + 0.6
 mos("nmos", JOIN_DUMMY_N, x, ("top_b", "join_n", "top_b"), "a")
 x = nm(CENTRE + 0.5) / 1000
-x = mos("pmos", JOIN_DUMMY_P, x, ("top_a", "join", "top_a"), "a") + 0.7
-x = mos("pmos", JOIN_P, x, ("top_a", "join_n", "top_b"), "a") + 0.7
-x = mos("pmos", JOIN_DUMMY_P, x, ("top_b", "join", "top_b"), "a") + 0.7
+x = mos("pmos", JOIN_DUMMY_P, x, ("top_a", "join_vdd", "top_a"), "a") + 0.7
+x = mos("pmos", JOIN_P, x, ("top_a", "join_vdd_n", "top_b"), "a") + 0.7
+x = mos("pmos", JOIN_DUMMY_P, x, ("top_b", "join_vdd", "top_b"), "a") + 0.7
 tap("ntap1", x, "a")
 rect("nwell", CENTRE, -1.2, x + 1.3, 2.6)
 

@@ -163,8 +163,8 @@ module himtherm_controller #(
   // falling-edge flop below.
   logic add_rise;
   logic reset1_rise;
-  logic precharge_long_rise;
-  logic precharge_short_rise;
+  logic precharge_rise;
+  logic recharge_rise;
   logic release_rise;
   logic sample_rise;
   logic join_rise;
@@ -186,8 +186,8 @@ module himtherm_controller #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       add_rise       <= 1'b0;
-      precharge_long_rise  <= 1'b0;
-      precharge_short_rise <= 1'b0;
+      precharge_rise <= 1'b0;
+      recharge_rise  <= 1'b0;
       release_rise   <= 1'b1;
       sample_rise    <= 1'b0;
       integrate      <= 1'b0;
@@ -204,15 +204,17 @@ module himtherm_controller #(
       vg_rest_b_rise <= 1'b0;
     end else if (advance) begin
       add_rise       <= next_count == 6'd0 && !idle;
-      precharge_long_rise  <= next_count == 6'd1;
-      precharge_short_rise <= next_count == 6'd32;
+      precharge_rise <= next_count == 6'd1;
+      recharge_rise  <= next_count == 6'd32;
       release_rise   <= next_count <= 6'd34;
       sample_rise    <= next_count >= 6'd35 && next_count <= 6'd38;
       integrate      <= next_count >= 6'd35 && next_count <= 6'd39;
       reset1_rise    <= first_cycle && next_count >= 6'd1 && next_count <= 6'd33;
       transfer2      <= next_count >= 6'd1 && next_count <= 6'd10;
-      discharge_a    <= next_count == 6'd33 || (long_a && next_count >= 6'd2 && next_count <= 6'd33);
-      discharge_b    <= next_count == 6'd33 || (long_b && next_count >= 6'd2 && next_count <= 6'd33);
+      discharge_a    <= next_count == 6'd2 || next_count == 6'd33 ||
+                        (long_a && next_count >= 6'd2 && next_count <= 6'd33);
+      discharge_b    <= next_count == 6'd2 || next_count == 6'd33 ||
+                        (long_b && next_count >= 6'd2 && next_count <= 6'd33);
       join_rise      <= packet && dvbe_cycle;
       ground_a_rise  <= packet && vbe_cycle && long_a;
       ground_b_rise  <= packet && vbe_cycle && long_b;
@@ -258,13 +260,11 @@ module himtherm_controller #(
   // No two inputs of an output switch together, so the outputs cannot glitch.
   assign strobe        = add_rise & early_fall;
   assign add           = add_rise;
-  // The long cell is precharged at 1.0 and the short one at 32.0, half a clock each. A short
-  // top that waited at vpre through the long window would leak into the long top through the
-  // off join.
-  assign precharge_a   = (precharge_long_rise & early_fall & long_a) |
-                         (precharge_short_rise & late_fall & long_b);
-  assign precharge_b   = (precharge_long_rise & early_fall & long_b) |
-                         (precharge_short_rise & late_fall & long_a);
+  // Both tops are precharged at 1.0. The short cell then discharges for clock 2 and is precharged
+  // again at 32.0, so its top rises at 32.0 by as much as it falls in its window at 33.0, and the
+  // coupling between the tops leaves the long top where it was.
+  assign precharge_a   = (precharge_rise & early_fall) | (recharge_rise & late_fall & long_b);
+  assign precharge_b   = (precharge_rise & early_fall) | (recharge_rise & late_fall & long_a);
   // x1 is sampled until 39.0, so ota1 has a whole clock to recover from the sample switches'
   // charge before integrate opens at 40.0.
   assign sample        = sample_rise;

@@ -5,7 +5,7 @@
 + ground_a_in ground_b_in vg_unit_a_in vg_unit_b_in vg_rest_a_in vg_rest_b_in
 + strobe add add_n autozero autozero_n integrate integrate_n reset1 reset1_n sample sample_n
 + release release_n transfer2 transfer2_n sample2 sample2_n reset2 reset2_n precharge_a_n precharge_b_n
-+ discharge_a discharge_b extend_a extend_b join join_n ground_a ground_b
++ discharge_a discharge_b extend_a extend_b join join_n join_vdd join_vdd_n ground_a ground_b
 + vg_unit_a vg_unit_a_n vg_unit_b vg_unit_b_n vg_rest_a vg_rest_a_n vg_rest_b vg_rest_b_n
 
 * input receivers
@@ -51,6 +51,14 @@ xextend_b extend_b extend_b_in vdrv vss sg13g2_buf_1
 * front-end packet switches on vdrv
 xjoin join join_in vdrv vss sg13g2_buf_1
 xjoin_n join_n join_in vdrv vss sg13g2_inv_1
+
+* join PMOS on vdd
+* Its gate must rise above vpre by more than vdrv does to turn it off, and its channel charge does
+* not depend on the gate's high level, only the edge, which its dummies take back.
+xjoin_vdd join_vdd join_in vdd vss sg13g2_buf_1
+xjoin_vdd_n join_vdd_n join_in vdd vss sg13g2_inv_1
+
+* front-end ground and plate switches on vdrv
 xground_a ground_a ground_a_in vdrv vss sg13g2_buf_1
 xground_b ground_b ground_b_in vdrv vss sg13g2_buf_1
 xvg_unit_a vg_unit_a vg_unit_a_in vdrv vss sg13g2_buf_1

@@ -22,8 +22,8 @@ xc_rest13 top bottom_rest cap_cmim w=6.615u l=6.615u
 xc_rest14 top bottom_rest cap_cmim w=6.615u l=6.615u
 
 * extension piece
-* 13.8 um long (2.08 unit pieces): centres the extracted ΔVBE error at tt between -40 and 105 C
-xc_extension top bottom_extension cap_cmim w=6.615u l=13.8u
+* 17.8 um long (2.68 unit pieces): centres the extracted ΔVBE error at tt between -40 and 105 C
+xc_extension top bottom_extension cap_cmim w=6.615u l=17.8u
 * hv: its off leakage reaches the floating plate, and so the short top, in full. 1 um holds the
 * plate above -0.3 V while the long discharge starts at ff_hot.
 xm_extension bottom_extension extend vss vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -58,7 +58,6 @@ xm_dummy_right vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Two lv PMOS in series from vpre, wells on vdrv. While off, precharge_mid is pulled to vss, so
 * the lower device has its gate above a top that has discharged, and the upper one, whose gate
 * sits only 70 mV above vpre, leaks into the sink instead of the top.
-* The long cell is precharged at clock 1, the short cell at clock 32.
 * 2 um: with the lower device, the top reaches vpre within 20 ns at ss_cold
 xm_precharge_upper precharge_mid precharge_n vpre vdrv sg13_lv_pmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -93,8 +92,8 @@ xm_rest_vss bottom_rest vg_rest_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 .ends frontend_cell
 
 .subckt frontend vdrv vpre vss vg precharge_a_n precharge_b_n discharge_a discharge_b
-+ extend_a extend_b join join_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
-+ vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n
++ extend_a extend_b join join_n join_vdd join_vdd_n ground_a ground_b vg_unit_a vg_unit_a_n
++ vg_rest_a vg_rest_a_n vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n
 
 * cells
 xcell_a vdrv vpre vss vg top_a precharge_a_n discharge_a extend_a ground_a
@@ -105,24 +104,26 @@ xcell_b vdrv vpre vss vg top_b precharge_b_n discharge_b extend_b ground_b
 * join
 * One transmission gate straight between the tops, with no middle node to charge from the packet.
 * The lv NMOS carries the join when hot (joined level 0.40 V), the lv PMOS when cold (0.70 V).
-* The short cell is precharged at clock 32, not 1, because the off PMOS, with its gate at vdrv,
-* would leak about 0.3 nA from a top at vpre into the discharging long top at ff, 105 C.
+* The NMOS side is driven from vdrv, so its channel charge does not follow vdd. The PMOS side is
+* driven from vdd: its channel charge depends only on the joined level, and with its gate at vdd
+* when off it cannot leak from a top precharged to vpre into the discharging long top (at vdrv it
+* leaks about 0.3 nA at ff, 105 C).
 * 2 um each: about 55 kohm at ss, 1.08 V, 60 to 85 C, so the tops meet within 0.05 mV in 500 ns
 xm_join_n top_a join top_b vss sg13_lv_nmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * L 0.3 um: a quarter of the off current of 0.13 um, and still 15 kohm at ss_cold
-xm_join_p top_a join_n top_b vdrv sg13_lv_pmos w=2u l=0.3u ng=1
+xm_join_p top_a join_vdd_n top_b vdrv sg13_lv_pmos w=2u l=0.3u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * join dummies
-* Half-size devices on each top, on the opposite phase, take back the channel charge and the
-* gate-edge charge that the join gives its tops.
+* Half-size devices on each top, on the opposite phase and on the same supply as their device,
+* take back the channel charge and the gate-edge charge that the join gives its tops.
 xm_join_dummy_a_n top_a join_n top_a vss sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm_join_dummy_a_p top_a join top_a vdrv sg13_lv_pmos w=1u l=0.3u ng=1
+xm_join_dummy_a_p top_a join_vdd top_a vdrv sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm_join_dummy_b_n top_b join_n top_b vss sg13_lv_nmos w=1u l=0.13u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm_join_dummy_b_p top_b join top_b vdrv sg13_lv_pmos w=1u l=0.3u ng=1
+xm_join_dummy_b_p top_b join_vdd top_b vdrv sg13_lv_pmos w=1u l=0.3u ng=1
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends frontend

@@ -11,7 +11,7 @@ xrail vdd vss ibias vdrv vpre driver_rail
 
 * front-end
 xfrontend vdrv vpre vss vg precharge_a_n precharge_b_n discharge_a discharge_b extend_a extend_b
-+ join join_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
++ join join_n join_vdd join_vdd_n ground_a ground_b vg_unit_a vg_unit_a_n vg_rest_a vg_rest_a_n
 + vg_unit_b vg_unit_b_n vg_rest_b vg_rest_b_n frontend
 
 * integrator 1
@@ -34,7 +34,7 @@ xdrivers vdd vdrv vss clk rst_n clock reset_n
 + ground_a_in ground_b_in vg_unit_a_in vg_unit_b_in vg_rest_a_in vg_rest_b_in
 + strobe add add_n autozero autozero_n integrate integrate_n reset1 reset1_n sample sample_n
 + release release_n transfer2 transfer2_n sample2 sample2_n reset2 reset2_n precharge_a_n precharge_b_n
-+ discharge_a discharge_b extend_a extend_b join join_n ground_a ground_b
++ discharge_a discharge_b extend_a extend_b join join_n join_vdd join_vdd_n ground_a ground_b
 + vg_unit_a vg_unit_a_n vg_unit_b vg_unit_b_n vg_rest_a vg_rest_a_n vg_rest_b vg_rest_b_n drivers
 
 * controller inputs

@@ -140,10 +140,10 @@ module controller_tb;
     e[TRANSFER2]   = h >= 2 && h <= 21;
     e[SAMPLE2]     = h >= 23 && h <= 78;
     e[RESET2]      = first && h >= 1 && h <= 20;
-    e[PRECHARGE_A] = long_a ? h == 2 : h == 64;
-    e[PRECHARGE_B] = long_b ? h == 2 : h == 64;
-    e[DISCHARGE_A] = long_a ? (h >= 4 && h <= 67) : (h == 66 || h == 67);
-    e[DISCHARGE_B] = long_b ? (h >= 4 && h <= 67) : (h == 66 || h == 67);
+    e[PRECHARGE_A] = h == 2 || (!long_a && h == 64);
+    e[PRECHARGE_B] = h == 2 || (!long_b && h == 64);
+    e[DISCHARGE_A] = long_a ? (h >= 4 && h <= 67) : (h == 4 || h == 5 || h == 66 || h == 67);
+    e[DISCHARGE_B] = long_b ? (h >= 4 && h <= 67) : (h == 4 || h == 5 || h == 66 || h == 67);
     e[EXTEND_A]    = h >= 2 ? long_a : previous_a;
     e[EXTEND_B]    = h >= 2 ? long_b : previous_b;
     if (h == 0) begin
@@ -250,7 +250,6 @@ module controller_tb;
   initial begin
     pair(PRECHARGE_A, DISCHARGE_A);
     pair(PRECHARGE_B, DISCHARGE_B);
-    pair(PRECHARGE_A, PRECHARGE_B);
     pair(PRECHARGE_A, JOIN);
     pair(PRECHARGE_B, JOIN);
     pair(PRECHARGE_A, GROUND_A);

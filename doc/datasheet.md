@@ -7,9 +7,10 @@ current source. A second-order feed-forward switched-capacitor incremental delta
 balances VBE against a capacitor-scaled ΔVBE, and a SystemVerilog controller sequences the switches
 and decimates the bitstream with a CoI² filter. A conversion takes 2,500 cycles of 4 µs (10 ms).
 
-The figures in this datasheet come from schematic simulations with estimated wire loads unless a
-row says otherwise. No block is drawn or extracted yet, and the real-number model is not built yet.
-The runs that made each figure are named in the results table of README.md.
+The front-end is drawn (layout/frontend.py), and every figure that involves it comes from its
+extracted netlist. The other blocks are schematics with estimated wire loads. The real-number
+model is not built yet. The runs that made each figure are named in the results table of
+README.md.
 
 ## Pins
 
@@ -18,14 +19,14 @@ The runs that made each figure are named in the results table of README.md.
 | vdd | supply | 1.08 to 1.32 V analog and switch-driver supply |
 | vss | supply | ground |
 | clk | input | 10 MHz clock, full swing on vdd |
-| rst_n | input | asynchronous reset, active low; the analog is parked while it is low |
+| rst_n | input | asynchronous reset, active low; the analog is parked while it is low and for 32 cycles after it rises |
 | ibias | input | bias current sink, 1 µA drawn from vdd through the bias block |
 | code[21:0] | output | result of the last conversion, held until the next result |
 | done | output | high for the first cycle (40 clocks) after each new code |
 
 ## Operation
 
-Conversions repeat from the release of rst_n until the next reset. Each conversion starts with
+Conversions repeat from the end of the park after rst_n rises until the next reset. Each conversion starts with
 both integrators reset and with its first bit forced to 0, and ends after N_conv = 2,500 cycles,
 when the second accumulator of the decimator is copied into code and done is asserted for 4 µs.
 code is valid from the first rising edge of done until the next one, so it can be read at any
@@ -35,10 +36,13 @@ in the thesis "A Compact Sub-1V Capacitively Biased Temperature Sensor in 65nm C
 (section 1.3). The trim word α_trim acts on the reference term alone. A, B and the trim belong to
 the model and are not fixed yet.
 
-While rst_n is low the controller parks the analog: ota1 in auto-zero with VG on ground, both
-integrator resets on, both plates of Cs2 on vcm, and the tops, emitters and extension plates of
-both CBD cells on vss. Every node then has one DC level, and the first conversion after reset
-starts from the same state as any other.
+While rst_n is low, and for 32 cycles (1,280 clocks, 128 µs) after it rises, the controller parks
+the analog: ota1 in auto-zero with VG on ground, both integrator resets on, both plates of Cs2 on
+vcm, and the tops, emitters and extension plates of both CBD cells on vss. Every node then has one
+DC level, and the first conversion starts from the same state as any other. The park after reset
+covers the start-up of the driver rail, which settles within 64 µs of a vdd ramp from 0 V at every
+corner (driver_rail testbench). rst_n must stay low until vdd is within 1.08 to 1.32 V, and can
+then be released at once, because the park times the rail's start-up.
 
 ## Cycle timing
 
@@ -55,15 +59,15 @@ bit pattern. Both pointers restart at A long with every conversion.
 | autozero | 0.5 to 34.5 | VG on ground, ota1 in unity feedback |
 | integrate | 35.0 to 40.0 | ota1 drives the output plate of C_int1 |
 | reset1 | 1.0 to 34.0, first cycle | output plate of C_int1 to vcm |
-| sample | 35.0 to 39.5 | x1 onto Cs2 and Cb1 |
+| sample | 35.0 to 39.0 | x1 onto Cs2 and Cb1 |
 | release | 0.0 to 34.5 | input plate of Cs2 to vcm |
 | transfer2 | 1.0 to 11.0 | integrator 2 integrates |
 | sample2 | 11.5 to 39.5 | output plate of Cs2 to vcm, x2 onto Cb2 |
 | reset2 | 0.5 to 10.5, first cycle | C_int2 shorted |
-| precharge | 1.0 to 1.5 | both tops to vdd |
+| precharge_a, precharge_b | L 1.0 to 1.5, S 32.0 to 32.5 | top to vpre |
 | discharge_a, discharge_b | L 2.0 to 34.0, S 33.0 to 34.0 | diode discharge windows, ending on the same edge |
 | extend_a, extend_b | from 1.0, while L | extension plate of the long cell to vss |
-| join | 35.0 to 40.5, bs = 0 | T-switch joins the two tops |
+| join | 35.0 to 40.5, bs = 0 | transmission gate joins the two tops |
 | ground_a, ground_b | 35.0 to 40.5, bs = 1, L | long top to vss |
 | vg_unit_a, vg_unit_b | 34.0 to 40.5, L | unit piece of the long cell on VG |
 | vg_rest_a, vg_rest_b | 34.0 to 40.5, L, bs = 0 | other 14 pieces of the long cell on VG |
@@ -75,8 +79,8 @@ bit pattern. Both pointers restart at A long with every conversion.
 | 0 | C_p·ΔVBE, with the tops joined, the short cell's pieces on vss and the long cell's 15 pieces on VG | falls about 10 mV at 25 °C |
 | 1 | -C_u·V_L, with the long top grounded and its unit piece on VG | rises about 9 mV at 25 °C |
 
-C_p = 225·C_u / (30 + e), where e = C_ext/C_u = 1.913 is set by the extension piece, so
-α = C_p/C_u = 7.05 and μ = αΔVBE / (V_L + αΔVBE). The extension makes the current ratio of the
+C_p = 225·C_u / (30 + e), where e = C_ext/C_u = 2.077 is set by the extension piece, so
+α = C_p/C_u = 7.01 and μ = αΔVBE / (V_L + αΔVBE). The extension makes the current ratio of the
 two discharges about 30 instead of 32, which cancels most of the npn13G2's emission coefficient
 (nf = 1.018, rising 1.5e-4 /K) and centres the ΔVBE error between -40 and 105 °C.
 
@@ -84,18 +88,19 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 
 | Block | Contents | Current at tt (schematic, operating points of the OTA testbenches) |
 |---|---|---|
-| frontend | two CBD cells of 15 + extension cap_cmim pieces (66.7 fF, 127.6 fF), diode-connected npn13G2, stacked PMOS precharge, NMOS discharge switch with emitter lift and half-size dummies, TG T-switch with a grounded middle, hv NMOS ground and extension switches | dynamic |
+| frontend | two CBD cells of 15 + extension cap_cmim pieces (66.7 fF, 138.6 fF), diode-connected npn13G2, stacked PMOS precharge from vpre, NMOS discharge switch with emitter lift to vdrv and half-size dummies, a transmission gate between the tops with half-size dummies, hv NMOS ground and extension switches; drawn, 109.7 × 102.7 µm | dynamic |
 | ota1 | two-stage Miller OTA, PMOS input pair, Cc 1 pF, Rz 25 kΩ | 7.9 µA |
 | ota2 | same topology, Cc 0.5 pF, Rz 89 kΩ | 0.97 µA |
-| bias | PMOS diode for the 1 µA ibias branch, mirrors for both OTAs, PMOS follower for vcm with a 40 pF reservoir | 1.51 µA |
+| bias | PMOS diode for the 1 µA ibias branch, mirrors for both OTAs, vcm from an rppd drop copied by two NMOS followers (vcm with a 40 pF reservoir, vcm1 for ota1 with 2 pF) | 1.7 µA |
+| driver_rail | sub-bandgap reference (pnpMPA 1:8, rhigh, about 100 nA a branch) and two PMOS-pass regulators, vdrv (about 0.965 V) for the switch drivers and vpre (about 80 mV lower) for the precharge, on hv NMOS decoupling | 0.94 µA with the precharge charge |
 | integrator1 | C_AZ 1 pF, C_int1 4 pF, NMOS switches with charge-cancelling dummies | - |
 | integrator2 | Cs2 0.2 pF, C_int2 0.4 pF, NMOS switches | - |
 | adder | Cb1 and Cb2 of about 0.1 pF, TG switches; Cb1's top is the comparator input | dynamic |
 | comparator | StrongARM latch with a PMOS preamplifier pair and a NAND set-reset latch | dynamic |
-| drivers | sg13g2 buf_1 and inv_1 cells on vdd, clock and reset receivers | dynamic |
+| drivers | sg13g2 buf_1 and inv_1 cells: those of the front-end and integrator 1 on vdrv, the others and the clock and reset receivers on vdd | dynamic |
 | controller | SystemVerilog, run in ngspice through d_cosim (Verilator) | outside vdd |
 
-vcm lies between about 0.25 V (ff_hot) and 0.44 V (ss_cold), which is why every switch in the
+vcm lies between about 0.26 V (ff_hot) and 0.30 V (ss_cold), which is why every switch in the
 integrators is an NMOS and the OTAs have PMOS input pairs.
 
 ## Changes from the 65 nm design
@@ -106,18 +111,27 @@ reason:
 | 65 nm design | himtherm | Reason |
 |---|---|---|
 | 5 × 5 µm² substrate PNP | diode-connected npn13G2 | SG13G2 offers its SiGe HBT with a VBIC model and mismatch data |
-| sampling capacitor charged to a regulated charge-pump level near 1 V | precharged to vdd through a stacked PMOS | at 1.08 V and above the tops have headroom over VBE at -40 °C without a pump |
-| boosted clocks for the precharge and discharge switches | kit standard cells on vdd drive every gate | VG sits at ground potential, so every VG switch is an NMOS with full gate drive; the tops use TGs and the discharge switch sits on ground |
+| sampling capacitor charged from a regulated charge pump near 1 V | precharged through a stacked PMOS to vpre, a regulated level about 80 mV below vdrv | a 1.08 V supply leaves headroom over VBE at -40 °C without a pump, but the held ΔVBE follows the precharge level through the floating extension plate (0.65 °C/V with the precharge on vdd), and a top above vdrv would keep the join's PMOS from turning off |
+| boosted clocks for the precharge and discharge switches | kit standard cells on vdrv, a regulated rail of about 0.965 V, drive every switch that reaches VG, a top, an emitter or a floating plate | the charge that a gate edge injects, the gate current of a dummy and the on-resistance of the discharge path follow the gate drive. On vdd they moved the code by about 25 °C/V. A regulated gate drive below the lowest vdd removes that dependence with kit devices and no level shifter, where a boosted clock would need a pump and devices rated above vdd |
 | I/O devices for low leakage | thick-oxide (hv) NMOS only where a switch touches a held top | lv NMOS leak about 2 nA/µm at 105 °C, which moves V_L by mV |
 | current ratio 32 with discharge intervals of 500 ns and 16 µs | intervals of 0.1 µs and 3.2 µs with an extension piece (ratio about 30) | the npn13G2's nf would make ΔVBE 3% high at 105 °C |
 | one set of cells | two cells, A and B, with a role pointer per packet type | cancels the 10% npn area mismatch without locking to the bitstream |
-| short top to VG for the ΔVBE packet | the two tops joined by a T-switch | matched top parasitics no longer add C_p·V_S to the packet |
+| short top to VG for the ΔVBE packet | the two tops joined by a transmission gate with half-size dummies | matched top parasitics no longer add C_p·V_S to the packet, and with no middle node the join takes no charge that follows the joined level |
+| both tops precharged together | the long cell precharged at clock 1, the short cell at clock 32 | an off join PMOS leaks from a top at vpre into the discharging long top at 105 °C |
 
-## Known limits of this schematic
+## Limits
 
-The T-switch's middle node and the channels of its transmission gates take charge from the joined
-tops, which lowers the ΔVBE packet by about 2.4% at tt and 25 °C (schematic, a converter run at
-tt) and is not a pure gain error. The conversion testbench sees it as part of its μ error, 0.0090
-at tt and 0.0102 at ss_cold against 0.01 (schematic, conversion testbench). Leakage at ff_hot puts
-about +0.68 fC of offset charge into integrator 1 each cycle (schematic, a three-cycle integrator
-run without packets). Both are design notes to close with the corners.
+| Item | Value | Source |
+|---|---|---|
+| Reverse base-emitter voltage of the npn13G2 during a VBE packet | vdrv, at most 0.98 V, against the model's vbe_max of 1.6 V | driver rail level, rail_level row |
+| Reverse base-emitter current at that voltage | 2.1 pA at 0.96 V, 2.8 pA at 1.32 V (ff, hbt bcs, 105 °C) | operating point of one npn13G2, base and collector on ground |
+| Minimum reset | rst_n low until vdd is within 1.08 to 1.32 V; the park then holds the analog for 128 µs | controller testbench, driver_rail start-up row |
+
+## Known limits
+
+The ΔVBE packet is about 2.2 to 2.9% larger than C_p·ΔVBE computed from the drawn piece sizes,
+because the extracted wiring between each top and its own cell's bottom-plate nets adds to C_p.
+With the schematic front-end the difference was -0.32% at tt (packet testbench). The real-number
+model, when it is built, takes the simulated packet charges rather than the nominal ratio. The driver rail rejects vdd by 38.7 dB (vdrv, ff_hot) and 39.7 dB (vpre,
+ss_cold) against the 40 dB the plan asks. At about 3 fC per volt of vdrv for integrator 1's offset,
+that is under 0.01 fC from 1.08 to 1.32 V.

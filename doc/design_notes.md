@@ -2,7 +2,10 @@
 
 These are the design failures met while building himtherm, each with its cause and its fix, and
 the figures that the notes rely on. Every figure names the run that made it. "Schematic" means
-the hand-written netlists with estimated wire loads; nothing here is extracted yet.
+the hand-written netlists with estimated wire loads, and "extracted" means the front-end's netlist
+extracted from layout/frontend.py's GDS, which every testbench has simulated since the front-end
+was drawn. The other blocks are still schematics. "Scratch" marks a run of a copied deck outside
+the configuration, whose figure only guided a choice.
 
 ## Front-end
 
@@ -17,16 +20,383 @@ the hand-written netlists with estimated wire loads; nothing here is extracted y
 | Operating point failed with the emitters lifted | The npn13G2 carried no current and its self-heating node gave NaN | Self-heating is off on the diode (it carries under 1 µW, a few mK), and the converter parks its tops on vss in reset |
 | ΔVBE shifted 0.4% between two driver strengths with an 8 µm discharge switch | The switch's channel charge kicks the emitter at 34.0 | 4 µm switch (0.1%) |
 | ΔVBE error at tt off centre, -1.10% at -40 °C and +1.26% at 105 °C | Turning the diode's self-heating off moved both ends | Extension lengthened from 12.4 to 12.7 µm (e = 1.913): -1.17% and +1.20% (frontend testbench, tt, at temp = -40 and 105) |
-| ΔVBE packet 2.4% low at tt, 25 °C, and μ error of 0.0108 at ss_cold against 0.01 | The T-switch's grounded middle node and the channels of its gates take about 2.2 fC from the joined tops when the join closes (V_m 1.03 mV below the charge-weighted mean of V_S and V_L in a converter run at tt). The loss scales with V_m, not with ΔVBE, so it is largest when cold | Open. A short-cell side that stays closed would put an lv PMOS with Vgs = 0 on the long top while the middle sits at vdd, which leaks nA at 105 °C, so that fix was rejected. Charge-cancelling half-size dummies on the tops and smaller join devices are the next attempts |
+| ΔVBE packet 2.4% low at tt, 25 °C, and μ error of 0.0108 at ss_cold against 0.01 | The T-switch's grounded middle node and the channels of its gates took about 2.2 fC from the joined tops when the join closed. The loss scaled with V_m, not with ΔVBE, so it was largest when cold | One transmission gate straight between the tops (lv NMOS 2/0.13 µm, gate on vdrv, and lv PMOS 2/0.3 µm, well on vdrv) with half-size dummies on each top on the opposite phase. No middle node is left to charge. With the schematic front-end the packet testbench gave a loss of -0.32% at tt. The μ error of the conversion fell to 0.0051 at ss_cold (extracted front-end, conversion testbench) |
+| The join did not settle at ss, 1.08 V, 60 to 105 °C | The lv PMOS with its well on vdd is about 590 kΩ at a joined level of 0.45 V there, and the hv NMOS is 53 MΩ with its gate at vdrv | The lv NMOS of the new gate carries the join when hot (55 kΩ/µm at 0.45 V, ss, 105 °C with 0.95 V of gate drive) and the lv PMOS when cold (11 kΩ/µm at 0.75 V, ss, -40 °C). The tops end the transfer within 0.002 mV of each other at every corner and temperature (packet testbench, join_gap_mv) |
+| ΔVBE 0.28% low at ff, 105 °C with both tops precharged at clock 1 (scratch, ideal 0.96 and 0.89 V rail sources) | The off join PMOS, its gate at vdrv and its source on the short top waiting at vpre, leaks 0.75 nA/µm at L = 0.13 µm and 0.14 nA/µm at L = 0.3 µm into the long top while it discharges (Vsg = -70 mV, ff, 105 °C) | The short cell is precharged at clock 32.0 instead of 1.0 (controller outputs precharge_a and precharge_b), so it never waits at vpre beside the discharging long top, and the join PMOS is 0.3 µm long. The error at ff_hot, 105 °C went from +0.77% to +1.05% (same scratch runs) |
+| Extracted ΔVBE error off centre, -0.95% at -40 °C and +1.57% at 105 °C at tt (scratch, ideal rail sources) | The extracted tops carry 76 and 82 fF of wiring, 12 fF of it between the tops | Extension lengthened from 12.7 to 13.8 µm (e = 2.077) in both spice/frontend.sp and layout/frontend.py. With the driver rail the error is -1.18% and +1.30% at tt, -1.17% and +1.44% at ss_cold and -1.22% and +1.21% at ff_hot (frontend testbench), and 40 values from -1.34% to +1.33% over 20 mismatch samples at tt |
+| The conversion testbench read the held ΔVBE about 3% low with the extracted front-end (85.8 mV at tt, 25 °C) | The charge that VG's ground switch releases at 34.5 moves the long top through its 15 pieces on VG, and the testbench read the tops at 34.9 | The testbench reads the tops at 34.45, as the frontend testbench does |
 
-Leakage into each top stays within the 100 pA budget. The frontend testbench measured 11.9 and
--16.8 pA at ff_hot, 105 °C (current into top A and top B), and -4.6 and -31.9 pA at ff, 1.08 V and
-105 °C (`--corner ff_hot --at vdd=1.08`, before the extension was lengthened to 12.7 µm and before
-self-heating was turned off).
+Leakage into each top stays within the 100 pA budget. The frontend testbench reads the drift of
+the held tops as 41 and 22 pA into top A and top B at tt, 105 °C, and 32 and -1 pA at ff_hot,
+105 °C (extracted front-end, driver rail).
 
-The emitter lift holds the base-emitter junction reversed by up to vdd while a window is closed
-(1.32 V when a VBE packet grounds the top). That is inside the model's own limit (vbe_max = 1.6 V),
-but the junction's reliability has not been checked.
+The emitter lift pulls the emitter to vdrv, so a VBE packet that grounds the top reverses the
+base-emitter junction by vdrv (about 0.97 V) at every supply, inside the model's own limit
+(vbe_max = 1.6 V). An operating point of one npn13G2 with its base and collector on ground gave a
+reverse current of 2.1 pA at 0.96 V and 2.8 pA at 1.32 V (ff, hbt bcs, 105 °C, scratch).
+
+## Front-end layout
+
+layout/frontend.py places the kit's own devices (SG13_dev PCells for the MOS devices, cap_cmim
+pieces and taps, and the fixed npn13G2 cell of sg13g2_pr.gds) and draws the wiring as plain
+shapes. `make layout` writes build/gds/frontend.gds, and `make layout-png` draws
+doc/frontend_layout.png from it. The core is 109.7 µm by 102.7 µm (11,258 µm² in signoff's area
+figure).
+
+| Part | What is drawn |
+|---|---|
+| Capacitor array | 6 columns of 5 unit rows, an extension row on top, and a ring of 28 dummy pieces plus 2 spare pieces, pitch 8.2 µm |
+| Interleaving | cell A in columns 1, 2 and 5, cell B in columns 0, 3 and 4; the array is the mirror image of itself with A and B exchanged |
+| Unit pieces | A's in column 2 and B's in column 3, both in the middle row |
+| Extension pieces | lengthwise across columns 1 and 2 (A) and 3 and 4 (B), mirror images |
+| Top plates | one TopMetal2 strip over each column, a TopMetal2 vss strip in every gap between columns, A's strips joined on a TopMetal2 bus and B's on a TopMetal1 bus below the array |
+| Bottom plates | Metal3 strips under each row to Metal4 spines under the ring column, then down to the channel |
+| Dummy pieces | both plates on vss, plates joined ring piece to ring piece and tied to vss at both sides of the array |
+| Device row | cell A's devices left of the centre line and cell B's as their mirror image, each row running out from its npn13G2 |
+| npn13G2 | the kit's fixed cell, both unrotated, 26 µm apart about the centre line, with base and collector joined on both sides |
+| Discharge switch | between its two half-size dummies, gates of the dummies tied to vss |
+| Join | the NMOS and its two dummies left of the centre line, the PMOS and its two dummies right of it, in one well |
+| Channel | Metal3 tracks above the row for source and drain nets (each top between two vss tracks) and below it for gate nets; every terminal reaches its track on a straight Metal2 strap |
+
+Every NWell is on vdrv through ntap1 cells, and vss is the only substrate net. Matching measures
+that are not drawn: an exact common centroid in x (the A and B centroids are 2.7 µm apart, which
+the role pointers cancel to first order), a join that is a mirror image of itself, and equal top
+capacitance (76.4 fF on top_a and 81.6 fF on top_b, because B's bus is on TopMetal1 where A's is on
+TopMetal2).
+
+| Check | Command | Result | CPU time (user) |
+|---|---|---|---|
+| Layout | `make layout` | writes build/gds/frontend.gds | 0.4 s |
+| DRC, LVS, extraction | `signoff run signoff/frontend.toml --only drc,lvs,pex` | DRC 0 errors, LVS 66 devices and 22 ports match, extraction passes | 11.0 s |
+| Extraction alone | `signoff extract signoff/frontend.toml frontend` | build/extracted/frontend.spice | 1.3 s |
+| Layout fault | `signoff run signoff/frontend.toml --only faults` | layout_tops_shorted caught by lvs | 3.6 s |
+| Kit's KLayout LVS | `make lvs-klayout` | fails, see below | 3.4 s |
+| Picture | `make layout-png` | doc/frontend_layout.png, 82 kB | 2.0 s |
+
+The kit's KLayout LVS (`make lvs-klayout`, run_lvs.py in deep mode on a CDL copy of the
+netlist) extracts the layout but reports a mismatch. It extracts the ntap1 and ptap1 ties as
+devices, which put the wells and the substrate on nets of their own, and it leaves each npn13G2's
+emitter on a net of its own, although the kit's fixed cell joins its emitter through Metal1 and
+Via1 to the Metal2 that the route lands on. signoff's lvs (Magic and netgen) matches the same
+layout, and it is the sign-off check. The kit's result is a pending row.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| DRC pSD.b between the join PMOS devices | the pSD drawn over each gate contact came within 0.24 µm of the next device's | 0.7 µm between the join PMOS devices |
+| DRC M1.d on the 0.3 µm devices | the Via1 pad on a 0.3 µm finger left less than 0.09 µm² of Metal1 | pads reach 0.05 µm above the finger |
+| DRC NW.c, NW.f and pSD.c at the centre | the join well ran over the substrate tie next to cell B's npn13G2 | npn13G2 moved out to 13 µm from the centre line and the well ends 0.3 µm past its tap |
+| ΔVBE moved by -0.6% on the extracted netlist | a checkerboard array put both tops' TopMetal2 teeth in every row, 2 µm apart, 45 fF between the tops | whole columns for each cell and a vss strip in every gap, 11.7 fF |
+| DRC TM1.b | cell B's TopMetal1 bus lay 0.76 µm below the ring's top plates | bus moved 1 µm lower |
+| DRC TM2.a on one vss strip | its centre lay off the 5 nm grid, so rounding made it 1.995 µm wide | centres snapped to the grid before the width is added |
+| LVS: cell B's top plates split | cell B's TopMetal1 bus was drawn only to its nearest column | bus spans every B column |
+| Kit's KLayout LVS read no circuit | its reader takes CDL element forms (M, C, Q), not the X instances of the kit's ngspice devices | `make lvs-klayout` converts a copy of the netlist. The deck then still fails, see below |
+
+## Driver rail
+
+The driver rail makes vdrv (about 0.965 V) for the switch drivers and vpre (about 80 mV lower) for the precharge of the front-end's tops. Both come from one sub-bandgap reference, so neither follows vdd.
+
+The reference is a current-mode (Banba-type) core on vdd with branches of about 100 nA. Two pnpMPA branches, one device against eight, are held at equal voltage by a five-transistor amplifier (25 nA tail), and three equal PMOS mirrors (8/16 µm, long so the 0.15 V drain difference between the branches and vref hardly moves their ratio with vdd) carry VEB/R2 + ΔVEB/R1 into each branch and into the level resistor R3, which sets vref at about 0.62 V. R2 of the eight-device branch is 2% short, so the branches cannot balance with the pnps off. A start-up branch compares vref with a weak lv NMOS against 25 nA from ibias, and while vref is below about 0.4 V an hv NMOS pulls the mirror gates down. The pull device is hv because an lv device at ff, 105 °C leaks enough into the mirror gates to hold the core at too high a current.
+
+One rhigh divider on vdrv (28 units, about 85 nA) gives the vdrv feedback tap at vref. A second divider on vpre (26 double units, about 40 nA) gives the vpre tap at vref level, and it is also vpre's minimum load. A 1 pF cap_cmim bypasses its top resistor, so the tap adds no pole near the vpre crossover. Each output has a PMOS pass driven by a five-transistor NMOS-input amplifier (75 nA tail) whose inputs sit at about 0.62 V. The vdrv amplifier compares its tap with vref. The vpre amplifier compares its tap with the vdrv tap, so vpre is 26/28 of vdrv and cannot overshoot while vref overshoots early in the start-up. The pass gate hangs on a diode-connected PMOS of one sixteenth of the pass, so the gate node is low impedance, the decoupling sets the dominant pole and the output can slew at up to 16 times the tail current. The amplifier loads are 8/4 µm, wide enough that both drains of the input pair sit within about 0.1 V, which keeps the amplifier's offset from moving with vdd.
+
+| Port | Direction | Expects |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V |
+| vss | ground | |
+| ibias | bias | the bias block's ibias net (1 µA into its diode-connected PMOS); the rail only mirrors it |
+| vdrv | output | switch-driver supply, about 0.965 V, up to about 150 nA of driver leakage and 40 fC edges |
+| vpre | output | precharge level for the two 1 pF tops, 0.6 to 1 pC once every 4 µs |
+
+rail_circuit holds the whole rail with its three loops brought out as port pairs. driver_rail joins them. The testbench opens one pair at a time for the loop-gain runs.
+
+### Areas
+
+| Part | Device | Area |
+|---|---|---|
+| vdrv decoupling | 12 × sg13_hv_nmos 100/10 µm | 12,000 µm² |
+| vpre decoupling | 7 × sg13_hv_nmos 100/10 µm | 7,000 µm² |
+| capacitors | cap_cmim 0.5 pF (reference compensation), 0.5 pF (node_a) | 670 µm² |
+| capacitors, vpre divider bypass | cap_cmim 1 pF | 670 µm² |
+| resistors | rhigh, w = 0.5 µm, about 43,000 squares in all (R1, 2 × R2, R3, two dividers) | about 10,800 µm² of body before spacing |
+
+The hv NMOS capacitors were measured at 3.9 to 4.2 fF/µm² at 0.9 V (ss, -40 °C to ff, 105 °C), against 1.5 fF/µm² for cap_cmim. The vdrv kick does not depend on their channel length: 6 devices of 500/2 µm (50 fingers) gave 2.80 mV at tt against 2.82 mV for 6 of 100/10 µm, so the kick is set by the capacitance alone, and vdrv now takes 12 devices. vpre went from 10 to 7 devices, because each precharge now draws about 0.5 pC instead of 1 pC.
+
+### Testbench
+
+benches/driver_rail.sp holds one rail with its loads, a copy with its three loops open for the loop-gain runs, and a copy on a vdd ramp for start-up. It runs, in order, an operating point at the corner's supply, the supply pair (1.08 and 1.32 V), six ac runs (double injection at each break), two precharge cycles (8 µs, second cycle measured), and a 150 µs start-up transient with a 0.25 µs step limit and the clocked loads stopped. The testbench gives the operating point nodesets on vref, vdrv and vpre, because the reference also balances, unstably, with its pnps nearly off.
+
+Each precharge cycle draws from vpre through stacked PMOS switches gated from cells on vdrv, as in the front-end: top a at clock 1.0 and top b at clock 32.0, 50 ns each, both pulled to 0.4 V in between. vpre_sag_mv is the larger of the two drops (vpre_sag_long_mv, vpre_sag_short_mv). Four inverters on vdrv switch about 45 fC at clock 34.0 for the kick. The 30 idle driver cells stay on vdrv for their leakage.
+
+ngspice alone takes 24 to 36 s of user time for one run (tt, 25 °C, `ngspice -b run.sp` in the run folder). The level rows run at three temperatures, so a corner costs about 75 to 110 s. `signoff sim` reports about 2 min 20 s of user time a run, most of which is the front-end's extraction and not the testbench.
+
+### Results
+
+Third cut, `signoff sim signoff/himtherm.toml driver_rail --corner C --samples 0`. The level and gap rows run at -40, 25 and 105 °C; the other rows at the corner itself.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rail_level | 0.95 to 0.98 V | 0.9660 to 0.9679 | 0.9667 to 0.9711 | 0.9607 to 0.9636 |
+| rail_precharge (gap) | 50 to 100 mV | 71.2 to 87.4 | 68.9 to 92.6 | 69.7 to 81.5 |
+| rail_precharge_floor | at least 0.85 V | 0.879 | 0.876 | 0.890 |
+| rail_rejection | at least 40 dB | 47.9 | 40.6 | 38.7, missed |
+| rail_rejection_precharge | at least 40 dB | 43.7 | 39.7, missed | 41.4 |
+| rail_kick | at most 2 mV | 1.41 | 1.24 | 1.67 |
+| rail_sag | at most 25 mV | 16.9 | 19.2 | 14.8 |
+| rail_startup | at most 128 µs | 43.7 | 63.8 | 53.9 |
+| rail_pm | at least 45° | 71.9 | 55.4 | 81.5 |
+| rail_current (tt only) | at most 1.0 µA | 0.938 | 0.701 | 1.168 (not judged) |
+
+The smallest phase margin is the reference loop's at every corner (crossover 96 kHz at ss_cold). `signoff sim` took 84 s (tt), 76 s (ss_cold) and 79 s (ff_hot) of user time for the four runs of a corner.
+
+The front-end testbench (`signoff sim signoff/himtherm.toml frontend --corner C --samples 0`) with this rail gives the following. About 23 s of user time a corner.
+
+| Corner | precharge_v at -40 °C (V) | precharge_v at 105 °C (V) | dvbe_error_pct at -40 °C | dvbe_error_pct at 105 °C |
+|---|---|---|---|---|
+| tt | 0.8789 | 0.8490 | -1.182 | 1.296 |
+| ss_cold | 0.8774 | 0.8475 | -1.174 | 1.435 |
+| ff_hot | 0.8788 | 0.8474 | -1.218 | 1.210 |
+
+### Failures met
+
+| What failed | Cause | Fix |
+|---|---|---|
+| vref rose 40 mV from 25 to 105 °C | the start-up kick (lv NMOS 0.5/1 µm) leaked into the mirror gates at 105 °C | kick moved off the vss side, later replaced by a PMOS kick |
+| reference amplifier offset 1.5 mV, changing with temperature | gain of about 50, output resting 40 to 80 mV from the diode node | core mirror and amplifier load sized for equal current density |
+| vpre 20 mV low at ss, 95 °C | the vpre amplifier compared vpre (0.895 V) directly, so its input devices sat in triode under the pass gate | vpre gets its own divider, both amplifiers work at vref (0.62 V) |
+| reference loop phase margin -9° to 30° | right-half-plane zero from node_a leading node_b, resistor parasitics about 1 pF each | 1 pF on node_a, tail 3 nA, 5 pF on the mirror gates |
+| vdrv and vpre loops 27° to 35° | pass pole gm/C_L near the crossover | tails 3 nA, Miller caps 3 and 5 pF, 55° to 73° at idle |
+| start-up took over 300 µs and overshot to vdd | amplifiers slew at I/C, 0.6 to 1 mV/µs | adaptive tails (a first try with switched boosts oscillated) |
+| operating point failed at ss_cold and fell back to a transient one | second balanced state of the core, and a 0.5/24 µm load that upset the solver | load 1/4 µm, R2 of one branch 2% short, nodesets in the testbench |
+| dc rejection 35 dB at tt | reference amplifier offset moving with vdd | larger core mirrors (16/4 µm) with matching current density, 66 dB |
+| kick 2.8 mV at tt with 6 vdrv devices | too little capacitance, not slow channels (500/2 µm devices gave 2.80 mV) | 12 devices, 1.43 mV at tt and 1.74 mV at ff_hot |
+| without the testbench's nodesets, ss_cold at -40 °C settles at vdrv = 0.642 V, ss_cold at 25 °C loses the loop copy, and tt at -40 °C loses one supply point | the core has a second, unstable balance with its pnps nearly off, and at ss, -40 °C ngspice's operating point also failed to converge and fell back to a transient operating point with vdrv at 0.71 V | nodesets on vref, vdrv and vpre in the testbench, and `rshunt=1e12` in the configuration's spice options (1 TΩ from every node, 1 pA at 1 V), with which every corner converges |
+| start-up copy did not start (vref 0.3 mV after 100 µs) with a 1 nA trickle from ibias into both core nodes | R2 shunts the trickle, so the nodes sit near 10 mV and the amplifier's input pair is off | start-up comparator on vref driving a pull on the mirror gates (scratch q.sp) |
+| start-up and operating point at ff_hot held vref at 0.79 V and vdrv at 1.23 V | the lv NMOS pull (0.5/1 µm) leaked into the mirror gates at 105 °C, more than the reference amplifier could source | hv NMOS pull (scratch q.sp) |
+| start-up at ff_hot stalled at vref 0.07 V | the lv NMOS sense (2/1 µm) carried the 25 nA at vref = 0.07 V, so start_n stayed low | sense device 1/4 µm (scratch q.sp) |
+| rail testbench at tt: "a loop is not negative feedback at low frequency" | ngspice's operating point had settled on the reference's second balance, with its pnps nearly off (vref 0.35 V, loop gain -157, an unstable point) | the testbench gives the operating point nodesets on vref, vdrv and vpre. The start-up copy, which starts from a vdd ramp, reaches the right state at every corner |
+| front-end testbench at ss_cold: the tops are precharged to 1.065 V instead of about 0.9 V | the testbench starts with precharge and discharge on, so the operating point has vpre in current limit through the npn; once they open at 20 ns the pass device charges the 40 pF to vdd, and the gate can only rise at the tail current over the Miller cap (about 0.6 mV/µs) | second cut: 100 nA branches, 75 nA tails and diode-loaded pass gates, so the outputs slew at the pass current. The tops are now precharged to 0.85 to 0.88 V at every corner (frontend testbench) |
+| start-up over 149 µs at tt | the reference sat near vref = 0.33 V for about 100 µs: the kick held the core current at the start comparator's threshold while node_a (1 pF on 30 MΩ) lagged node_b | second cut: start-up on vref with an hv pull, and faster loops. 29 to 64 µs at the three corners |
+| rail_pm 32.8° at ss_cold, reference loop, crossover 241 kHz | the amplifier's mirror pole (1/4 µm load) sat near the crossover | core mirrors 8/16 µm (more gate capacitance on ref_gate) and amplifier load 0.5/8 µm at the core's current density, 55.4° at ss_cold (driver_rail ss_cold, third cut) |
+| reference offset 2.6 mV at ff, 105 °C once the core mirrors were lengthened | the 1/4 µm load no longer matched the core's current density, so the pair drains sat 50 mV apart | load 0.5/8 µm, offset 0.45 mV (scratch op at ff, 105 °C) |
+| vdrv moved 3.3 mV from 1.08 to 1.32 V at ss_cold (37.3 dB) | the core mirror ratio moved with vdd (short 4 µm mirrors, drains 0.15 V apart), and the regulator's pair drains sat 0.18 V apart | 16 µm core mirrors and 8/4 µm amplifier loads, 40.6 dB (driver_rail ss_cold, third cut) |
+| vpre 10.6 mV under vdrv at ss, 1.08 V, 105 °C, and vpre rejection 23.8 to 32.2 dB | the vpre amplifier compared vpre (0.97 V) directly, so its input device had 9 mV across it and the pair balanced 68 mV off target | vpre divider to vref level, gap 68.9 mV at that point (driver_rail ss_cold, third cut) |
+| vpre tap pole, vpre phase margin 42.9° at ss_cold | the 9 MΩ tap with its gate and resistor capacitance | 1 pF bypass across the top resistor, 78.6° |
+| start-up 149 µs at ss_cold with vpre compared to vref | vref overshoots to 1.06 V at 10 µs, vpre followed it to vdd and only the 40 nA divider discharged its decoupling | vpre tap compared with the vdrv tap, 63.8 µs |
+| passes 32/1 µm instead of 16/0.3 µm did not raise the rejection | the offset change came from the amplifier's drains, not from the pass's drain | kept 16/0.3 µm |
+
+### Open items
+
+- rail_rejection at ff_hot (38.7 dB) and rail_rejection_precharge at ss_cold (39.7 dB) still miss. Both follow the offsets of the reference and regulator amplifiers with vdd. 4/4 µm regulator loads gave 39.6 dB and 39.5 dB instead, 32 µm core mirrors gave 31.8 dB at ss_cold.
+- rail_current at tt is 0.938 µA. The regulator tails carry about 100 nA each, not 75 nA, and the start-up branch draws 28 nA at all times.
+- The 2.64 mV sag at ss_cold was a testbench fault: the hv NMOS that pulls each top to 0.4 V had only 0.68 V of gate drive at ss, -40 °C. With an lv NMOS the sag is 19.2 mV there (driver_rail, ss_cold).
+- The 20-sample mismatch run and the crossings were not run.
+
+## Integrator 1, vcm and the packet testbench
+
+Unless a line says otherwise, the front-end in these runs is extracted and vdrv and vpre come from
+the driver rail block. Runs marked "bench rail" had vdrv and vpre from bench sources at 0.95 and
+0.89 V, before the rail landed. The two proposals at the end were then taken into the design
+(see "Proposals taken").
+
+### vcm
+
+vcm is a resistor drop copied by an NMOS follower. A 0.2 µA mirror finger feeds a diode-connected
+NMOS standing on 1.35 MΩ of rppd, and an identical NMOS follower, sunk by 0.2 µA from the ota
+bias diode, copies the diode's gate less one gate-source drop. The level therefore follows the
+rppd sheet (±10%) instead of a PMOS threshold, and it stays between 0.25 and 0.31 V over every
+corner and crossing. ota2's bias finger matches a finger of ota1's bias diode, so both OTAs share
+that diode and nbias2 is strapped to nbias1. The bias block draws 1.53 µA at tt (1.51 µA before),
+1 µA of it in the ibias branch, and 1.51 and 1.57 µA at ss_cold and ff_hot.
+
+| Case | vcm (V) | ota1 input pair Vsd (V) | ota1 tail Vsd (V) |
+|---|---|---|---|
+| ss_cold (ss, 1.08 V, -40 °C) | 0.297 | 0.40 | 0.36 |
+| tt (1.2 V, 25 °C) | 0.281 | 0.38 | 0.58 |
+| ff_hot (ff, 1.32 V, 105 °C) | 0.263 | 0.33 | 0.83 |
+| ss, 1.08 V, 105 °C | 0.310 | 0.40 | 0.46 |
+| ff, 1.08 V, 105 °C | 0.258 | 0.33 | 0.60 |
+| ff, 1.32 V, -40 °C | 0.255 | 0.34 | 0.73 |
+
+The first build's PMOS follower gave 0.442 V at ss_cold and 0.246 V at ff_hot. These levels come
+from an operating point of the bias block with ota1 in unity feedback (scratch deck, one run per
+case). vcm moves by 6.5 mV at ss_cold and 5.1 mV at ff_hot from 1.08 to 1.32 V, mostly through the
+follower's drain voltage. Longer follower and diode channels (4 and 6 µm) only brought that to
+5.5 and 4.0 mV, so they were not taken.
+
+The 40 pF reservoir stays. The follower is about 170 kΩ at 0.2 µA, so the reservoir alone sets
+how far the next stage's switches move vcm during the transfer, and a change of vcm between the
+end of auto-zero (34.5) and the end of the transfer (40.0) moves VG by the same amount. With 10 pF
+(two plates instead of eight) the packet testbench gave a ΔVBE packet 0.71% larger at ss_cold and
+0.53% at ff_hot, dq_dvbe_fc of 0.051 and 0.102 fC and q_offset_fc of 0.090 fC at ff_hot
+(schematic front-end). A follower fast enough to let the kicks decay within the transfer would
+need about 40 µS, or over 1 µA, against the block's 1.5 µA budget.
+
+#### What the stages on vcm need
+
+| Block | Effect of the lower vcm | Change needed |
+|---|---|---|
+| integrator 2 | Its NMOS switches pass x1 and vcm at 0.26 to 0.31 V instead of up to 0.44 V, so they conduct better at ss_cold. ota2 keeps its rows: 58.2 dB and 83.4° at tt, 61.1 dB and 94.5° at ss_cold, 50.7 dB and 73.5° at ff_hot (ota2 testbench) | None |
+| adder | Its transmission gates pass the same levels; the NMOS halves carry them | None |
+| comparator | Its reference input and the adder's sum now sit at 0.26 to 0.31 V. The NMOS input pair conducts less at ss_cold, and the PMOS preamplifier pair, which was added for a low common mode, carries the decision | None expected; not simulated on its own, because there is no comparator testbench. The conversion testbench is the check |
+
+### Integrator 1
+
+Integrator 1's switch gates come from kit standard cells on vdrv, so neither their edges nor the
+dummies' gate currents follow vdd. The output-plate dummy is still on for the 3.5 µs that hold
+floats, and its gate current (21 pA for 1 µm by 0.2 µm at ff, 105 °C with a 0.95 V gate, 3.2 pA
+at tt and 0.5 pA at ss_cold) charges hold. The auto-zero and output switches were halved to 1 µm,
+which vcm near 0.3 V allows (6.7 kΩ at ss_cold with a 0.93 V gate, 11.2 kΩ 40 mV higher). That
+halves the dummy's gate charge to about 0.04 fC a cycle at ff_hot. The output dummy is 0.55 µm,
+tuned with the gates on the driver rail block. With 0.48 µm and a 0.95 V bench rail the offset
+charge sat between -0.016 and 0.062 fC, but the rail block's level moved it up by about 0.05 fC
+(0.109 fC at ff_hot), and 0.55 µm brought ff_hot back to 0.001 fC. The dummy moves the offset
+charge by about 1.0 fC/µm at ss_cold, 1.3 at tt and 1.7 at ff_hot. The rail block sits at 0.964,
+0.962 and 0.970 V at tt, ss_cold and ff_hot (a 200 µs transient of the bias and rail blocks alone),
+so the offset charge moves by roughly 3 fC/V of vdrv, and the rail's 0.95 to 0.98 V window is
+worth about ±0.045 fC.
+
+### Testbenches
+
+The ota1 testbench drives integrator 1's switch gates at 0.93 V, the driver rail's lowest level,
+and adds a third integration loop whose x1 sits 40 mV above vcm, where the switches that pass x1
+are weakest (pm_swing_deg).
+
+The packet testbench runs the extracted front-end, integrator 1 with ota1, the bias block and the
+next stage (integrator 2 with ota2 and the adder's Cb1 switch) on transistors, with every switch
+gate of the front-end and integrator 1 from sg13g2_buf_1 and sg13g2_inv_1 cells on vdrv, each fed
+through 100 Ω. It runs six cycles: cycle 0 and cycle 5 with every plate switch off, cycles 1 and 2
+with ΔVBE packets (A long, then B long), cycles 3 and 4 with VBE packets (A long, then B long).
+The charge of a cycle is C_int1 times the change of v(hold) - v(vg) between clock 0.3 of one
+cycle and clock 0.3 of the next, with C_int1 from the kit's MIM card (area, perimeter and
+temperature coefficients). Cycle 5 steps a 7 µm MIM piece on VG by 0.2 V, a known 15 fC, and
+check_error_pct compares the reading with it. The corner's own supply runs first, followed by
+whichever of 1.08 and 1.32 V it is not, through alterparam, so a mismatch sample keeps its draw.
+
+| Figure | Meaning |
+|---|---|
+| q_dvbe_fc, q_vbe_fc | whole-cycle charge of each packet type, mean of both cell orderings, positive; each contains the offset charge of its cycle |
+| q_offset_fc | charge of a cycle with every plate switch off, with the sign of a ΔVBE packet |
+| dvbe_loss_pct | 100·(1 - (q_dvbe - q_offset)/(C_p·ΔVBE)), with ΔVBE from the tops held at 34.45 and C_p from the schematic's piece sizes |
+| vbe_loss_pct | the same for the VBE packet against C_u·V_L |
+| join_gap_mv | larger of the two \|top_a - top_b\| at 40.45 |
+| dq_offset_fc, dq_dvbe_fc, dq_vbe_fc | each charge at 1.32 V less the same at 1.08 V |
+| check_error_pct | the known-step check |
+
+### Results
+
+Packet testbench on the committed design (`signoff sim signoff/himtherm.toml packet --corner C
+--samples 0 --at temp=T`, one run each). CPU is the user time of the run, which covers three
+supplies at tt and two elsewhere.
+
+| Corner, temperature | q_dvbe | q_vbe | q_offset | loss (%) | gap (mV) | dq_offset | dq_dvbe | dq_vbe | check (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 °C | 33.06 | 45.12 | 0.007 | -2.50 | 0.0002 | -0.005 | 0.006 | -0.026 | -0.04 | 77 |
+| tt, 25 °C | 42.76 | 37.61 | -0.024 | -2.49 | 0.0004 | 0.002 | -0.003 | 0.005 | -0.03 | 61 |
+| tt, 60 °C | 48.07 | 33.41 | -0.019 | -2.45 | 0.0006 | 0.003 | -0.012 | 0.003 | 0.02 | 62 |
+| tt, 85 °C | 51.88 | 30.36 | -0.008 | -2.38 | 0.0006 | 0.001 | -0.019 | 0.003 | 0.00 | 68 |
+| tt, 105 °C | 54.93 | 27.89 | 0.002 | -2.32 | 0.0005 | 0.004 | -0.023 | -0.003 | -0.06 | 64 |
+| ss_cold, -40 °C | 36.23 | 50.10 | -0.013 | -2.34 | 0.0001 | 0.060 | -0.008 | -0.075 | -0.06 | 42 |
+| ss, 1.08 V, 25 °C | 46.93 | 42.00 | -0.040 | -2.37 | 0.0003 | 0.020 | -0.009 | -0.009 | -0.01 | 41 |
+| ss, 1.08 V, 60 °C | 52.81 | 37.49 | -0.027 | -2.38 | 0.0005 | 0.001 | -0.017 | 0.010 | 0.04 | 40 |
+| ss, 1.08 V, 85 °C | 57.04 | 34.22 | -0.019 | -2.37 | 0.0005 | 0.001 | -0.015 | 0.003 | 0.04 | 42 |
+| ss, 1.08 V, 105 °C | 60.42 | 31.58 | -0.014 | -2.35 | 0.0007 | 0.006 | -0.024 | -0.002 | 0.08 | 47 |
+| ff, 1.32 V, -40 °C | 29.90 | 40.37 | 0.001 | -2.87 | 0.0003 | -0.002 | 0.008 | -0.008 | -0.06 | 44 |
+| ff, 1.32 V, 25 °C | 38.63 | 33.44 | -0.015 | -2.73 | 0.0007 | 0.005 | 0.013 | 0.000 | -0.04 | 42 |
+| ff, 1.32 V, 60 °C | 43.37 | 29.58 | -0.014 | -2.59 | 0.0006 | 0.001 | 0.003 | -0.002 | -0.04 | 44 |
+| ff, 1.32 V, 85 °C | 46.77 | 26.76 | -0.008 | -2.44 | 0.0004 | 0.001 | -0.003 | -0.003 | -0.16 | 45 |
+| ff_hot, 105 °C | 49.48 | 24.48 | 0.001 | -2.30 | 0.0004 | 0.002 | 0.005 | -0.008 | -0.41 | 41 |
+| ff, 1.08 V, 105 °C | 49.48 | 24.49 | -0.001 | -2.28 | 0.0004 | 0.002 | 0.005 | -0.008 | -0.41 | 44 |
+
+Charges are in fC. The rows at ss, 1.08 V and 85 or 105 °C and at ff, 1.32 V and -40 °C are the
+crossings. At ff, 1.08 V the corner's own supply is 1.08 V, so the dq figures repeat ff_hot's.
+
+A 20-sample mismatch run at tt, 25 °C (`--samples 20 --at temp=25`, bench rail and a 0.48 µm
+output dummy, 1067 s of CPU for the 20 samples) gave:
+
+| Figure | Mean | Standard deviation | Range |
+|---|---|---|---|
+| q_dvbe_fc | 42.869 | 0.078 | 42.710 to 43.021 |
+| q_vbe_fc | 37.581 | 0.097 | 37.399 to 37.758 |
+| q_dvbe_ab_fc, one ordering | 43.410 | 1.956 | 40.013 to 46.845 |
+| q_offset_fc | 0.017 | 0.047 | -0.093 to 0.109 |
+| dq_offset_fc | 0.002 | 0.013 | -0.026 to 0.033 |
+| dq_dvbe_fc | -0.000 | 0.015 | -0.026 to 0.037 |
+| dq_vbe_fc | 0.005 | 0.008 | -0.010 to 0.021 |
+| check_error_pct | -0.04 | 0.27 | -0.54 to 0.41 |
+
+The orderings differ by the npn area mismatch, about 2 fC each way, and their mean spreads by
+0.18%. ota1's mismatch rows hold over 20 samples at tt: gain 58.26 to 58.54 dB, phase margin
+86.0 to 91.7° (883 s of CPU).
+
+ota1 testbench (`signoff sim signoff/himtherm.toml ota1 --corner C --samples 0`, switch gates at
+0.93 V, 0.48 µm output dummy; a rerun at ss_cold with 0.55 µm gave the same figures):
+
+| Case | gain (dB) | pm (°) | pm auto-zero (°) | pm, x1 at vcm + 40 mV (°) | settling_error | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 58.4 | 88.4 | 88.2 | 88.4 | 1.7e-4 | 36 |
+| ss_cold | 60.9 | 93.0 | 98.4 | 96.3 | 1.5e-4 | 36 |
+| ff_hot | 54.1 | 70.4 | 69.2 | 70.5 | 3.3e-4 | 36 |
+| ss, 1.08 V, 105 °C | 56.0 | 80.5 | 80.2 | 80.5 | 9.6e-5 | 39 |
+| ff, 1.08 V, 105 °C | 53.5 | 69.5 | 68.0 | 69.5 | 3.4e-4 | 50 |
+| ff, 1.32 V, -40 °C | 60.3 | 91.0 | 90.3 | 91.0 | 1.7e-4 | 45 |
+
+### Failures
+
+| Failure | Cause | Fix | Run |
+|---|---|---|---|
+| With no packet, C_int1 gained 0.585 fC a cycle at ff_hot and 0.065 fC at ff, 1.08 V | xjoin_dummy's gate at vdd leaks into the floating hold | Switch gates on vdrv (bench source 0.95 V): -0.035 and -0.021 fC | integrator-only scratch deck, ff at 1.32 and 1.08 V |
+| Operating point failed at ss_cold in a scratch deck | The adder's sum node had no DC path with add and sample off | The packet testbench loads x1 with Cb1 through its switch and 1 GΩ to vcm, as the ota1 testbench does | scratch, ss_cold |
+| Packet testbench took 82 s at tt in a scratch run | Three supplies of nine cycles, and time-step guides in every cycle | Six cycles measured at clock 0.3, guides only in the four packet cycles, check cycle only at the corner's own supply: 46 s at tt and 32 to 36 s elsewhere | scratch, then signoff sim |
+| Guides coarsened to 44% steps moved q_dvbe by 0.1% and dq_vbe by 0.013 fC | The discharge's integration error | The front-end testbench's 20% guide is kept | scratch, tt |
+| ΔVBE packet 0.34% larger than C_p·ΔVBE, dq_dvbe 0.018 fC at ss_cold (schematic front-end) | The next stage's switches move vcm by 50 to 190 µV during the transfer, and VG follows | Open (proposal 1 below): with ota1 on its own quiet vcm the loss fell to -0.18% and dq_dvbe to 0.003 fC | scratch, ss_cold |
+| VG rings at about 4 MHz after the next stage's sample switches open at 39.5, and sits at -0.065 mV at 40.0 against -0.026 mV before the kick at ss_cold | ota1's Miller zero was placed for the heavy load during sampling; with x1 unloaded the loop gain flattens near 1.3 from 4 to 20 MHz | Rz of 12 µm (about 16 kΩ) damped it at ss_cold, but with proposal 1 in place it made the loss 0.44% and dq_dvbe -0.026 fC at ff_hot (schematic front-end), so Rz stays | scratch, ss_cold and ff_hot |
+| dq_offset 0.056 fC and dq_vbe -0.068 fC at ss_cold, -40 °C | ota1's currents rise 13% from 1.08 to 1.32 V, because its bias sink's drain follows vdd, and the residue of the 39.5 kick at 40.0 follows them. With ota1 and the bias on a fixed 1.2 V, and every gate source fixed too, every dq fell below 0.001 fC | Three attempts, below. Open | scratch, ss_cold |
+| Supply figures could not be traced to one source | Next-stage gate levels, cell input levels, vcm level and ota1's supply all add | Runs with each held fixed: fixing the next stage's gates took dq_vbe from -0.045 to -0.032 fC and the cell inputs to -0.026 fC (schematic front-end, ss_cold) | scratch |
+
+Attempts on the ss_cold supply figures (ss, -40 °C, extracted front-end, bench rail and a 0.48 µm output dummy):
+
+| Attempt | dq_offset | dq_dvbe | dq_vbe | Side effect |
+|---|---|---|---|---|
+| Design before the attempts | 0.056 | 0.008 | -0.068 | |
+| 1. Cascode on ota1's bias sink, gate from a PMOS level shifter on inp | 0.045 | 0.004 | -0.018 | tt -0.016, -0.022, 0.018 and ff_hot -0.010, -0.035, 0.008 fC; not taken |
+| 2. ota1 on its own quiet vcm (second follower, 2 pF) | 0.053 | -0.010 | -0.063 | none at ss_cold; helps the loss and dq_dvbe at tt and ff_hot (schematic front-end) |
+| 3. Next stage's sample ending at 39.0 instead of 39.5 | 0.013 | 0.020 | -0.013 | ff_hot dq_dvbe 0.042 fC and q_offset 0.089 fC |
+| 2 and 3 together | 0.009 | -0.002 | -0.007 | tt -0.009, -0.010, 0.009; ff_hot -0.007, 0.011, 0.000 fC; q_offset 0.028 at tt and 0.063 at ff_hot |
+
+Attempts 2 and 3 change the bias block's ports, the top level and the controller. Both were then
+taken into the design (see "Proposals taken").
+
+### Open items
+
+- With both proposals in the design and the driver rail block, dq_offset_fc, dq_dvbe_fc and
+  dq_vbe_fc at ss_cold, -40 °C are 0.016, -0.014 and -0.012 fC, against 0.060, -0.008 and
+  -0.075 fC before them (packet testbench, `--at temp=-40`).
+- q_offset_fc reached 0.109 fC in one of the 20 mismatch samples (bench rail, 0.48 µm dummy),
+  against 0.1 fC.
+- The packet testbench takes 61 to 77 s of CPU at tt (three supplies) and 40 to 47 s elsewhere
+  with the driver rail block in it, against the aim of well under a minute. Dropping the guides
+  at 34.0 saves about 10% and moves the VBE charge by about 0.01 fC.
+- dvbe_loss_pct is -2.4 to -3.0% and vbe_loss_pct -1.6 to -2.3% with the extracted front-end,
+  against -0.32 and +0.07% with the schematic front-end and the first-cut switches at tt. C_p·ΔVBE and C_u·V_L use the schematic's
+  piece sizes, so the extracted plate and wiring capacitance counts as loss; the cell orderings
+  also differ by 0.9% (q_dvbe 36.51 and 36.17 fC, V_L 669.1 and 674.9 mV at ss_cold). The loss row
+  needs either the extracted capacitances or a front-end change.
+- check_error_pct reaches -0.41% at 105 °C on ff, and -0.16% at 85 °C, against 0.03% at tt.
+  The likely cause is an offset charge that depends on x1's level at ff_hot, so that cycle 0 (x1
+  at vcm) and cycle 5 (x1 about 20 mV away) differ by about 0.06 fC. The charges are good to about
+  0.05 fC there.
+- The packet testbench's extension length (13.8 µm) is typed into its C_p and must follow the
+  front-end.
+
+### Proposals taken
+
+1. A quiet vcm for ota1. The bias block has a port vcm1, fed by a second NMOS follower on the
+   same level node with its own 0.2 µA sink and 2 pF of MIM, and ota1's positive input sits on it.
+   The next stage's switch kicks on vcm then no longer reach VG through ota1 during the transfer.
+   It adds 0.2 µA to the bias block.
+2. The next stage's sample ends at 39.0 instead of 39.5 (the controller's sample output is now a
+   rising-edge flop over clocks 35 to 38), so ota1 has a whole clock to recover from the sample
+   switches' charge before integrate opens at 40.0.
 
 ## OTAs, bias and integrators
 
@@ -42,10 +412,9 @@ but the junction's reliability has not been checked.
 | x1 settling error 5e-3 | vcm recovers slowly after the switched capacitors kick it (about 100 kΩ with 20 pF) | 40 pF vcm reservoir, and settling measured on the charge held on C_int1 |
 | vg at +0.39 mV and +0.13 mV a cycle of drift at tt | Half-size auto-zero dummy too small, because x1 takes less than half of the charge | 1.2 µm dummy |
 
-Open: at ff_hot, integrator 1 gains about +0.68 fC of offset charge a cycle (1.6% of a ΔVBE
-packet). The integrate switch's dummy, which is on during hold, pushes 257 pA into the held plate
-and is one part of it; the rest is not found yet. vcm is about 100 kΩ, so a kick still drifts
-about 0.1 mV through the transfer window.
+The first build's +0.68 fC of offset charge a cycle at ff_hot came from the output-plate dummy's
+gate current with its gate on vdd. It is repaired in "Integrator 1, vcm and the packet testbench"
+above.
 
 ## Comparator, adder and controller
 
@@ -58,6 +427,8 @@ about 0.1 mV through the transfer window.
 | The converter's operating point failed | With every controller output low in reset, capacitor plates, the adder's sum and the front-end tops floated, and d_cosim presents all-zero outputs to the operating point | In reset the controller parks the analog: auto-zero, both integrator resets, both Cs2 plates on vcm, and the tops, emitters and extension plates on vss. The wrapper sends those outputs inverted and the netlist inverts them back, so the operating point sees the parked state |
 | A glitch on release at the end of reset | Two rising-edge flops switched together into one OR | release's rising-edge flop resets high, so it no longer needs the reset term |
 | The first ΔVBE of a conversion 8 mV off | With the tops parked at vdd, the short cell's extension plate went below vss | The park holds the tops on vss instead |
+| Cycle 0 started at the first clock after reset, while the driver rail's decoupling takes tens of µs to charge from power-up | The park ended on the first rising edge | The park lasts 32 cycles (1,280 clocks, 128 µs) after rst_n rises. The 64-cycle testbench build parks for one cycle, because its testbenches start from an operating point with the rail settled and the long park cost about two CPU-minutes a run |
+| A precharged short top leaked into the discharging long top through the off join at ff, 105 °C | Both tops were precharged at clock 1.0 (see Front-end) | Two precharge outputs: the long cell's at 1.0 to 1.5 and the short cell's at 32.0 to 32.5. The wrapper's upper output port grew to 14 bits |
 
 ## Converter testbenches
 
