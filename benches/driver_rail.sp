@@ -18,6 +18,10 @@ xrail vdd_rail 0 ibias vdrv vpre driver_rail
 * The reference also balances, unstably, with its pnps nearly off (loop gain about -150). A real
 * circuit leaves that point within microseconds and the start-up copy below shows the ramp reaching
 * the right one, but ngspice's operating point can settle on it, so the solver is pointed at vref.
+* The three copies of the rail leave nodes with almost no DC path at ff, -40 C, where ngspice's
+* operating point then fails with the configuration's 1 Tohm shunts. 100 Gohm is enough, and moves
+* vref by under 1 mV.
+.option rshunt=1e11
 .nodeset v(xrail.xcircuit.vref)=0.62 v(xloop.vref)=0.62 v(vdrv)=0.96 v(vpre)=0.9 v(loop_vdrv)=0.96 v(loop_vpre)=0.9
 
 * idle switch drivers on vdrv

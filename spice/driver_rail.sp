@@ -80,7 +80,7 @@ xpre_diode pre_drive pre_drive vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as
 xpre_pass vpre pre_gate vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u $ 16 diode units
 
 * decoupling, hv nmos in inversion
-* vdrv takes 12 devices (about 1.4 mV for 45 fC at tt) and vpre 10, for the 1 pC of both tops precharged at clock 1.
+* vdrv takes 12 devices (about 1.4 mV for 45 fC at tt) and vpre 12, for the 1 pC of both tops precharged at clock 1.
 xdrv_decouple1 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple2 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xdrv_decouple3 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
@@ -103,6 +103,8 @@ xpre_decouple7 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p 
 xpre_decouple8 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple9 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 xpre_decouple10 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xpre_decouple11 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+xpre_decouple12 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
 
 .ends rail_circuit
 
