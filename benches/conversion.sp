@@ -74,8 +74,9 @@ end
 let mu = code/(cycles*(cycles + 1)/2)
 
 * average the held front-end voltages at clock 34.45 of every cycle
-* They are read before auto-zero ends at 34.5, because the charge that VG's ground switch
-* releases then moves the long top through its pieces on VG, about 2 mV on the extracted front-end.
+* They are read before auto-zero ends at 34.5, as the frontend testbench reads them, because the
+* charge that VG's ground switch releases then moves the long top through its pieces on VG
+* (about 0.2 mV at tt).
 let n = 0
 let dvbe_sum = 0
 let long_sum = 0

@@ -22,9 +22,11 @@ the configuration, whose figure only guided a choice.
 | ΔVBE error at tt off centre, -1.10% at -40 °C and +1.26% at 105 °C | Turning the diode's self-heating off moved both ends | Extension lengthened from 12.4 to 12.7 µm (e = 1.913): -1.17% and +1.20% (frontend testbench, tt, at temp = -40 and 105) |
 | ΔVBE packet 2.4% low at tt, 25 °C, and μ error of 0.0108 at ss_cold against 0.01 | The T-switch's grounded middle node and the channels of its gates took about 2.2 fC from the joined tops when the join closed. The loss scaled with V_m, not with ΔVBE, so it was largest when cold | One transmission gate straight between the tops (lv NMOS 2/0.13 µm, gate on vdrv, and lv PMOS 2/0.3 µm, well on vdrv) with half-size dummies on each top on the opposite phase. No middle node is left to charge. With the schematic front-end the packet testbench gave a loss of -0.32% at tt. The μ error of the conversion fell to 0.0051 at ss_cold (extracted front-end, conversion testbench) |
 | The join did not settle at ss, 1.08 V, 60 to 105 °C | The lv PMOS with its well on vdd is about 590 kΩ at a joined level of 0.45 V there, and the hv NMOS is 53 MΩ with its gate at vdrv | The lv NMOS of the new gate carries the join when hot (55 kΩ/µm at 0.45 V, ss, 105 °C with 0.95 V of gate drive) and the lv PMOS when cold (11 kΩ/µm at 0.75 V, ss, -40 °C). The tops end the transfer within 0.002 mV of each other at every corner and temperature (packet testbench, join_gap_mv) |
-| ΔVBE 0.28% low at ff, 105 °C with both tops precharged at clock 1 (scratch, ideal 0.96 and 0.89 V rail sources) | The off join PMOS, its gate at vdrv and its source on the short top waiting at vpre, leaks 0.75 nA/µm at L = 0.13 µm and 0.14 nA/µm at L = 0.3 µm into the long top while it discharges (Vsg = -70 mV, ff, 105 °C) | The short cell is precharged at clock 32.0 instead of 1.0 (controller outputs precharge_a and precharge_b), so it never waits at vpre beside the discharging long top, and the join PMOS is 0.3 µm long. The error at ff_hot, 105 °C went from +0.77% to +1.05% (same scratch runs) |
-| Extracted ΔVBE error off centre, -0.95% at -40 °C and +1.57% at 105 °C at tt (scratch, ideal rail sources) | The extracted tops carry 76 and 82 fF of wiring, 12 fF of it between the tops | Extension lengthened from 12.7 to 13.8 µm (e = 2.077) in both spice/frontend.sp and layout/frontend.py. With the driver rail the error is -1.18% and +1.30% at tt, -1.17% and +1.44% at ss_cold and -1.22% and +1.21% at ff_hot (frontend testbench), and 40 values from -1.34% to +1.33% over 20 mismatch samples at tt |
-| The conversion testbench read the held ΔVBE about 3% low with the extracted front-end (85.8 mV at tt, 25 °C) | The charge that VG's ground switch releases at 34.5 moves the long top through its 15 pieces on VG, and the testbench read the tops at 34.9 | The testbench reads the tops at 34.45, as the frontend testbench does |
+| ΔVBE 0.28% low at ff, 105 °C with both tops precharged at clock 1 and the join's gates on vdrv (scratch, ideal 0.96 and 0.89 V rail sources) | The off join PMOS, its gate at vdrv and its source on the short top waiting at vpre, leaks 0.75 nA/µm at L = 0.13 µm and 0.14 nA/µm at L = 0.3 µm into the long top while it discharges (Vsg = -70 mV, ff, 105 °C) | First attempt: the short cell precharged at clock 32.0 instead of 1.0, which took the error at ff_hot, 105 °C from +0.77% to +1.05% (same scratch runs), but see the next row. Final fix: the join PMOS and its dummies are driven from vdd (ports join_vdd and join_vdd_n), so its gate sits at least 0.18 V above its source when off, and both tops are precharged at clock 1 again |
+| With the short cell precharged at 32.0 only, the converter's held ΔVBE alternated between 89.0 and 83.7 mV (tt, 25 °C, eight cycles of a copied conversion deck), and the μ error of the 64-cycle conversion was 0.0113 at tt | The short top's step at 32.0 couples into the discharging long top through the 12.6 fF of wiring between the extracted tops (build/extracted/frontend.spice), and the step's size depended on the level at which the previous packet had left the short top: 0 V after it was grounded in a VBE packet, V_m after a ΔVBE packet | The short cell discharges for clock 2 and is precharged again at 32.0 (controller outputs precharge_a and precharge_b). Its top then always rises at 32.0 from V_S to vpre and falls at 33.0 from vpre to V_S, so the two couplings cancel whatever the previous packet was |
+| With both tops precharged at clock 1 only, ΔVBE was 2.2% high at tt, 25 °C (frontend testbench) | The short top's fall at 33.0, about 0.25 V, couples -2.3 mV into the long top through the 12.6 fF between the tops, one clock before the long window ends | The recharge at 32.0 described above |
+| Extracted ΔVBE error off centre | The tops carry 76 and 82 fF of wiring, and the coupling between them | Extension 17.8 µm long (e = 2.68), placed in the extension row so that it ends with column 2 (A) or starts with column 3 (B), in both spice/frontend.sp and layout/frontend.py. The error is -1.46% and +0.94% at tt, -1.50% and +1.02% at ss_cold, and -1.44% and +0.91% at ff_hot (frontend testbench, -40 and 105 °C) |
+| The conversion testbench's held ΔVBE differed from the frontend testbench's | It read the tops at 34.9, after the charge that VG's ground switch releases at 34.5 has moved the long top through its pieces on VG. That accounts for only 0.2 mV at tt; the rest was the coupling above | The testbench reads the tops at 34.45, as the frontend testbench does |
 
 Leakage into each top stays within the 100 pA budget. The frontend testbench reads the drift of
 the held tops as 41 and 22 pA into top A and top B at tt, 105 °C, and 32 and -1 pA at ff_hot,
