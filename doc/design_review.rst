@@ -134,28 +134,36 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The join is one transmission gate straight between the tops, with no middle node, and a
        half-size dummy of each device sits on each top on the opposite phase.
      - Row packet_loss (packet testbench, every corner, -40 to 105 °C) and function_corners.
+       packet_loss is still open: on the extracted front-end the ΔVBE packet is about 2.5% larger
+       than C_p·ΔVBE from the drawn piece sizes, nearly the same at every temperature, because
+       wiring between each top and its own bottom-plate nets adds to C_p (-0.32% on the
+       schematic front-end at tt). See signoff/pending.
    * - R15
      - The join does not settle at ss, 1.08 V, 60 to 105 °C, where the joined level is 0.40 to
        0.55 V and the lv PMOS with its well on vdd is about 590 kΩ. The tops were left up to 36 mV
        apart after the transfer.
      - serious
      - The join's lv NMOS, gated from vdrv, carries the join when hot and its lv PMOS, with its
-       well on vdrv, when cold. At 2 µm each the gate is about 55 kΩ at ss, 1.08 V, 60 to 85 °C.
+       well on vdrv and its gate from vdd, when cold. At 2 µm each the gate is about 55 kΩ at
+       ss, 1.08 V, 60 to 85 °C.
      - Row packet_gap (packet testbench, every corner, -40 to 105 °C, so ss at 1.08 V and 60, 85
        and 105 °C).
    * - R16
      - The join's gate-edge charge follows vdd. The charge into the long cell's pieces rose by 0.12
        to 0.22 fC from 1.08 to 1.32 V, 1.7 to 2.0 °C/V.
      - serious
-     - The join and its dummies are driven from vdrv, which does not follow vdd, and the dummies
-       take back the edge and channel charge.
+     - The join's NMOS and its dummies are driven from vdrv, which does not follow vdd. Its PMOS
+       and their dummies are driven from vdd, because the PMOS's channel charge depends on the
+       joined level, not on its gate's high level, and its dummies take back the edge charge.
      - Row packet_supply_dvbe (packet testbench, change of the ΔVBE packet from 1.08 to 1.32 V).
    * - R17
      - Integrator 1's dummies push thin-oxide gate current into the floating output plate (257 pA
        at ff, 1.32 V, 105 °C), and the switch charge released at 34.5 and 40.0 follows vdd.
      - serious
-     - Integrator 1's switches are driven from vdrv, and its dummies are rearranged (see the
-       design notes).
+     - Integrator 1's switches are driven from vdrv, the auto-zero and output switches are halved
+       to 1 µm and the output dummy trimmed to 0.55 µm, ota1's positive input has its own quiet
+       copy of vcm, and the next stage's sample ends at 39.0 instead of 39.5 (design notes,
+       "Integrator 1, vcm and the packet testbench").
      - Rows packet_offset and packet_supply_offset (packet testbench).
    * - R18
      - With the trim on the reference term a temperature-flat charge of 1 fC leaves +4.4 °C at
@@ -177,8 +185,12 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The 40 pF vcm reservoir is about 27,000 µm² of MIM, because the vcm follower is about
        100 kΩ.
      - moderate
-     - See the design notes for the vcm follower and reservoir.
-     - The settling_error figure of the ota1 testbench.
+     - None taken. vcm is now an rppd drop copied by an NMOS follower of about 170 kΩ, and with
+       10 pF instead of 40 pF the packet testbench gave a ΔVBE packet 0.5 to 0.7% larger and a
+       supply change of 0.05 to 0.10 fC. A follower fast enough to do without the reservoir needs
+       over 1 µA, against the bias block's budget, so the 40 pF stays.
+     - The settling_error figure of the ota1 testbench, and the packet testbench run with 10 pF
+       recorded in the design notes.
    * - R21
      - The emitter lift reverses the npn13G2's base-emitter junction by up to vdd when a VBE
        packet grounds the top.
@@ -200,14 +212,15 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
        the VBE packet's ground switch released a grounded top under an emitter lifted to vdd.
      - serious
      - The lift sits on vdrv, so the junction is reversed by about 0.96 V instead of vdd.
-     - Row function_supply (conversion testbench at 1.08 and 1.32 V at every corner).
+     - Rows function_supply_low and function_supply_high (conversion testbench at 1.08 V at tt
+       and ff_hot and at 1.32 V at tt and ss_cold; function_corners covers the other two).
    * - R24
      - The rail has a window of about 50 mV at ss_cold. Integrator 1's NMOS switches pass vcm
        (0.442 V there), and with 0.95 V of gate drive the integration loop's phase margin falls
        to 63° at vcm + 40 mV.
      - serious
-     - vcm at ss_cold is moved down, and vdrv comes from a reference with a stated tolerance
-       and drift.
+     - vcm is about 0.30 V at ss_cold (0.26 V at ff_hot), and vdrv comes from a sub-bandgap
+       reference and holds 0.961 to 0.972 V at the three corners from -40 to 105 °C.
      - The ota1 testbench with its switch gates at the rail's lowest level, and the rail's
        level rows.
    * - R25
@@ -215,15 +228,20 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
        0.65 °C/V with the precharge on vdd.
      - serious
      - The tops are precharged from vpre, a regulated level below vdrv.
-     - The rail's rejection rows and the packet testbench's supply rows.
+     - The rail's rejection rows and the packet testbench's supply rows. rail_rejection_precharge
+       is 39.8 dB at ss_cold against 40 dB and is listed in signoff/pending.
    * - R26
      - A PMOS gated high at vdrv does not turn off where its source is above vdrv. The join's
        PMOS leaked 5.9 µA at ff, 1.32 V, 105 °C with the tops precharged to vdd.
      - moderate
-     - The tops are precharged to vpre, about 70 mV below vdrv. That still leaves an lv PMOS
-       leaking about 0.3 nA at ff, 105 °C, so the short cell is precharged at clock 32 instead of
-       1 and never waits at vpre beside the discharging long top.
-     - The short_sag_mv figure of the frontend testbench at ff_hot and row dvbe at 105 °C.
+     - The tops are precharged to vpre, about 80 mV below vdrv, and the join's PMOS is gated from
+       vdd. With its gate at vdrv it still leaked about 0.3 nA at ff, 105 °C from the short top
+       into the discharging long top (ΔVBE 0.28% low). Precharging the short cell at clock 32
+       instead removed the leak but let the previous packet's level couple into the long top
+       through the 12.6 fF between the drawn tops, so the short cell now discharges for clock 2
+       and is precharged again at 32, which cancels that coupling.
+     - The short_sag_mv figure of the frontend testbench at ff_hot, row dvbe at 105 °C, and rows
+       function_typical and function_corners.
    * - R27
      - The front-end's drivers draw about 40 fC from the rail at clock 34.0, an NMOS follower
        cannot make 0.95 V from 1.08 V, and the rail's decoupling takes tens of µs to charge while

@@ -64,8 +64,8 @@ bit pattern. Both pointers restart at A long with every conversion.
 | transfer2 | 1.0 to 11.0 | integrator 2 integrates |
 | sample2 | 11.5 to 39.5 | output plate of Cs2 to vcm, x2 onto Cb2 |
 | reset2 | 0.5 to 10.5, first cycle | C_int2 shorted |
-| precharge_a, precharge_b | L 1.0 to 1.5, S 32.0 to 32.5 | top to vpre |
-| discharge_a, discharge_b | L 2.0 to 34.0, S 33.0 to 34.0 | diode discharge windows, ending on the same edge |
+| precharge_a, precharge_b | 1.0 to 1.5, and S again 32.0 to 32.5 | top to vpre |
+| discharge_a, discharge_b | L 2.0 to 34.0, S 2.0 to 3.0 and 33.0 to 34.0 | diode discharge windows, ending on the same edge |
 | extend_a, extend_b | from 1.0, while L | extension plate of the long cell to vss |
 | join | 35.0 to 40.5, bs = 0 | transmission gate joins the two tops |
 | ground_a, ground_b | 35.0 to 40.5, bs = 1, L | long top to vss |
@@ -79,8 +79,8 @@ bit pattern. Both pointers restart at A long with every conversion.
 | 0 | C_p·ΔVBE, with the tops joined, the short cell's pieces on vss and the long cell's 15 pieces on VG | falls about 10 mV at 25 °C |
 | 1 | -C_u·V_L, with the long top grounded and its unit piece on VG | rises about 9 mV at 25 °C |
 
-C_p = 225·C_u / (30 + e), where e = C_ext/C_u = 2.077 is set by the extension piece, so
-α = C_p/C_u = 7.01 and μ = αΔVBE / (V_L + αΔVBE). The extension makes the current ratio of the
+C_p = 225·C_u / (30 + e), where e = C_ext/C_u = 2.68 is set by the extension piece, so
+α = C_p/C_u = 6.89 and μ = αΔVBE / (V_L + αΔVBE). The extension makes the current ratio of the
 two discharges about 30 instead of 32, which cancels most of the npn13G2's emission coefficient
 (nf = 1.018, rising 1.5e-4 /K) and centres the ΔVBE error between -40 and 105 °C.
 
@@ -88,7 +88,7 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 
 | Block | Contents | Current at tt (schematic, operating points of the OTA testbenches) |
 |---|---|---|
-| frontend | two CBD cells of 15 + extension cap_cmim pieces (66.7 fF, 138.6 fF), diode-connected npn13G2, stacked PMOS precharge from vpre, NMOS discharge switch with emitter lift to vdrv and half-size dummies, a transmission gate between the tops with half-size dummies, hv NMOS ground and extension switches; drawn, 109.7 × 102.7 µm | dynamic |
+| frontend | two CBD cells of 15 + extension cap_cmim pieces (66.7 fF, 178.6 fF), diode-connected npn13G2, stacked PMOS precharge from vpre, NMOS discharge switch with emitter lift to vdrv and half-size dummies, a transmission gate between the tops (NMOS side on vdrv, PMOS side on vdd) with half-size dummies, hv NMOS ground and extension switches; drawn, 109.7 × 104.7 µm | dynamic |
 | ota1 | two-stage Miller OTA, PMOS input pair, Cc 1 pF, Rz 25 kΩ | 7.9 µA |
 | ota2 | same topology, Cc 0.5 pF, Rz 89 kΩ | 0.97 µA |
 | bias | PMOS diode for the 1 µA ibias branch, mirrors for both OTAs, vcm from an rppd drop copied by two NMOS followers (vcm with a 40 pF reservoir, vcm1 for ota1 with 2 pF) | 1.7 µA |
@@ -97,7 +97,7 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 | integrator2 | Cs2 0.2 pF, C_int2 0.4 pF, NMOS switches | - |
 | adder | Cb1 and Cb2 of about 0.1 pF, TG switches; Cb1's top is the comparator input | dynamic |
 | comparator | StrongARM latch with a PMOS preamplifier pair and a NAND set-reset latch | dynamic |
-| drivers | sg13g2 buf_1 and inv_1 cells: those of the front-end and integrator 1 on vdrv, the others and the clock and reset receivers on vdd | dynamic |
+| drivers | sg13g2 buf_1 and inv_1 cells: those of the front-end and integrator 1 on vdrv, except the join PMOS's pair on vdd, and the others and the clock and reset receivers on vdd | dynamic |
 | controller | SystemVerilog, run in ngspice through d_cosim (Verilator) | outside vdd |
 
 vcm lies between about 0.26 V (ff_hot) and 0.30 V (ss_cold), which is why every switch in the
@@ -111,13 +111,13 @@ reason:
 | 65 nm design | himtherm | Reason |
 |---|---|---|
 | 5 × 5 µm² substrate PNP | diode-connected npn13G2 | SG13G2 offers its SiGe HBT with a VBIC model and mismatch data |
-| sampling capacitor charged from a regulated charge pump near 1 V | precharged through a stacked PMOS to vpre, a regulated level about 80 mV below vdrv | a 1.08 V supply leaves headroom over VBE at -40 °C without a pump, but the held ΔVBE follows the precharge level through the floating extension plate (0.65 °C/V with the precharge on vdd), and a top above vdrv would keep the join's PMOS from turning off |
+| sampling capacitor charged from a regulated charge pump near 1 V | precharged through a stacked PMOS to vpre, a regulated level about 80 mV below vdrv | a 1.08 V supply leaves headroom over VBE at -40 °C without a pump, but the held ΔVBE follows the precharge level through the floating extension plate (0.65 °C/V with the precharge on vdd) |
 | boosted clocks for the precharge and discharge switches | kit standard cells on vdrv, a regulated rail of about 0.965 V, drive every switch that reaches VG, a top, an emitter or a floating plate | the charge that a gate edge injects, the gate current of a dummy and the on-resistance of the discharge path follow the gate drive. On vdd they moved the code by about 25 °C/V. A regulated gate drive below the lowest vdd removes that dependence with kit devices and no level shifter, where a boosted clock would need a pump and devices rated above vdd |
-| I/O devices for low leakage | thick-oxide (hv) NMOS only where a switch touches a held top | lv NMOS leak about 2 nA/µm at 105 °C, which moves V_L by mV |
+| I/O devices for low leakage | thick-oxide (hv) NMOS where a switch holds a top against vss (ground and extension switches), lv devices in the join | an off hv NMOS leaks about 0.01 pA/µm against 3 pA/µm for an lv NMOS (ff, 105 °C, Vgs = 0, 0.5 V across), and the join only sees the difference between the two tops |
 | current ratio 32 with discharge intervals of 500 ns and 16 µs | intervals of 0.1 µs and 3.2 µs with an extension piece (ratio about 30) | the npn13G2's nf would make ΔVBE 3% high at 105 °C |
 | one set of cells | two cells, A and B, with a role pointer per packet type | cancels the 10% npn area mismatch without locking to the bitstream |
-| short top to VG for the ΔVBE packet | the two tops joined by a transmission gate with half-size dummies | matched top parasitics no longer add C_p·V_S to the packet, and with no middle node the join takes no charge that follows the joined level |
-| both tops precharged together | the long cell precharged at clock 1, the short cell at clock 32 | an off join PMOS leaks from a top at vpre into the discharging long top at 105 °C |
+| short top to VG for the ΔVBE packet | the two tops joined by a transmission gate with half-size dummies, its NMOS side gated from vdrv and its PMOS side from vdd | matched top parasitics no longer add C_p·V_S to the packet, and with no middle node the join takes no charge that follows the joined level. A PMOS gated at vdrv would leak from a top at vpre into the discharging long top at 105 °C, while its channel charge does not depend on its gate's high level |
+| one precharge and one discharge of the short cell | the short cell discharges for clock 2 and is precharged again at clock 32 | the 12.6 fF between the drawn tops would couple the short top's fall at 33.0 into the long top, about 2.3 mV; the step at 32.0 cancels it |
 
 ## Limits
 

@@ -430,7 +430,7 @@ above.
 | A glitch on release at the end of reset | Two rising-edge flops switched together into one OR | release's rising-edge flop resets high, so it no longer needs the reset term |
 | The first ΔVBE of a conversion 8 mV off | With the tops parked at vdd, the short cell's extension plate went below vss | The park holds the tops on vss instead |
 | Cycle 0 started at the first clock after reset, while the driver rail's decoupling takes tens of µs to charge from power-up | The park ended on the first rising edge | The park lasts 32 cycles (1,280 clocks, 128 µs) after rst_n rises. The 64-cycle testbench build parks for one cycle, because its testbenches start from an operating point with the rail settled and the long park cost about two CPU-minutes a run |
-| A precharged short top leaked into the discharging long top through the off join at ff, 105 °C | Both tops were precharged at clock 1.0 (see Front-end) | Two precharge outputs: the long cell's at 1.0 to 1.5 and the short cell's at 32.0 to 32.5. The wrapper's upper output port grew to 14 bits |
+| The short top's fall at 33.0 coupled into the long top through the 12.6 fF between the drawn tops (see Front-end) | One precharge output for both cells | Two precharge outputs, both at 1.0 to 1.5 and the short cell's again at 32.0 to 32.5, and the short cell's discharge output also high for clock 2. The wrapper's upper output port grew to 14 bits |
 
 ## Converter testbenches
 
