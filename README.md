@@ -12,13 +12,14 @@ controller with a CoI² decimator. A conversion is 2,500 cycles of 4 µs.
   clk  ---->| phases, role pointers, packet from bs, resets, CoI2 decimator  |----> code[21:0], done
   rst_n --->|                                                                |<--- bs
             +----+------------------------------------------------------+----+
-                 | switch drivers (sg13g2 standard cells on vdd)        |
+                 | switch drivers (sg13g2 standard cells on vdrv and vdd) |
   +--------------v--+ packet +--------------+ x1  +--------------+ x2  +-------+   +------------+
   | frontend        |------->| integrator 1 |---->| integrator 2 |---->| adder |-->| comparator |--> bs
   | CBD cells A, B  |  (VG)  | ota1, C_AZ   |--+  | ota2         |  +->| (SC)  |   | StrongARM  |
   +-----------------+        +--------------+  |  +--------------+  |  +-------+   +------------+
                                                +--------------------+
-  ibias --> bias: OTA bias currents and vcm
+  ibias --> bias: OTA bias currents, vcm and ota1's own vcm1
+  ibias --> driver rail: vdrv (switch drivers) and vpre (precharge level), neither follows vdd
 ```
 
 The design is described in doc/datasheet.md, its review findings are in doc/design_review.rst,
@@ -26,35 +27,41 @@ and the failures met on the way, with their causes and fixes, are in doc/design_
 
 ## Results
 
-Every figure below is from a schematic simulation with estimated wire loads. Nothing is extracted
-yet and the real-number model is not built yet, so the model rows have no figure. The runs were
-`signoff sim signoff/himtherm.toml BENCH --corner CORNER --samples 0` on this revision unless the
-row names another run. CI runs every row at every corner with `make test`.
+The front-end is drawn, and every testbench simulates its extracted netlist. The other blocks are
+schematics with estimated wire loads. The real-number model, the logic bench and the OpenROAD flow
+are not built yet, so their rows have no figure. Unless a row names another run, every figure
+below comes from the spec run that `signoff run signoff/himtherm.toml --only faults` makes on a
+clean copy before it plants the fault (revision c78c97f, 43 rows, 28 met), which runs every row at
+every corner as CI does. The open items, each with its figure or reason, are in signoff/pending,
+which `make test` prints.
 
-| Row | Specification | Figure | Corner | Run | Source |
-|---|---|---|---|---|---|
-| function_typical (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0090 (code 1090, μ 0.5240 against 0.5331 from the held tops) | tt | conversion | schematic |
-| function_corners | ≤ 0.01 | 0.0090 / 0.0102 (missed, pending) / 0.0090 | tt / ss_cold / ff_hot | conversion (ff_hot from CI) | schematic |
-| power | ≤ 18 µW | 13.3 µW | tt | conversion | schematic |
-| dvbe (ΔVBE against (kT/q)·ln 32) | ±2% | -1.17% at -40 °C, +1.20% at 105 °C | tt | frontend with `--at temp=-40,105` | schematic |
-| dvbe | ±2% | -1.26% / +1.37% | ss_cold | frontend with `--at temp=-40,105` | schematic |
-| dvbe | ±2% | -1.24% / +1.09% | ff_hot | frontend with `--at temp=-40,105` | schematic |
-| dvbe_mismatch | ±2% | 40 values from -1.23% to +1.22% (-40 and 105 °C) | tt, 20 samples | CI | schematic |
-| leakage into a top node (design budget 100 pA) | | 11.9 and -16.8 pA at 105 °C | ff_hot | frontend | schematic |
-| ota1_gain | ≥ 40 dB | 59.2 / 62.6 / 53.8 dB | tt / ss_cold / ff_hot | ota1 | schematic |
-| ota1_pm | ≥ 60° | 91.2 / 98.9 / 72.2° | tt / ss_cold / ff_hot | ota1 | schematic |
-| ota1_pm_autozero | ≥ 60° | 90.8 / 100.6 / 70.5° | tt / ss_cold / ff_hot | ota1 | schematic |
-| ota2_gain | ≥ 40 dB | 59.0 / 62.8 / 50.6 dB | tt / ss_cold / ff_hot | ota2 | schematic |
-| ota2_pm | ≥ 60° | 83.2 / 94.5 / 73.2° | tt / ss_cold / ff_hot | ota2 | schematic |
-| ota1_gain_mismatch, ota1_pm_mismatch | ≥ 40 dB, ≥ 60° | 59.2 to 59.3 dB, 86.2 to 95.2° | tt, 20 samples | CI | schematic |
-| ota2_gain_mismatch, ota2_pm_mismatch | ≥ 40 dB, ≥ 60° | 58.9 to 59.1 dB, 77.1 to 88.1° | tt, 20 samples | CI | schematic |
-| int1_agreement, inaccuracy, pss, resolution | see the specification | not measured | | model not built | |
-| logic_bench, flow rows | see the specification | not measured | | bench and flow not built | |
+| Row | Specification | Figure | Corners | Netlist |
+|---|---|---|---|---|
+| dvbe (ΔVBE against (kT/q)·ln 32, -40 and 105 °C) | ±2% | -1.51% to +0.99% | tt, ss_cold, ff_hot | extracted |
+| dvbe_mismatch | ±2% | 40 values from -1.70% to +0.98% | tt, 20 samples | extracted |
+| function_typical (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0091 (code 1110) | tt | extracted |
+| function_corners | ≤ 0.01 | 0.0091 / 0.0061 / 0.0141 (missed, pending) | tt / ss_cold / ff_hot | extracted |
+| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0120 at tt, 1.08 V and 0.0072 at tt, 1.32 V; the runs at ff_hot, 1.08 V and ss_cold, 1.32 V stop with "timestep too small" (pending) | | extracted |
+| power | ≤ 18 µW | 14.4 µW | tt | extracted |
+| power_corners (own stretch row) | ≤ 18 µW | 11.0 to 20.0 µW (20.0 at ff_hot) | all | extracted |
+| ota1_gain, ota1_pm, ota1_pm_autozero | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 72.0 to 96.2°, 70.6 to 100.4° | all | schematic |
+| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.2 to 58.5 dB, 86.3 to 92.3° | tt, 20 samples | schematic |
+| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.1 dB, 73.5 to 94.5° | all | schematic |
+| ota2 mismatch rows | ≥ 40 dB, ≥ 60° | 58.1 to 58.4 dB, 75.9 to 87.2° | tt, 20 samples | schematic |
+| rail_level (vdrv, -40 to 105 °C) | 0.95 to 0.98 V | 0.961 to 0.972 V | all | schematic |
+| rail_rejection, rail_rejection_precharge | ≥ 40 dB | 38.5 to 48.4 dB (missed at ff_hot), 39.8 to 44.0 dB (missed at ss_cold) | all | schematic |
+| rail_kick, rail_sag, rail_startup, rail_pm | ≤ 2 mV, ≤ 25 mV, ≤ 128 µs, ≥ 45° | 1.25 to 1.67 mV, 17.4 to 22.4 mV, 48 to 67 µs, 55.3 to 81.5° | all | schematic |
+| packet_gap (tops after the join, -40 to 105 °C) | ≤ 0.05 mV | 0.0006 mV at most | all | extracted |
+| packet_offset | ±0.1 fC | -0.068 to -0.029 fC | all | extracted |
+| packet_supply_offset, _dvbe, _vbe (1.08 to 1.32 V, -40 to 105 °C) | ±0.03 fC | -0.017 to +0.015 fC | all | extracted |
+| packet_loss | ±0.3% | -3.07% to -2.44% (pending) | all | extracted |
+| int1_agreement, inaccuracy, pss, resolution | see the specification | not measured | | model not built |
+| logic_bench, flow rows | see the specification | not measured | | not built |
 
-"CI" is `.ci/run` on a clean clone of revision b61a79b, which gave SIGNOFF OPEN with 13 of 23
-rows met and took 17 minutes on 8 cores. Its other figures equal the ones above, which were made
-one bench and corner at a time on the same netlists. The open items, each with its figure or
-reason, are in signoff/pending, which `make test` prints.
+The drawn front-end (signoff/frontend.toml) passes DRC and LVS, and its dvbe row uses the same
+testbench on the extracted netlist. The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1116
+and 1106 (`make supply-pair` records the same pair), against the one-step aim of the design
+review (R22).
 
 ## Getting started
 
@@ -68,13 +75,20 @@ Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C), which prints its code 
 
     make typical
 
-Run the tests, that is the controller testbench and `signoff run` on signoff/himtherm.toml,
-followed by the pending list:
+Run the tests, that is the controller testbench and `signoff run` on each configuration in
+signoff/ (himtherm.toml for the converter, frontend.toml for the drawn front-end), followed by the
+pending list:
 
     make test
 
-Both commands build the d_cosim libraries of the controller from source first. .ci/run installs
-the missing build packages and then runs `make test`.
+Both commands build the d_cosim libraries of the controller and the front-end's GDS from source
+first. The layout script needs a Python with the klayout module, named by PYTHON_EXE. .ci/run
+installs the missing build packages, finds or installs that Python module, and then runs
+`make test`.
+
+Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
+and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
+`make layout-png` draws doc/frontend_layout.png from the GDS.
 
 ## Repository
 
@@ -82,7 +96,8 @@ the missing build packages and then runs `make test`.
 |---|---|
 | spice/ | one subcircuit a file; himtherm.sp is the top level |
 | rtl/ | the controller and its d_cosim wrapper |
+| layout/ | the klayout.db script of the front-end and its picture script |
 | benches/ | ngspice testbenches |
-| tests/ | the controller testbench (tests/logic) and, later, planted faults and test inputs |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | datasheet, design review findings and design notes |
+| tests/ | the controller testbench (tests/logic) and the planted faults (tests/faults) |
+| signoff/ | the locked limits, the two configurations and the pending list |
+| doc/ | datasheet, design review findings, design notes and the layout picture |
