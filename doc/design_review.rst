@@ -211,7 +211,12 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The conversion at tt and 1.08 V stopped with "timestep too small" in cell A's npn13G2 when
        the VBE packet's ground switch released a grounded top under an emitter lifted to vdd.
      - serious
-     - The lift sits on vdrv, so the junction is reversed by about 0.96 V instead of vdd.
+     - The lift sits on vdrv. In a VBE packet the grounded top is released at 40.0 while the long
+       cell's discharge switch holds its emitter on vss from 36.0 to 40.5, so the top is never
+       released under a lifted emitter. The conversion at ss_cold, 1.32 V, which stopped at
+       clock 0.5 of cycle 26 before this change, now runs (μ error 0.0084). At ff_hot, 1.08 V it
+       still stops, at clock 33.0 where the short cell's discharge switch closes on a top at vpre,
+       which is open.
      - Rows function_supply_low and function_supply_high (conversion testbench at 1.08 V at tt
        and ff_hot and at 1.32 V at tt and ss_cold; function_corners covers the other two).
    * - R24

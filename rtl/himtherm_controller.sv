@@ -170,6 +170,10 @@ module himtherm_controller #(
   logic join_rise;
   logic ground_a_rise;
   logic ground_b_rise;
+  logic discharge_a_rise;
+  logic discharge_b_rise;
+  logic settle_a_rise;
+  logic settle_b_rise;
   logic vg_unit_a_rise;
   logic vg_unit_b_rise;
   logic vg_rest_a_rise;
@@ -193,8 +197,10 @@ module himtherm_controller #(
       integrate      <= 1'b0;
       reset1_rise    <= 1'b0;
       transfer2      <= 1'b0;
-      discharge_a    <= 1'b1;
-      discharge_b    <= 1'b1;
+      discharge_a_rise <= 1'b1;
+      discharge_b_rise <= 1'b1;
+      settle_a_rise  <= 1'b0;
+      settle_b_rise  <= 1'b0;
       join_rise      <= 1'b0;
       ground_a_rise  <= 1'b0;
       ground_b_rise  <= 1'b0;
@@ -211,13 +217,15 @@ module himtherm_controller #(
       integrate      <= next_count >= 6'd35 && next_count <= 6'd39;
       reset1_rise    <= first_cycle && next_count >= 6'd1 && next_count <= 6'd33;
       transfer2      <= next_count >= 6'd1 && next_count <= 6'd10;
-      discharge_a    <= next_count == 6'd2 || next_count == 6'd33 ||
-                        (long_a && next_count >= 6'd2 && next_count <= 6'd33);
-      discharge_b    <= next_count == 6'd2 || next_count == 6'd33 ||
-                        (long_b && next_count >= 6'd2 && next_count <= 6'd33);
+      discharge_a_rise <= next_count == 6'd2 || next_count == 6'd33 ||
+                          (long_a && next_count >= 6'd2 && next_count <= 6'd33);
+      discharge_b_rise <= next_count == 6'd2 || next_count == 6'd33 ||
+                          (long_b && next_count >= 6'd2 && next_count <= 6'd33);
+      settle_a_rise  <= long_a && vbe_cycle && (next_count >= 6'd36 || next_count == 6'd0);
+      settle_b_rise  <= long_b && vbe_cycle && (next_count >= 6'd36 || next_count == 6'd0);
       join_rise      <= packet && dvbe_cycle;
-      ground_a_rise  <= packet && vbe_cycle && long_a;
-      ground_b_rise  <= packet && vbe_cycle && long_b;
+      ground_a_rise  <= packet && next_count != 6'd0 && vbe_cycle && long_a;
+      ground_b_rise  <= packet && next_count != 6'd0 && vbe_cycle && long_b;
       vg_unit_a_rise <= tail && long_a;
       vg_unit_b_rise <= tail && long_b;
       vg_rest_a_rise <= tail && long_a && dvbe_cycle;
@@ -276,8 +284,13 @@ module himtherm_controller #(
   assign extend_a      = long_a | idle;
   assign extend_b      = long_b | idle;
   assign join_tops     = join_rise & tail_fall;
-  assign ground_a      = (ground_a_rise & tail_fall) | idle;
-  assign ground_b      = (ground_b_rise & tail_fall) | idle;
+  // A VBE packet's grounded top is released at 40.0, and its emitter is held on vss by the
+  // discharge switch from 36.0 to 40.5, so the top is never let go under a lifted emitter, which
+  // stopped the simulator at the crossings (a reverse-biased npn13G2 and a floating top).
+  assign ground_a      = ground_a_rise | idle;
+  assign ground_b      = ground_b_rise | idle;
+  assign discharge_a   = discharge_a_rise | (settle_a_rise & tail_fall);
+  assign discharge_b   = discharge_b_rise | (settle_b_rise & tail_fall);
   assign vg_unit_a     = vg_unit_a_rise & tail_fall;
   assign vg_unit_b     = vg_unit_b_rise & tail_fall;
   assign vg_rest_a     = vg_rest_a_rise & tail_fall;

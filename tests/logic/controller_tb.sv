@@ -142,14 +142,16 @@ module controller_tb;
     e[RESET2]      = first && h >= 1 && h <= 20;
     e[PRECHARGE_A] = h == 2 || (!long_a && h == 64);
     e[PRECHARGE_B] = h == 2 || (!long_b && h == 64);
-    e[DISCHARGE_A] = long_a ? (h >= 4 && h <= 67) : (h == 4 || h == 5 || h == 66 || h == 67);
-    e[DISCHARGE_B] = long_b ? (h >= 4 && h <= 67) : (h == 4 || h == 5 || h == 66 || h == 67);
+    e[DISCHARGE_A] = long_a ? (h >= 4 && h <= 67) || (vbe && h >= 72)
+                            : (h == 4 || h == 5 || h == 66 || h == 67);
+    e[DISCHARGE_B] = long_b ? (h >= 4 && h <= 67) || (vbe && h >= 72)
+                            : (h == 4 || h == 5 || h == 66 || h == 67);
     e[EXTEND_A]    = h >= 2 ? long_a : previous_a;
     e[EXTEND_B]    = h >= 2 ? long_b : previous_b;
     if (h == 0) begin
       e[JOIN]      = previous && !previous_vbe;
-      e[GROUND_A]  = previous_a && previous_vbe;
-      e[GROUND_B]  = previous_b && previous_vbe;
+      e[DISCHARGE_A] = previous_a && previous_vbe;
+      e[DISCHARGE_B] = previous_b && previous_vbe;
       e[VG_UNIT_A] = previous_a;
       e[VG_UNIT_B] = previous_b;
       e[VG_REST_A] = previous_a && !previous_vbe;
@@ -256,8 +258,6 @@ module controller_tb;
     pair(PRECHARGE_B, GROUND_B);
     pair(DISCHARGE_A, JOIN);
     pair(DISCHARGE_B, JOIN);
-    pair(DISCHARGE_A, GROUND_A);
-    pair(DISCHARGE_B, GROUND_B);
     pair(JOIN, GROUND_A);
     pair(JOIN, GROUND_B);
     pair(GROUND_A, GROUND_B);

@@ -65,10 +65,10 @@ bit pattern. Both pointers restart at A long with every conversion.
 | sample2 | 11.5 to 39.5 | output plate of Cs2 to vcm, x2 onto Cb2 |
 | reset2 | 0.5 to 10.5, first cycle | C_int2 shorted |
 | precharge_a, precharge_b | 1.0 to 1.5, and S again 32.0 to 32.5 | top to vpre |
-| discharge_a, discharge_b | L 2.0 to 34.0, S 2.0 to 3.0 and 33.0 to 34.0 | diode discharge windows, ending on the same edge |
+| discharge_a, discharge_b | L 2.0 to 34.0 and, bs = 1, 36.0 to 40.5; S 2.0 to 3.0 and 33.0 to 34.0 | diode discharge windows, ending on the same edge; in a VBE packet the long emitter is held on vss while its top is grounded |
 | extend_a, extend_b | from 1.0, while L | extension plate of the long cell to vss |
 | join | 35.0 to 40.5, bs = 0 | transmission gate joins the two tops |
-| ground_a, ground_b | 35.0 to 40.5, bs = 1, L | long top to vss |
+| ground_a, ground_b | 35.0 to 40.0, bs = 1, L | long top to vss |
 | vg_unit_a, vg_unit_b | 34.0 to 40.5, L | unit piece of the long cell on VG |
 | vg_rest_a, vg_rest_b | 34.0 to 40.5, L, bs = 0 | other 14 pieces of the long cell on VG |
 

@@ -430,6 +430,7 @@ above.
 | A glitch on release at the end of reset | Two rising-edge flops switched together into one OR | release's rising-edge flop resets high, so it no longer needs the reset term |
 | The first ΔVBE of a conversion 8 mV off | With the tops parked at vdd, the short cell's extension plate went below vss | The park holds the tops on vss instead |
 | Cycle 0 started at the first clock after reset, while the driver rail's decoupling takes tens of µs to charge from power-up | The park ended on the first rising edge | The park lasts 32 cycles (1,280 clocks, 128 µs) after rst_n rises. The 64-cycle testbench build parks for one cycle, because its testbenches start from an operating point with the rail settled and the long park cost about two CPU-minutes a run |
+| The conversion at ss_cold, 1.32 V stopped with "timestep too small" in cell B's npn13G2 at clock 0.5 of cycle 26 (the stop R23 of the design review found at tt, 1.08 V in the first build) | The ground switch released a grounded top at 40.5 while the emitter was lifted to vdrv | The ground switch opens at 40.0 and the long cell's discharge switch holds the emitter on vss from 36.0 to 40.5 in a VBE cycle. The conversion then ran (μ error 0.0084). The stop at ff_hot, 1.08 V, at clock 33.0, is a different event and is open |
 | The short top's fall at 33.0 coupled into the long top through the 12.6 fF between the drawn tops (see Front-end) | One precharge output for both cells | Two precharge outputs, both at 1.0 to 1.5 and the short cell's again at 32.0 to 32.5, and the short cell's discharge output also high for clock 2. The wrapper's upper output port grew to 14 bits |
 
 ## Converter testbenches
@@ -441,24 +442,48 @@ above.
 
 ## Testbench times
 
-CPU time of one run at tt, one core, from `signoff sim signoff/himtherm.toml BENCH --corner tt
---samples 0`.
+CPU time of one run, one core, from `signoff sim signoff/himtherm.toml BENCH --corner CORNER
+--samples 0` on the final netlists. A row with `at` runs once for each value.
 
-| Testbench | CPU time at tt | Other runs |
+| Testbench | CPU time of one run | Runs in CI |
 |---|---|---|
-| frontend | 12 to 13 s for one temperature, 20 s for -40 and 105 °C | 489 s for the 20-sample mismatch run at -40 and 105 °C |
-| ota1 | 42 s | 208 s for 3 mismatch samples |
-| ota2 | 1.9 s | 4.7 s for 3 mismatch samples |
-| conversion | 13 min 44 s | 13 min 34 s at ss_cold, 14 min 35 s at ff_hot |
-| agreement | 71 s | 76 s at ss_cold |
+| frontend | about 12 s for one temperature (two temperatures a run) | 3 corners, and 20 mismatch samples at tt (9 min 21 s) |
+| packet | 45 to 90 s (two or three supplies a run) | 3 corners at 5 temperatures |
+| driver_rail | 20 to 40 s (its rows run at 3 temperatures) | 3 corners |
+| ota1 | 36 to 45 s | 3 corners and 20 mismatch samples |
+| ota2 | about 2 s | 3 corners and 20 mismatch samples |
+| agreement | about 1 min 50 s | 3 corners |
+| conversion | about 13 min | 3 corners and 4 supply ends |
 
-## Checks at ss_cold
+## Crossings
 
-Each block's shortest check was run once at ss_cold (ss, 1.08 V, -40 °C) for headroom. ota1's
-operating point has the tail at Vsd 0.22 V against a saturation voltage of 0.09 V, and the input
-pair at Vsd 0.55 V with vcm at 0.442 V. The front-end's tops reach 1.080 V within 20 ns of
-precharge and the T-switch passes V_S = 0.736 V. The comparator's slowest decision, fed by the
-adder, took 2.26 ns. The whole converter ran the agreement testbench's six cycles at ss_cold with
-steps of -7.8 mV (ΔVBE packet) and +11.1 mV (VBE packet) on x1, and the 64-cycle conversion ran
-there too, with the μ error of 0.0108 noted above.
+Each block's shortest testbench was run once outside CI at the crossings that the three corners
+miss, with a scratch copy of the configuration that adds these corners: ss, 1.08 V, 105 °C and
+ff, 1.08 V, 105 °C and ff, 1.32 V, -40 °C (res, cap and hbt at the corner's own side), and the
+passives against the transistors, ss MOS at 1.08 V, -40 °C with res, cap and hbt at bcs, and ff
+MOS at 1.32 V, 105 °C with wcs. The agreement testbench stands for integrator 2, the adder and
+the comparator, which have no testbench of their own. ss at 1.08 V and 60, 85 and 105 °C and ff
+at 1.32 V and -40 °C are also rows of CI through the packet rows' temperatures.
+
+| Testbench | ss, 1.08 V, 105 °C | ff, 1.08 V, 105 °C | ff, 1.32 V, -40 °C | ss MOS, bcs passives | ff MOS, wcs passives |
+|---|---|---|---|---|---|
+| frontend, dvbe_error_pct | +0.99% | +0.89% | -1.45% | -1.48% | +0.87% |
+| frontend, top leakage (pA) | 39 and 23 | 32 and -1 | -17 and -20 | -13 and -15 | 29 and -5 |
+| driver_rail, vdrv and vpre (V) | 0.972, 0.898 | 0.958, 0.889 | 0.964, 0.888 | 0.970, 0.892 | 0.961, 0.897 |
+| driver_rail, rejection of vdrv and vpre (dB) | 45.5, 40.0 | 38.5, 41.2 | 46.3, 44.9 | 43.7, 43.0 | 51.1, 58.2 |
+| driver_rail, phase margin | 77.4° | 81.9° | 66.6° | 68.4° | 74.8° |
+| ota1, gain and phase margins | 56.0 dB, 80.5°, 80.2° | 53.5 dB, 69.5°, 68.0° | 60.3 dB, 91.0°, 90.3° | 60.3 dB, 85.6°, 85.2° | 54.5 dB, 89.1°, 88.8° |
+| ota2, gain and phase margin | 55.2 dB, 78.9° | 49.9 dB, 72.9° | 60.8 dB, 86.6° | 60.6 dB, 81.7° | 51.0 dB, 83.3° |
+| agreement, integrator 1 after cycles 0 to 5 (mV) | -13.5, -6.4, +0.7, +7.8, +14.8, +21.8 | -13.3, -26.5, -39.7, -33.0, -26.2, -19.5 | -8.2, -16.2, -24.2, -12.9, -2.0, +9.0 | -8.1, +2.9, +13.9, +6.0, -2.0, -10.0 | stopped, see below |
+
+Every testbench but one ran to its end at every crossing, and every figure with a limit meets it
+there except the vdrv rejection at ff, 1.08 V, 105 °C (38.5 dB), which is the same miss as at
+ff_hot. The agreement testbench at ff MOS with wcs passives stopped with "timestep too small" in
+cell B's npn13G2 at 28.5 µs, clock 2.0 of cycle 6, where both cells' discharge switches close on
+tops at vpre. The conversion at ff_hot, 1.08 V stopped the same way, at clock 33.0 of cycle 27. Both cases
+are listed in signoff/pending. The conversion at ss_cold, 1.32 V stopped at clock 0.5 before the
+VBE packet's ground release was moved (see the controller's table).
+The ota1 and ota2 runs are from the netlists before the last front-end change, which does not
+touch them. The packet testbench ran at the five crossings too, but its figures were not kept;
+its CI rows cover ss at 1.08 V from -40 to 105 °C and ff at 1.32 V at -40 °C.
 
