@@ -32,7 +32,8 @@ schematics with estimated wire loads. The real-number model, the logic bench and
 are not built yet, so their rows have no figure. Unless a row names another run, every figure
 below comes from the spec run that `signoff run signoff/himtherm.toml --only faults` makes on a
 clean copy before it plants the fault (revision c78c97f, 43 rows, 28 met), which runs every row at
-every corner as CI does. The open items, each with its figure or reason, are in signoff/pending,
+every corner as CI does. `.ci/run` on a clean clone of revision ebfe70f gave the same figures in
+25.5 minutes and 152 CPU-minutes on 8 cores. The open items, each with its figure or reason, are in signoff/pending,
 which `make test` prints.
 
 | Row | Specification | Figure | Corners | Netlist |
@@ -41,7 +42,7 @@ which `make test` prints.
 | dvbe_mismatch | ±2% | 40 values from -1.70% to +0.98% | tt, 20 samples | extracted |
 | function_typical (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0091 (code 1110) | tt | extracted |
 | function_corners | ≤ 0.01 | 0.0091 / 0.0061 / 0.0141 (missed, pending) | tt / ss_cold / ff_hot | extracted |
-| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0120 at tt, 1.08 V and 0.0072 at tt, 1.32 V; the runs at ff_hot, 1.08 V and ss_cold, 1.32 V stop with "timestep too small" (pending) | | extracted |
+| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0120 at tt, 1.08 V (pending) and 0.0072 at tt, 1.32 V; the run at ff_hot, 1.08 V stops with "timestep too small" (pending); ss_cold, 1.32 V gave 0.0084 after the VBE packet's ground release was moved (a run of its own) | | extracted |
 | power | ≤ 18 µW | 14.4 µW | tt | extracted |
 | power_corners (own stretch row) | ≤ 18 µW | 11.0 to 20.0 µW (20.0 at ff_hot) | all | extracted |
 | ota1_gain, ota1_pm, ota1_pm_autozero | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 72.0 to 96.2°, 70.6 to 100.4° | all | schematic |
@@ -58,8 +59,9 @@ which `make test` prints.
 | int1_agreement, inaccuracy, pss, resolution | see the specification | not measured | | model not built |
 | logic_bench, flow rows | see the specification | not measured | | not built |
 
-The drawn front-end (signoff/frontend.toml) passes DRC and LVS, and its dvbe row uses the same
-testbench on the extracted netlist. The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1116
+The drawn front-end (signoff/frontend.toml) passes DRC and LVS. Its dvbe row is met on the
+extracted front-end with the schematics of the bias block and the driver rail, which its
+testbench also instantiates, and stays open until those are drawn. The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1116
 and 1106 (`make supply-pair` records the same pair), against the one-step aim of the design
 review (R22).
 
