@@ -263,9 +263,10 @@ module himtherm_controller #(
   end
 
   // Combine the two edges
-  // Each output is a flop, or one AND of a rising-edge and a falling-edge flop, perhaps ORed
-  // with idle, which falls once at the edge that ends the park while the term beside it stays low.
-  // No two inputs of an output switch together, so the outputs cannot glitch.
+  // Each output is a flop, or an AND of a rising-edge and a falling-edge flop, or an OR of such
+  // terms that are never high together, perhaps ORed with idle, which falls once at the edge that
+  // ends the park while the term beside it stays low. No two inputs of an output switch together,
+  // so the outputs cannot glitch.
   assign strobe        = add_rise & early_fall;
   assign add           = add_rise;
   // Both tops are precharged at 1.0. The short cell then discharges for clock 2 and is precharged
