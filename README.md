@@ -32,8 +32,11 @@ schematics with estimated wire loads. The real-number model, the logic bench and
 are not built yet, so their rows have no figure. Unless a row names another run, every figure
 below comes from the spec run that `signoff run signoff/himtherm.toml --only faults` makes on a
 clean copy before it plants the fault (revision c78c97f, 43 rows, 28 met), which runs every row at
-every corner as CI does. `.ci/run` on a clean clone of revision ebfe70f gave the same figures in
-25.5 minutes and 152 CPU-minutes on 8 cores. The open items, each with its figure or reason, are in signoff/pending,
+every corner as CI does. `.ci/run` on a clean clone of revision f65fb17 with an empty HOME passed
+(both configurations SIGNOFF OPEN, every failure on the pending list) in 25.6 minutes and 168
+CPU-minutes on 8 cores, and gave the same figures, except function_corners at ss_cold (0.0056)
+and function_supply_high, met at ss_cold, 1.32 V (0.0084), after the VBE packet's ground release
+was moved. The open items, each with its figure or reason, are in signoff/pending,
 which `make test` prints.
 
 | Row | Specification | Figure | Corners | Netlist |
