@@ -148,6 +148,12 @@ Third cut, `signoff sim signoff/himtherm.toml driver_rail --corner C --samples 0
 | rail_pm | at least 45° | 71.9 | 55.4 | 81.5 |
 | rail_current (tt only) | at most 1.0 µA | 0.938 | 0.701 | 1.168 (not judged) |
 
+These are the third cut's own runs. The final netlist has 12 vpre devices for both tops
+precharged together at clock 1, and CI on it (`.ci/run`, revision f65fb17) gives vdrv 0.961 to
+0.972 V, a gap of 68.7 to 79.0 mV, rejection 38.5 to 48.4 dB (vdrv) and 39.8 to 44.0 dB (vpre),
+kick 1.25 to 1.67 mV, sag 17.4 to 22.4 mV, start-up 48 to 67 µs, phase margin 55.3 to 81.5° and
+0.92 µA at tt.
+
 The smallest phase margin is the reference loop's at every corner (crossover 96 kHz at ss_cold). `signoff sim` took 84 s (tt), 76 s (ss_cold) and 79 s (ff_hot) of user time for the four runs of a corner.
 
 The front-end testbench (`signoff sim signoff/himtherm.toml frontend --corner C --samples 0`) with this rail gives the following. About 23 s of user time a corner.
