@@ -14,7 +14,6 @@ OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/frontend.gds"
 # device sizes (um)
 PIECE = 6.615
 EXTENSION_LENGTH = 17.8
-EXTENSION_WIDTH = PIECE
 EXTENSION_SWITCH = dict(w=1.0, l=0.45)
 GROUND_SWITCH = dict(w=1.0, l=0.45)
 DISCHARGE = dict(w=4.0, l=0.13, ng=2)
@@ -165,7 +164,7 @@ SPARE = []
 A_COLUMNS = (1, 2, 5)
 A_SLOTS = [(c, r) for r in range(UNIT_ROWS) for c in A_COLUMNS]
 piece = pcell("cmim", w=PIECE, l=PIECE)
-extension = pcell("cmim", w=EXTENSION_WIDTH, l=EXTENSION_LENGTH)
+extension = pcell("cmim", w=PIECE, l=EXTENSION_LENGTH)
 
 
 def slot_x(c):
