@@ -48,9 +48,10 @@ typical: cosim
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
 
 # The supply pair: the 64-cycle conversion at tt, 1.08 and 1.32 V, whose codes must lie within one
-# step of each other. Too long for CI, so its result is recorded in doc/design_notes.md.
+# step of each other. It writes build/supply_pair.log and fails when signoff does.
 supply-pair: cosim layout
 	mkdir -p build
+	set -o pipefail; \
 	signoff sim $(CONFIG) conversion --corner tt --samples 0 --at vdd=1.08,1.32 2>&1 | tee build/supply_pair.log
 
 # ---- front-end layout ----

@@ -205,8 +205,9 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - serious
      - The driver rail: the gate edges, the dummies' gate current and the precharge level that
        reach VG, the tops and the floating plates no longer follow vdd.
-     - The recorded run `make supply-pair` (conversion at 1.08 and 1.32 V at tt) and the packet
-       testbench's supply rows.
+     - Rows function_supply_low and function_supply_high at tt (the conversion at 1.08 and 1.32 V;
+       codes 1116 and 1106, still ten steps apart), `make supply-pair`, which runs the same pair
+       on its own, and the packet testbench's supply rows.
    * - R23
      - The conversion at tt and 1.08 V stopped with "timestep too small" in cell A's npn13G2 when
        the VBE packet's ground switch released a grounded top under an emitter lifted to vdd.

@@ -64,9 +64,10 @@ which `make test` prints.
 
 The drawn front-end (signoff/frontend.toml) passes DRC and LVS. Its dvbe row is met on the
 extracted front-end with the schematics of the bias block and the driver rail, which its
-testbench also instantiates, and stays open until those are drawn. The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1116
-and 1106 (`make supply-pair` records the same pair), against the one-step aim of the design
-review (R22).
+testbench also instantiates, and stays open until those are drawn. The 64-cycle conversions at tt, 1.08 and 1.32 V (rows
+function_supply_low and function_supply_high in the same run) gave codes 1116 and 1106, against
+the one-step aim of the design review (R22). `make supply-pair` runs that pair on its own; it was
+not run separately.
 
 ## Getting started
 
