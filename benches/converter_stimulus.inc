@@ -39,6 +39,8 @@ acode [code21 code20 code19 code18 code17 code16 code15 code14 code13 code12 cod
 * the long window at clock 2.0 (4,502 ns in cycle 0, after the input buffer, bridges and drivers),
 * the short one at 33.0 and the hold at 34.0. ngspice otherwise lets the step grow during the
 * logarithmic discharge and moves V_S by mV.
+* The pattern ends at 4000 ns with its first value, so it repeats every 40 clocks: with r=0 ngspice
+* repeats over the span up to the last point.
 vguide guide 0 pwl(0n 0 0.01n 1 0.012n 0 0.0144n 1 0.01728n 0 0.020736n 1 0.0248832n 0
 + 0.02985984n 1 0.03583181n 0 0.04299817n 1 0.0515978n 0 0.06191736n 1 0.07430084n 0 0.089161n 1
 + 0.1069932n 0 0.1283918n 1 0.1540702n 0 0.1848843n 1 0.2218611n 0 0.2662333n 1 0.31948n 0
@@ -61,5 +63,5 @@ vguide guide 0 pwl(0n 0 0.01n 1 0.012n 0 0.0144n 1 0.01728n 0 0.020736n 1 0.0248
 + 3200.795n 0 3200.954n 1 3201.145n 0 3201.374n 1 3201.648n 0 3201.978n 1 3202.374n 0 3202.849n 1
 + 3203.418n 0 3204.102n 1 3204.922n 0 3205.907n 1 3207.088n 0 3208.506n 1 3210.207n 0 3212.248n 1
 + 3214.698n 0 3217.637n 1 3221.165n 0 3225.398n 1 3230.477n 0 3236.573n 1 3243.887n 0 3252.665n 1
-+ 3263.197n 0 3275.837n 1 3291.004n 0 3999n 1) td=4502n r=0
++ 3263.197n 0 3275.837n 1 3291.004n 0 3999n 1 4000n 0) td=4502n r=0
 rguide guide 0 1meg

@@ -38,6 +38,8 @@ vcheck check_source 0 pwl(0 0 23550n 0 23551n 0.2)
 * with it instead of at 34.0, so that cycle 0 is a whole cycle with every plate switch off, as is
 * cycle 5. Cycles 1 and 2 carry ΔVBE packets with A and then B long, cycles 3 and 4 VBE packets
 * with A and then B long.
+* As in the converter, a VBE packet's grounded top is released at 40.0 and its emitter is held on
+* vss from 36.0 to 40.5.
 vprecharge_a precharge_a_source 0 pwl(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 0 4100n 0
 + 4100.2n {vdd} 4150n {vdd} 4150.2n 0 8100n 0 8100.2n {vdd} 8150n {vdd} 8150.2n 0 11200n 0
 + 11200.2n {vdd} 11250n {vdd} 11250.2n 0 12100n 0 12100.2n {vdd} 12150n {vdd} 12150.2n 0 16100n 0
@@ -52,13 +54,15 @@ vprecharge_b precharge_b_source 0 pwl(0 0 100n 0 100.2n {vdd} 150n {vdd} 150.2n 
 vdischarge_a discharge_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 3400n {vdd}
 + 3400.2n 0 4200n 0 4200.2n {vdd} 7400n {vdd} 7400.2n 0 8200n 0 8200.2n {vdd} 8300n {vdd} 8300.2n 0
 + 11300n 0 11300.2n {vdd} 11400n {vdd} 11400.2n 0 12200n 0 12200.2n {vdd} 15400n {vdd} 15400.2n 0
-+ 16200n 0 16200.2n {vdd} 16300n {vdd} 16300.2n 0 19300n 0 19300.2n {vdd} 19400n {vdd} 19400.2n 0
++ 15600n 0 15600.2n {vdd} 16050n {vdd} 16050.2n 0 16200n 0 16200.2n {vdd} 16300n {vdd} 16300.2n 0
++ 19300n 0 19300.2n {vdd} 19400n {vdd} 19400.2n 0
 + 20200n 0 20200.2n {vdd} 23400n {vdd} 23400.2n 0)
 vdischarge_b discharge_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 200n 0 200.2n {vdd} 300n {vdd}
 + 300.2n 0 3300n 0 3300.2n {vdd} 3400n {vdd} 3400.2n 0 4200n 0 4200.2n {vdd} 4300n {vdd} 4300.2n 0
 + 7300n 0 7300.2n {vdd} 7400n {vdd} 7400.2n 0 8200n 0 8200.2n {vdd} 11400n {vdd} 11400.2n 0
 + 12200n 0 12200.2n {vdd} 12300n {vdd} 12300.2n 0 15300n 0 15300.2n {vdd} 15400n {vdd} 15400.2n 0
-+ 16200n 0 16200.2n {vdd} 19400n {vdd} 19400.2n 0 20200n 0 20200.2n {vdd} 20300n {vdd} 20300.2n 0
++ 16200n 0 16200.2n {vdd} 19400n {vdd} 19400.2n 0 19600n 0 19600.2n {vdd} 20050n {vdd} 20050.2n 0
++ 20200n 0 20200.2n {vdd} 20300n {vdd} 20300.2n 0
 + 23300n 0 23300.2n {vdd} 23400n {vdd} 23400.2n 0)
 vextend_a extend_a_source 0 pwl(0 {vdd} 8100n {vdd} 8100.2n 0 12100n 0 12100.2n {vdd}
 + 16100n {vdd} 16100.2n 0 20100n 0 20100.2n {vdd})
@@ -66,10 +70,10 @@ vextend_b extend_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 8100n 0 8100.2n {vdd} 
 + 12100.2n 0 16100n 0 16100.2n {vdd} 20100n {vdd} 20100.2n 0)
 vjoin join_source 0 pwl(0 0 7500n 0 7500.2n {vdd} 8050n {vdd} 8050.2n 0 11500n 0 11500.2n {vdd}
 + 12050n {vdd} 12050.2n 0)
-vground_a ground_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 15500n 0 15500.2n {vdd} 16050n {vdd}
-+ 16050.2n 0)
-vground_b ground_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 19500n 0 19500.2n {vdd} 20050n {vdd}
-+ 20050.2n 0)
+vground_a ground_a_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 15500n 0 15500.2n {vdd} 16000n {vdd}
++ 16000.2n 0)
+vground_b ground_b_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 19500n 0 19500.2n {vdd} 20000n {vdd}
++ 20000.2n 0)
 vvg_unit_a vg_unit_a_source 0 pwl(0 0 7400n 0 7400.2n {vdd} 8050n {vdd} 8050.2n 0 15400n 0
 + 15400.2n {vdd} 16050n {vdd} 16050.2n 0)
 vvg_rest_a vg_rest_a_source 0 pwl(0 0 7400n 0 7400.2n {vdd} 8050n {vdd} 8050.2n 0)
@@ -82,15 +86,10 @@ vreset1 reset1_source 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 vautozero autozero_source 0 pulse({vdd} 0 3450n 0.2n 0.2n 599.8n 4000n)
 vintegrate integrate_source 0 pulse(0 {vdd} 3500n 0.2n 0.2n 499.8n 4000n)
 vsample sample_source 0 pulse(0 {vdd} 3500n 0.2n 0.2n 399.8n 4000n)
-vsample_n sample_n_source 0 pulse({vdd} 0 3500n 0.2n 0.2n 399.8n 4000n)
 vrelease release_source 0 pulse({vdd} 0 3450n 0.2n 0.2n 549.8n 4000n)
-vrelease_n release_n_source 0 pulse(0 {vdd} 3450n 0.2n 0.2n 549.8n 4000n)
 vsample2 sample2_source 0 pulse({vdd} 0 3950n 0.2n 0.2n 1199.8n 4000n)
-vsample2_n sample2_n_source 0 pulse(0 {vdd} 3950n 0.2n 0.2n 1199.8n 4000n)
 vtransfer2 transfer2_source 0 pulse(0 {vdd} 100n 0.2n 0.2n 899.8n 4000n)
-vtransfer2_n transfer2_n_source 0 pulse({vdd} 0 100n 0.2n 0.2n 899.8n 4000n)
 vreset2 reset2_source 0 pwl(0 {vdd} 950n {vdd} 950.2n 0)
-vreset2_n reset2_n_source 0 pwl(0 0 950n 0 950.2n {vdd})
 
 * source impedance
 rprecharge_a precharge_a_source precharge_a_in 100
@@ -109,16 +108,11 @@ rvg_rest_b vg_rest_b_source vg_rest_b_in 100
 rautozero autozero_source autozero_in 100
 rintegrate integrate_source integrate_in 100
 rreset1 reset1_source reset1_in 100
-rsample sample_source sample 100
-rsample_n sample_n_source sample_n 100
-rrelease release_source release 100
-rrelease_n release_n_source release_n 100
-rsample2 sample2_source sample2 100
-rsample2_n sample2_n_source sample2_n 100
-rtransfer2 transfer2_source transfer2 100
-rtransfer2_n transfer2_n_source transfer2_n 100
-rreset2 reset2_source reset2 100
-rreset2_n reset2_n_source reset2_n 100
+rsample sample_source sample_in 100
+rrelease release_source release_in 100
+rsample2 sample2_source sample2_in 100
+rtransfer2 transfer2_source transfer2_in 100
+rreset2 reset2_source reset2_in 100
 
 * gate drivers on the rail
 xinv_precharge_a precharge_a_n precharge_a_in vdrv 0 sg13g2_inv_1
@@ -147,6 +141,16 @@ xbuf_integrate integrate integrate_in vdrv 0 sg13g2_buf_1
 xinv_integrate integrate_n integrate_in vdrv 0 sg13g2_inv_1
 xbuf_reset1 reset1 reset1_in vdrv 0 sg13g2_buf_1
 xinv_reset1 reset1_n reset1_in vdrv 0 sg13g2_inv_1
+xbuf_sample sample sample_in vdrv 0 sg13g2_buf_1
+xinv_sample sample_n sample_in vdrv 0 sg13g2_inv_1
+xbuf_release release release_in vdrv 0 sg13g2_buf_1
+xinv_release release_n release_in vdrv 0 sg13g2_inv_1
+xbuf_sample2 sample2 sample2_in vdrv 0 sg13g2_buf_1
+xinv_sample2 sample2_n sample2_in vdrv 0 sg13g2_inv_1
+xbuf_transfer2 transfer2 transfer2_in vdrv 0 sg13g2_buf_1
+xinv_transfer2 transfer2_n transfer2_in vdrv 0 sg13g2_inv_1
+xbuf_reset2 reset2 reset2_in vdrv 0 sg13g2_buf_1
+xinv_reset2 reset2_n reset2_in vdrv 0 sg13g2_inv_1
 
 * time-step guide
 * ngspice lets the step grow to tmax during a logarithmic discharge, which moves V_S by up to 2 mV.
@@ -174,16 +178,129 @@ xguide_long_4 guide_long_4 step_guide start=16200n
 xguide_short_4 guide_short_4 step_guide start=19300n
 xguide_end_4 guide_end_4 step_guide start=19400n
 
+* measurement copy of the front-end
+* Only the AC runs use it, with DC gates in each packet state. They give the capacitance of each
+* top and its transfer into VG as drawn and extracted, against which the packets are judged.
+vcaps_drv caps_drv 0 0.967
+vcaps_pre caps_pre 0 0.899
+vcaps_vdd caps_vdd 0 {vdd}
+vcaps_vg caps_vg 0 0
+vc_precharge_a c_precharge_a 0 0.967
+vc_precharge_b c_precharge_b 0 0.967
+vc_discharge_a c_discharge_a 0 0
+vc_discharge_b c_discharge_b 0 0
+vc_extend_a c_extend_a 0 0
+vc_extend_b c_extend_b 0 0
+vc_join c_join 0 0
+vc_join_n c_join_n 0 0.967
+vc_join_vdd c_join_vdd 0 0
+vc_ground_a c_ground_a 0 0
+vc_ground_b c_ground_b 0 0
+vc_unit_a c_unit_a 0 0
+vc_unit_a_n c_unit_a_n 0 0.967
+vc_rest_a c_rest_a 0 0
+vc_rest_a_n c_rest_a_n 0 0.967
+vc_unit_b c_unit_b 0 0
+vc_unit_b_n c_unit_b_n 0 0.967
+vc_rest_b c_rest_b 0 0
+vc_rest_b_n c_rest_b_n 0 0.967
+xcaps caps_drv caps_pre 0 caps_vg c_precharge_a c_precharge_b c_discharge_a c_discharge_b
++ c_extend_a c_extend_b c_join c_join_n c_join_vdd caps_vdd c_ground_a c_ground_b
++ c_unit_a c_unit_a_n c_rest_a c_rest_a_n c_unit_b c_unit_b_n c_rest_b c_rest_b_n frontend
+vcaps_top caps_top 0 0.55
+rcaps_a caps_top xcaps.top_a 1g
+rcaps_b caps_top xcaps.top_b 1g
+icaps_a 0 xcaps.top_a dc 0 ac 0
+icaps_b 0 xcaps.top_b dc 0 ac 0
+
 * simulator temperature and the kit's MIM capacitance per um2, for the figures
 btemperature temperature 0 v=temper
 vcap_area cap_area 0 {cap_carea * 1e15}
 
 .control
-save v(xintegrator1.hold) v(vg) v(xfrontend.top_a) v(xfrontend.top_b) v(vdd) v(check_source)
-+ v(temperature) v(cap_area)
 let missing = -1e30
 let failed = 0
 let own_vdd = missing
+
+* capacitances of the tops as built, at 1 MHz and 1 uA
+* Each ΔVBE state takes two runs, one for each top, and gives each top's capacitance to ground and
+* its transfer capacitance into VG. Each VBE state uses the run on its long top, the other
+* floating as in the packet.
+let omega = 2 * pi * 1e6
+* states 1 and 2 are ΔVBE with A and then B long, 3 and 4 VBE with A and then B long
+foreach state 1 2 3 4
+  let on_a = 0.967 * (($state eq 1) + ($state eq 3))
+  let on_b = 0.967 - on_a
+  let off_a = 0.967 - on_a
+  let off_b = on_a
+  let rest_a = on_a * ($state le 2)
+  let rest_b = on_b * ($state le 2)
+  let rest_off_a = 0.967 - rest_a
+  let rest_off_b = 0.967 - rest_b
+  alter vc_extend_a dc = $&on_a
+  alter vc_extend_b dc = $&on_b
+  alter vc_unit_a dc = $&on_a
+  alter vc_unit_a_n dc = $&off_a
+  alter vc_unit_b dc = $&on_b
+  alter vc_unit_b_n dc = $&off_b
+  alter vc_rest_a dc = $&rest_a
+  alter vc_rest_a_n dc = $&rest_off_a
+  alter vc_rest_b dc = $&rest_b
+  alter vc_rest_b_n dc = $&rest_off_b
+  foreach top a b
+    alter icaps_a ac = 0
+    alter icaps_b ac = 0
+    alter icaps_$top ac = 1u
+    ac lin 1 1meg 1meg
+    let x_a = imag(v(xcaps.top_a)) / 1e-6
+    let x_b = imag(v(xcaps.top_b)) / 1e-6
+    let g = real(i(vcaps_vg)) / 1e-6
+    set x_a_$top = "$&x_a"
+    set x_b_$top = "$&x_b"
+    set g_$top = "$&g"
+  end
+  if $state le 2
+    * capacitance matrix from the imaginary parts, transfer into VG from the real current
+    let det = $x_a_a * $x_b_b - $x_a_b * $x_b_a
+    let c_a = ($x_a_b - $x_b_b) / (det * omega)
+    let c_b = ($x_b_a - $x_a_a) / (det * omega)
+    let t_a = -($g_a * $x_b_b - $g_b * $x_b_a) / (det * omega)
+    let t_b = -($g_b * $x_a_a - $g_a * $x_a_b) / (det * omega)
+    if on_a gt 0
+      let c_long = c_a
+      let c_short = c_b
+      let t_long = abs(t_a)
+      let t_short = t_b * t_a / abs(t_a)
+    else
+      let c_long = c_b
+      let c_short = c_a
+      let t_long = abs(t_b)
+      let t_short = t_a * t_b / abs(t_b)
+    end
+    set c_long_$state = "$&c_long"
+    set c_short_$state = "$&c_short"
+    set t_long_$state = "$&t_long"
+    set t_short_$state = "$&t_short"
+  else
+    if on_a gt 0
+      let t_unit = abs($g_a / (omega * $x_a_a))
+    else
+      let t_unit = abs($g_b / (omega * $x_b_b))
+    end
+    set t_unit_$state = "$&t_unit"
+  end
+end
+let c_packet_ab = 1e15 * $t_long_1 * $c_short_1 / ($c_long_1 + $c_short_1)
+let c_packet_ba = 1e15 * $t_long_2 * $c_short_2 / ($c_long_2 + $c_short_2)
+let c_unit_a_ff = 1e15 * $t_unit_3
+let c_unit_b_ff = 1e15 * $t_unit_4
+set c_packet_ab_text = "$&c_packet_ab"
+set c_packet_ba_text = "$&c_packet_ba"
+set c_unit_a_text = "$&c_unit_a_ff"
+set c_unit_b_text = "$&c_unit_b_ff"
+echo "packet: capacitances of the tops measured"
+save v(xintegrator1.hold) v(vg) v(xfrontend.top_a) v(xfrontend.top_b) v(vdd) v(check_source)
++ v(temperature) v(cap_area)
 
 * run the corner's own supply first, then whichever of 1.08 and 1.32 V it is not
 * Only the first run reaches cycle 5, which holds the method check.
@@ -265,10 +382,7 @@ foreach supply 0 1.08 1.32
     let dt = temperature_c - 27
     let tc = 1 + 3.6e-6 * dt + 2e-9 * dt * dt
     let c_int1 = tc * (1e-15 * cap_area_ff * 51.64 * 51.64 + 40e-18 * 4 * 51.64)
-    let c_unit = tc * (1e-15 * cap_area_ff * 6.615 * 6.615 + 40e-18 * 2 * (6.615 + 6.615))
-    let c_extension = tc * (1e-15 * cap_area_ff * 6.615 * 17.8 + 40e-18 * 2 * (6.615 + 17.8))
     let c_check = tc * (1e-15 * cap_area_ff * 7 * 7 + 40e-18 * 4 * 7)
-    let c_packet = 15 * c_unit * 15 * c_unit / (30 * c_unit + c_extension)
 
     * charge of each cycle in fC, with the sign of a ΔVBE packet
     foreach k 0 1 2 3 4 5 6
@@ -282,9 +396,15 @@ foreach supply 0 1.08 1.32
     let q_dvbe = (q_dvbe_ab + q_dvbe_ba) / 2
     let q_vbe = (q_vbe_a + q_vbe_b) / 2
 
-    * packets against the held tops, each net of the offset charge
-    let ideal_dvbe = 1e15 * c_packet * ((short_ab - long_ab) + (short_ba - long_ba)) / 2
-    let ideal_vbe = 1e15 * c_unit * (long_a + long_b) / 2
+    * packets against the held tops and the measured capacitances, each net of the offset charge
+    * The joined level is the charge-weighted mean of the held tops, so a charge that the join
+    * takes from the tops counts as loss.
+    let joined_ab = ($c_long_1 * long_ab + $c_short_1 * short_ab) / ($c_long_1 + $c_short_1)
+    let joined_ba = ($c_long_2 * long_ba + $c_short_2 * short_ba) / ($c_long_2 + $c_short_2)
+    let ideal_dvbe_ab = 1e15 * ($t_long_1 * (joined_ab - long_ab) + $t_short_1 * (joined_ab - short_ab))
+    let ideal_dvbe_ba = 1e15 * ($t_long_2 * (joined_ba - long_ba) + $t_short_2 * (joined_ba - short_ba))
+    let ideal_dvbe = (ideal_dvbe_ab + ideal_dvbe_ba) / 2
+    let ideal_vbe = 1e15 * ($t_unit_3 * long_a + $t_unit_4 * long_b) / 2
     let dvbe_loss_pct = 100 * (1 - (q_dvbe - q_offset) / ideal_dvbe)
     let vbe_loss_pct = 100 * (1 - (q_vbe + q_offset) / ideal_vbe)
     let join_gap_mv = 1000 * max(abs(top_a_ab - top_b_ab), abs(top_a_ba - top_b_ba))
@@ -358,6 +478,10 @@ echo "dq_offset_fc = $&dq_offset"
 echo "dq_dvbe_fc = $&dq_dvbe"
 echo "dq_vbe_fc = $&dq_vbe"
 echo "check_error_pct = $own_check"
+echo "c_packet_ab_ff = $c_packet_ab_text"
+echo "c_packet_ba_ff = $c_packet_ba_text"
+echo "c_unit_a_ff = $c_unit_a_text"
+echo "c_unit_b_ff = $c_unit_b_text"
 .endc
 
 .end

@@ -134,10 +134,10 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The join is one transmission gate straight between the tops, with no middle node, and a
        half-size dummy of each device sits on each top on the opposite phase.
      - Row packet_loss (packet testbench, every corner, -40 to 105 °C) and function_corners.
-       packet_loss is still open: on the extracted front-end the ΔVBE packet is about 2.5% larger
-       than C_p·ΔVBE from the drawn piece sizes, nearly the same at every temperature, because
-       wiring between each top and its own bottom-plate nets adds to C_p (-0.32% on the
-       schematic front-end at tt). See signoff/pending.
+       The testbench judges the packet against C_p of the drawn and extracted front-end, which
+       it measures with AC runs on a copy held in the packet state. Against C_p from the piece
+       sizes alone the extracted packet was about 2.7% larger, because the tops carry 68 to
+       95 fF of wiring and device capacitance that the CBD discharge also sees (design notes).
    * - R15
      - The join does not settle at ss, 1.08 V, 60 to 105 °C, where the joined level is 0.40 to
        0.55 V and the lv PMOS with its well on vdd is about 590 kΩ. The tops were left up to 36 mV
@@ -204,10 +204,18 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
        while μ from the held tops moved only from 0.53307 to 0.53337.
      - serious
      - The driver rail: the gate edges, the dummies' gate current and the precharge level that
-       reach VG, the tops and the floating plates no longer follow vdd.
-     - Rows function_supply_low and function_supply_high at tt (the conversion at 1.08 and 1.32 V;
-       codes 1116 and 1106, still ten steps apart), `make supply-pair`, which runs the same pair
-       on its own, and the packet testbench's supply rows.
+       reach VG, the tops and the floating plates no longer follow vdd. Integrator 2's and the
+       adder's switches are on vdrv too, with half-size dummies on the plates of Cs2, and the
+       comparator's outputs are buffered, which removed a hysteresis of 8 to 15 mV.
+     - Rows function_supply_low and function_supply_high at tt (the conversion at 1.08 and 1.32 V),
+       `make supply-pair`, which runs the same pair on its own, and the packet testbench's supply
+       rows. The pair is still nine steps apart (codes 1102 and 1093, `signoff sim` of the
+       conversion testbench at tt with its supply ends), after three attempts recorded in the
+       design notes: the driver rail (1116 and 1106), integrator 2's dummies with its drivers on
+       vdrv (1097 and 1090), and buffered comparator outputs (1102 and 1093). The converter's own
+       charge steps on C_int1 then give μ of 0.53050 and 0.52711 at 1.08 and 1.32 V, which accounts
+       for most of the gap, while the packet testbench's charges change by less than 0.01 fC. It
+       is listed in signoff/pending.
    * - R23
      - The conversion at tt and 1.08 V stopped with "timestep too small" in cell A's npn13G2 when
        the VBE packet's ground switch released a grounded top under an emitter lifted to vdd.
@@ -215,9 +223,10 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The lift sits on vdrv. In a VBE packet the grounded top is released at 40.0 while the long
        cell's discharge switch holds its emitter on vss from 36.0 to 40.5, so the top is never
        released under a lifted emitter. The conversion at ss_cold, 1.32 V, which stopped at
-       clock 0.5 of cycle 26 before this change, now runs (μ error 0.0084). At ff_hot, 1.08 V it
-       still stops, at clock 33.0 where the short cell's discharge switch closes on a top at vpre,
-       which is open.
+       clock 0.5 of cycle 26 before this change, now runs. A later stop at ff_hot, 1.08 V, at
+       clock 33.0 of cycle 27, came from the testbench: its time-step guide repeated every
+       3,999 ns instead of 4,000 ns, so it had left the discharge windows by then. With the guide
+       repaired the conversion runs at 1.08 and 1.32 V at every corner.
      - Rows function_supply_low and function_supply_high (conversion testbench at 1.08 V at tt
        and ff_hot and at 1.32 V at tt and ss_cold; function_corners covers the other two).
    * - R24

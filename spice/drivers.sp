@@ -15,19 +15,23 @@ xreset reset_n rst_n vdd vss sg13g2_buf_1
 * comparator clock
 xstrobe strobe strobe_in vdd vss sg13g2_buf_1
 
-* integrator 2 and adder switches on vdd
-xadd add add_in vdd vss sg13g2_buf_1
-xadd_n add_n add_in vdd vss sg13g2_inv_1
-xsample sample sample_in vdd vss sg13g2_buf_1
-xsample_n sample_n sample_in vdd vss sg13g2_inv_1
-xrelease release release_in vdd vss sg13g2_buf_1
-xrelease_n release_n release_in vdd vss sg13g2_inv_1
-xtransfer2 transfer2 transfer2_in vdd vss sg13g2_buf_1
-xtransfer2_n transfer2_n transfer2_in vdd vss sg13g2_inv_1
-xsample2 sample2 sample2_in vdd vss sg13g2_buf_1
-xsample2_n sample2_n sample2_in vdd vss sg13g2_inv_1
-xreset2 reset2 reset2_in vdd vss sg13g2_buf_1
-xreset2_n reset2_n reset2_in vdd vss sg13g2_inv_1
+* integrator 2 and adder switches on vdrv
+* Integrator 2's channel charge stays on its plates in every cycle and acts as an offset of
+* integrator 2, which the 64-cycle conversion sees as a μ error of about 2·offset/(65·18 mV). On
+* vdd it moved by about 0.5 mV between 1.08 and 1.32 V. The adder's PMOS gates at vdrv still
+* turn them off, since x1, x2 and the sum stay below 0.45 V.
+xadd add add_in vdrv vss sg13g2_buf_1
+xadd_n add_n add_in vdrv vss sg13g2_inv_1
+xsample sample sample_in vdrv vss sg13g2_buf_1
+xsample_n sample_n sample_in vdrv vss sg13g2_inv_1
+xrelease release release_in vdrv vss sg13g2_buf_1
+xrelease_n release_n release_in vdrv vss sg13g2_inv_1
+xtransfer2 transfer2 transfer2_in vdrv vss sg13g2_buf_1
+xtransfer2_n transfer2_n transfer2_in vdrv vss sg13g2_inv_1
+xsample2 sample2 sample2_in vdrv vss sg13g2_buf_1
+xsample2_n sample2_n sample2_in vdrv vss sg13g2_inv_1
+xreset2 reset2 reset2_in vdrv vss sg13g2_buf_1
+xreset2_n reset2_n reset2_in vdrv vss sg13g2_inv_1
 
 * integrator 1 switches on vdrv
 * Their channel charge and gate current reach VG and the floating output plate, so their

@@ -94,10 +94,10 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 | bias | PMOS diode for the 1 µA ibias branch, mirrors for both OTAs, vcm from an rppd drop copied by two NMOS followers (vcm with a 40 pF reservoir, vcm1 for ota1 with 2 pF) | 1.7 µA |
 | driver_rail | sub-bandgap reference (pnpMPA 1:8, rhigh, about 100 nA a branch) and two PMOS-pass regulators, vdrv (about 0.965 V) for the switch drivers and vpre (about 80 mV lower) for the precharge, on hv NMOS decoupling | 0.94 µA with the precharge charge |
 | integrator1 | C_AZ 1 pF, C_int1 4 pF, NMOS switches with charge-cancelling dummies | - |
-| integrator2 | Cs2 0.2 pF, C_int2 0.4 pF, NMOS switches | - |
+| integrator2 | Cs2 0.2 pF, C_int2 0.4 pF, NMOS switches with half-size dummies on Cs2's plates | - |
 | adder | Cb1 and Cb2 of about 0.1 pF, TG switches; Cb1's top is the comparator input | dynamic |
-| comparator | StrongARM latch with a PMOS preamplifier pair and a NAND set-reset latch | dynamic |
-| drivers | sg13g2 buf_1 and inv_1 cells: those of the front-end and integrator 1 on vdrv, except the join PMOS's pair on vdd, and the others and the clock and reset receivers on vdd | dynamic |
+| comparator | StrongARM latch with a PMOS preamplifier pair, buffered outputs and a NAND set-reset latch | dynamic |
+| drivers | sg13g2 buf_1 and inv_1 cells: those of the front-end, both integrators and the adder on vdrv, except the join PMOS's pair on vdd, and the comparator's strobe and the clock and reset receivers on vdd | dynamic |
 | controller | SystemVerilog, run in ngspice through d_cosim (Verilator) | outside vdd |
 
 vcm lies between about 0.26 V (ff_hot) and 0.30 V (ss_cold), which is why every switch in the
@@ -129,9 +129,13 @@ reason:
 
 ## Known limits
 
-The ΔVBE packet is about 2.2 to 2.9% larger than C_p·ΔVBE computed from the drawn piece sizes,
-because the extracted wiring between each top and its own cell's bottom-plate nets adds to C_p.
-With the schematic front-end the difference was -0.32% at tt (packet testbench). The real-number
-model, when it is built, takes the simulated packet charges rather than the nominal ratio. The driver rail rejects vdd by 38.7 dB (vdrv, ff_hot) and 39.7 dB (vpre,
-ss_cold) against the 40 dB the plan asks. At about 3 fC per volt of vdrv for integrator 1's offset,
-that is under 0.01 fC from 1.08 to 1.32 V.
+The drawn front-end's tops carry 68 to 95 fF of wiring and device capacitance, so C_p as drawn is
+about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at tt). The packet
+testbench measures it, and the real-number model, when it is built, takes the simulated packet
+charges rather than the nominal ratio. In the whole converter the per-cycle charges still follow
+vdd by about 0.3 fC from 1.08 to 1.32 V at tt, which the packet testbench does not show, so the
+64-cycle conversions at the two supplies differ by nine code steps (design review R22).
+
+The driver rail rejects vdd by 38.5 dB (vdrv, ff_hot) and 39.8 dB (vpre, ss_cold) against its
+40 dB rows. At about 3 fC per volt of vdrv for integrator 1's offset, that is under 0.01 fC from
+1.08 to 1.32 V.

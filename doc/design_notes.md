@@ -271,8 +271,7 @@ are weakest (pm_swing_deg).
 
 The packet testbench runs the extracted front-end, integrator 1 with ota1, the bias block and the
 next stage (integrator 2 with ota2 and the adder's Cb1 switch) on transistors, with every switch
-gate of the front-end and integrator 1 from sg13g2_buf_1 and sg13g2_inv_1 cells on vdrv, each fed
-through 100 Ω. It runs six cycles: cycle 0 and cycle 5 with every plate switch off, cycles 1 and 2
+gate from sg13g2_buf_1 and sg13g2_inv_1 cells on vdrv, each fed through 100 Ω. It runs six cycles: cycle 0 and cycle 5 with every plate switch off, cycles 1 and 2
 with ΔVBE packets (A long, then B long), cycles 3 and 4 with VBE packets (A long, then B long).
 The charge of a cycle is C_int1 times the change of v(hold) - v(vg) between clock 0.3 of one
 cycle and clock 0.3 of the next, with C_int1 from the kit's MIM card (area, perimeter and
@@ -284,8 +283,15 @@ whichever of 1.08 and 1.32 V it is not, through alterparam, so a mismatch sample
 |---|---|
 | q_dvbe_fc, q_vbe_fc | whole-cycle charge of each packet type, mean of both cell orderings, positive; each contains the offset charge of its cycle |
 | q_offset_fc | charge of a cycle with every plate switch off, with the sign of a ΔVBE packet |
-| dvbe_loss_pct | 100·(1 - (q_dvbe - q_offset)/(C_p·ΔVBE)), with ΔVBE from the tops held at 34.45 and C_p from the schematic's piece sizes |
-| vbe_loss_pct | the same for the VBE packet against C_u·V_L |
+| dvbe_loss_pct | 100·(1 - (q_dvbe - q_offset)/q_ideal), with q_ideal the charge into VG that the measured capacitances give when the tops held at 34.45 meet at their charge-weighted mean |
+| vbe_loss_pct | the same for the VBE packet against C_u'·V_L, with C_u' the measured transfer capacitance of the long top into VG |
+| c_packet_ab_ff, c_packet_ba_ff, c_unit_a_ff, c_unit_b_ff | C_p and C_u as drawn and extracted, for each cell ordering |
+
+Before the transient the testbench runs AC analyses at 1 MHz on a second copy of the front-end,
+whose gates are held by DC sources in each packet state and whose tops are biased at 0.55 V
+through 1 GΩ. A 1 µA current into each top in turn gives the capacitance of each top to ground
+and its transfer capacitance into VG, so the loss is judged against the capacitors and wiring as
+they are drawn. The copy's gates are static in the transient.
 | join_gap_mv | larger of the two \|top_a - top_b\| at 40.45 |
 | dq_offset_fc, dq_dvbe_fc, dq_vbe_fc | each charge at 1.32 V less the same at 1.08 V |
 | check_error_pct | the known-step check |
@@ -384,17 +390,20 @@ taken into the design (see "Proposals taken").
 - The packet testbench takes 61 to 77 s of CPU at tt (three supplies) and 40 to 47 s elsewhere
   with the driver rail block in it, against the aim of well under a minute. Dropping the guides
   at 34.0 saves about 10% and moves the VBE charge by about 0.01 fC.
-- dvbe_loss_pct is -2.4 to -3.0% and vbe_loss_pct -1.6 to -2.3% with the extracted front-end,
-  against -0.32 and +0.07% with the schematic front-end and the first-cut switches at tt. C_p·ΔVBE and C_u·V_L use the schematic's
-  piece sizes, so the extracted plate and wiring capacitance counts as loss; the cell orderings
-  also differ by 0.9% (q_dvbe 36.51 and 36.17 fC, V_L 669.1 and 674.9 mV at ss_cold). The loss row
-  needs either the extracted capacitances or a front-end change.
+- dvbe_loss_pct was -2.4 to -3.1% and vbe_loss_pct -1.6 to -2.3% with the extracted front-end,
+  against C_p and C_u from the schematic's piece sizes. AC analyses of the extracted front-end
+  held in the packet state (scratch deck, tt) gave the cause. The tops carry 68 fF (long) and
+  95 fF (short) more to ground than on the schematic (1,261.5 and 1,110.6 fF against 1,193.5 and
+  1,015.7 fF), so the joined level lies 1.8% further from the long top, and the long cell's
+  transfer into VG is 1,010.6 fF against 1,000.4 fF, from the top's wiring over its own
+  bottom-plate nets. C_p as drawn is 473.2 fF against 459.2 fF from the piece sizes, and with it
+  the extracted packet is within 0.1% at tt, 25 °C. The parasitics cannot be tuned out with the
+  extension, because the CBD discharge sees the same capacitances and the extension is already
+  set for ΔVBE. The testbench now measures C_p and C_u as drawn (see Testbenches).
 - check_error_pct reaches -0.41% at 105 °C on ff, and -0.16% at 85 °C, against 0.03% at tt.
   The likely cause is an offset charge that depends on x1's level at ff_hot, so that cycle 0 (x1
   at vcm) and cycle 5 (x1 about 20 mV away) differ by about 0.06 fC. The charges are good to about
   0.05 fC there.
-- The packet testbench's extension length (13.8 µm) is typed into its C_p and must follow the
-  front-end.
 
 ### Proposals taken
 
@@ -431,12 +440,14 @@ above.
 | d_cosim read code 480 where 2016 was expected | The Verilator shim masks each bit with a 32-bit int, so bits 32 and up of a wider port are misread | The wrapper splits its output into a 13-bit and a 32-bit port, in the order that keeps the node list |
 | An NMOS-only StrongARM took 44 ns for 24 mV at 0.4 V, ss_cold, and never decided at 5 mV | Too little overdrive at low common mode | A PMOS preamplifier drives a second NMOS pair |
 | Systematic offset of +8 mV (ff_hot, 0.55 V) | Kickback moved the adder's sum (0.2 pF) but not the decoupled vcm | The reference is held on a copy of Cb1 during the decision, and the tail starts on a delayed strobe |
+| The 64-cycle conversion's bitstream ran in blocks of eight to ten equal bits (x1 swinging ±50 mV at tt, 1.08 V), and its codes at tt were 1097, 1104 and 1090 at 1.08, 1.2 and 1.32 V where an ideal loop with the same held tops gives 1094 at each | The comparator kept its last decision until the input crossed it by a few mV: a ramp up and back gave a hysteresis of 8.2 mV at 1.08 V and 14.9 mV at 1.32 V (tt). The NAND latch that holds bs loaded out_a and out_b with gate capacitance that depends on the state it holds | A pair of equal inverters buffers each of out_a and out_b before the latch. The comparator testbench then gives a hysteresis of 0.09 and 0.28 mV and an offset of 0.4 and 2.3 mV at 1.08 and 1.32 V (tt). The comparator testbench and its rows were added with the fix |
 | Cb1's weight 6% high | Comparator input and wiring sit on Cb1 | Cb2 is 6 fF larger |
 | The converter's operating point failed | With every controller output low in reset, capacitor plates, the adder's sum and the front-end tops floated, and d_cosim presents all-zero outputs to the operating point | In reset the controller parks the analog: auto-zero, both integrator resets, both Cs2 plates on vcm, and the tops, emitters and extension plates on vss. The wrapper sends those outputs inverted and the netlist inverts them back, so the operating point sees the parked state |
 | A glitch on release at the end of reset | Two rising-edge flops switched together into one OR | release's rising-edge flop resets high, so it no longer needs the reset term |
 | The first ΔVBE of a conversion 8 mV off | With the tops parked at vdd, the short cell's extension plate went below vss | The park holds the tops on vss instead |
 | Cycle 0 started at the first clock after reset, while the driver rail's decoupling takes tens of µs to charge from power-up | The park ended on the first rising edge | The park lasts 32 cycles (1,280 clocks, 128 µs) after rst_n rises. The 64-cycle testbench build parks for one cycle, because its testbenches start from an operating point with the rail settled and the long park cost about two CPU-minutes a run |
 | The conversion at ss_cold, 1.32 V stopped with "timestep too small" in cell B's npn13G2 at clock 0.5 of cycle 26 (the stop R23 of the design review found at tt, 1.08 V in the first build) | The ground switch released a grounded top at 40.5 while the emitter was lifted to vdrv | The ground switch opens at 40.0 and the long cell's discharge switch holds the emitter on vss from 36.0 to 40.5 in a VBE cycle. The conversion then ran (μ error 0.0084). The stop at ff_hot, 1.08 V, at clock 33.0, is a different event and is open |
+| The 64-cycle conversion's μ error grew with μ: 0.0056 at ss_cold, 0.0091 at tt and 0.0141 at ff_hot, against μ from the packet testbench's charges (q_dvbe/(q_dvbe + q_vbe)) 0.0033, 0.0064 and 0.0125 above it | Integrator 2 had an offset, referred to x1, of -4.0 mV at tt and -7.8 mV at ff_hot (a 10-cycle scratch copy of the conversion deck that compares x2's step in each cycle with half of x1 - vcm). An offset o2 moves μ of an N-cycle incremental conversion by about 2·o2/((N + 1)·18 mV), 0.0068 for 4 mV at N = 64 and 0.0002 at N = 2,500. ota2's own offset was 0.4 to 1.3 mV; the rest was the channel charge of integrator 2's switches left on the plates of Cs2 and carried into C_int2: x1's switch opens at 39.0 while the output plate is still on vcm, sample2 opens at 39.5 and transfer2 at 10.5, and their drivers were on vdd | Integrator 2's and the adder's switch drivers are on vdrv, and a half-size dummy on the opposite phase sits on the plate that keeps each of those three charges. The same scratch run gave -0.02 mV at tt, +0.58 and +0.66 mV at tt, 1.08 and 1.32 V, +0.41 mV at ss_cold and +1.62 mV at ff_hot, where ota2's offset is +1.3 mV. The drivers on vdrv alone gave -2.8 mV at tt and -2.6 mV at ff_hot |
 | The short top's fall at 33.0 coupled into the long top through the 12.6 fF between the drawn tops (see Front-end) | One precharge output for both cells | Two precharge outputs, both at 1.0 to 1.5 and the short cell's again at 32.0 to 32.5, and the short cell's discharge output also high for clock 2. The wrapper's upper output port grew to 14 bits |
 
 ## Converter testbenches
@@ -445,6 +456,33 @@ above.
 |---|---|---|
 | "Ambiguous output redirect" in the control scripts | `>` and `<` in an ngspice command line are redirections | The scripts use gt, lt and ne |
 | 43 s of CPU for each cycle at tt | trtol lowered to 1 by ngspice for XSPICE devices, and reltol = 1e-4, about 14,000 time points for two cycles | xtrtol = 7 and reltol = 1e-3 in the converter decks, with the time-step guide. Over two cycles at tt the held tops and x1 stayed within 0.1 mV of the run at the tight tolerances |
+| The agreement testbench at ff MOS with wcs passives stopped with "timestep too small" in cell B's npn13G2 at clock 2.0 of cycle 6, and the conversion at ff_hot, 1.08 V at clock 33.0 of cycle 27 | The time-step guide's pattern ended at 3,999 ns, and with r=0 ngspice repeats a PWL over the span up to its last point, so the guide ran 1 ns a cycle ahead of the windows and had left them by 6 ns at cycle 6: the discharge edges met a long step with the npn13G2 carrying mA. Both the agreement run with reltol = 1e-4 and one with ngspice's trtol ran to the end (scratch copies of the deck) | The pattern ends at 4,000 ns with its first value, so it repeats every 40 clocks. The agreement testbench at that crossing then ran to its end (1 min 37 s of CPU) |
+
+### The supply pair
+
+The 64-cycle conversions at tt and 1.08 and 1.32 V (design review R22) should give codes within
+one step of each other, since μ from the held tops is the same at both supplies to 0.00002 and an
+ideal loop with those tops gives code 1094 at both (a scratch discrete-time model of the loop with
+the same timing and coefficients). Three attempts, each the conversion testbench at tt
+with its supply ends (`signoff sim signoff/himtherm.toml conversion --corner tt`):
+
+| Attempt | Codes at 1.08, 1.2 and 1.32 V |
+|---|---|
+| Driver rail (CI on revision f65fb17) | 1116, 1110, 1106 |
+| Integrator 2's and the adder's drivers on vdrv, dummies on Cs2's plates | 1097, 1104, 1090 |
+| Comparator outputs buffered | 1102, 1102, 1093 |
+
+After the third, the converter's own charge steps, read as hold - vg on C_int1 at clock 0.3 of
+every cycle of a 64-cycle scratch copy of the conversion testbench, are -10.486 and +9.281 mV per
+ΔVBE and VBE packet at 1.08 V and -10.427 and +9.354 mV at 1.32 V, so μ from the charges moves from
+0.53050 to 0.52711, about 0.24 fC less ΔVBE charge and 0.29 fC more VBE charge at 1.32 V. The
+packet testbench's charges change by under 0.01 fC over the same supplies. VG sits 136 µV
+(1.08 V) and 54 µV (1.32 V) below its auto-zero level through the transfer in the converter,
+against 10 to 40 µV in the packet testbench. The cause of the difference is not found. It matters
+beyond the 64-cycle test, because a charge that follows vdd is present in every cycle of a
+2,500-cycle conversion: 0.0034 of μ is about 1.8 °C over the supply range. The model will take its
+charges from the packet testbench, which does not show this, so the pss row must not be taken
+from the packet testbench alone until the two agree.
 
 ## Testbench times
 
@@ -458,6 +496,7 @@ CPU time of one run, one core, from `signoff sim signoff/himtherm.toml BENCH --c
 | driver_rail | 20 to 40 s (its rows run at 3 temperatures) | 3 corners |
 | ota1 | 36 to 45 s | 3 corners and 20 mismatch samples |
 | ota2 | about 2 s | 3 corners and 20 mismatch samples |
+| comparator | about 28 s for one supply (two supplies a corner) | 3 corners |
 | agreement | about 1 min 50 s | 3 corners |
 | conversion | about 13 min | 3 corners and 4 supply ends |
 
@@ -482,13 +521,19 @@ at 1.32 V and -40 °C are also rows of CI through the packet rows' temperatures.
 | ota2, gain and phase margin | 55.2 dB, 78.9° | 49.9 dB, 72.9° | 60.8 dB, 86.6° | 60.6 dB, 81.7° | 51.0 dB, 83.3° |
 | agreement, integrator 1 after cycles 0 to 5 (mV) | -13.5, -6.4, +0.7, +7.8, +14.8, +21.8 | -13.3, -26.5, -39.7, -33.0, -26.2, -19.5 | -8.2, -16.2, -24.2, -12.9, -2.0, +9.0 | -8.1, +2.9, +13.9, +6.0, -2.0, -10.0 | stopped, see below |
 
-Every testbench but one ran to its end at every crossing, and every figure with a limit meets it
-there except the vdrv rejection at ff, 1.08 V, 105 °C (38.5 dB), which is the same miss as at
-ff_hot. The agreement testbench at ff MOS with wcs passives stopped with "timestep too small" in
+Every testbench ran to its end at every crossing, and every figure with a limit meets it there
+except the vdrv rejection at ff, 1.08 V, 105 °C (38.5 dB), which is the same miss as at ff_hot.
+The agreement testbench at ff MOS with wcs passives first stopped with "timestep too small" in
 cell B's npn13G2 at 28.5 µs, clock 2.0 of cycle 6, where both cells' discharge switches close on
-tops at vpre. The conversion at ff_hot, 1.08 V stopped the same way, at clock 33.0 of cycle 27. Both cases
-are listed in signoff/pending. The conversion at ss_cold, 1.32 V stopped at clock 0.5 before the
-VBE packet's ground release was moved (see the controller's table).
+tops at vpre, and the conversion at ff_hot, 1.08 V stopped the same way at clock 33.0 of cycle 27.
+Both came from the converter testbenches' time-step guide (see Converter testbenches). With it
+repaired the agreement testbench at that crossing ran to its end (`signoff sim` with the scratch
+configuration, 1 min 37 s of CPU). The conversion at ss_cold, 1.32 V stopped at clock 0.5 before
+the VBE packet's ground release was moved (see the controller's table).
+The comparator testbench, added with the comparator's output buffers, ran once at the five
+crossings: offset -1.35 to +5.30 mV and hysteresis -0.87 to +1.20 mV (ss, 1.08 V, 105 °C: 0.21
+and 0.36; ff, 1.08 V, 105 °C: 2.55 and -0.64; ff, 1.32 V, -40 °C: 4.29 and 1.20; ss MOS with bcs
+passives: -1.35 and 0.32; ff MOS with wcs passives: 5.30 and -0.87 mV).
 The ota1 and ota2 runs are from the netlists before the last front-end change, which does not
 touch them. The packet testbench ran at the five crossings too, but its figures were not kept;
 its CI rows cover ss at 1.08 V from -40 to 105 °C and ff at 1.32 V at -40 °C.
