@@ -298,8 +298,11 @@ they are drawn. The copy's gates are static in the transient.
 
 ### Results
 
-Packet testbench on the committed design (`signoff sim signoff/himtherm.toml packet --corner C
---samples 0 --at temp=T`, one run each). CPU is the user time of the run, which covers three
+Packet testbench on the design before integrator 2's dummies and the comparator's buffers, with the
+loss then taken against C_p from the schematic's piece sizes (`signoff sim signoff/himtherm.toml
+packet --corner C --samples 0 --at temp=T`, one run each). CI on revision 85eedeb, with the loss
+against C_p as drawn, gives a loss of -0.28 to +0.12%, offset charges of -0.072 to -0.030 fC and
+supply changes of -0.012 to +0.017 fC at every corner from -40 to 105 °C. CPU is the user time of the run, which covers three
 supplies at tt and two elsewhere.
 
 | Corner, temperature | q_dvbe | q_vbe | q_offset | loss (%) | gap (mV) | dq_offset | dq_dvbe | dq_vbe | check (%) | CPU (s) |
@@ -492,7 +495,7 @@ CPU time of one run, one core, from `signoff sim signoff/himtherm.toml BENCH --c
 | Testbench | CPU time of one run | Runs in CI |
 |---|---|---|
 | frontend | about 12 s for one temperature (two temperatures a run) | 3 corners, and 20 mismatch samples at tt (9 min 21 s) |
-| packet | 45 to 90 s (two or three supplies a run) | 3 corners at 5 temperatures |
+| packet | about 80 s at ss_cold (two supplies and the AC runs on the measurement copy a run) | 3 corners at 5 temperatures |
 | driver_rail | 20 to 40 s (its rows run at 3 temperatures) | 3 corners |
 | ota1 | 36 to 45 s | 3 corners and 20 mismatch samples |
 | ota2 | about 2 s | 3 corners and 20 mismatch samples |
