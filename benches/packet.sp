@@ -224,8 +224,8 @@ let own_vdd = missing
 
 * capacitances of the tops as built, at 1 MHz and 1 uA
 * Each ΔVBE state takes two runs, one for each top, and gives each top's capacitance to ground and
-* its transfer capacitance into VG. Each VBE state uses the run on its long top, the other
-* floating as in the packet.
+* its transfer capacitance into VG. Each VBE state takes one run, on its long top, with the
+* other floating as in the packet.
 let omega = 2 * pi * 1e6
 * states 1 and 2 are ΔVBE with A and then B long, 3 and 4 VBE with A and then B long
 foreach state 1 2 3 4
@@ -247,7 +247,14 @@ foreach state 1 2 3 4
   alter vc_rest_a_n dc = $&rest_off_a
   alter vc_rest_b dc = $&rest_b
   alter vc_rest_b_n dc = $&rest_off_b
-  foreach top a b
+  set tops = ( a b )
+  if $state eq 3
+    set tops = a
+  end
+  if $state eq 4
+    set tops = b
+  end
+  foreach top $tops
     alter icaps_a ac = 0
     alter icaps_b ac = 0
     alter icaps_$top ac = 1u

@@ -47,7 +47,7 @@ xreset_sb side_b strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.1
 
 * Buffer the latch outputs
 * The NAND gates' input capacitance depends on the state they hold, which gave the decision a
-* hysteresis of about 9 mV at 1.08 V and 18 mV at 1.32 V. Equal inverter pairs load out_a and
+* hysteresis of 8.2 mV at 1.08 V and 14.9 mV at 1.32 V (comparator testbench, tt). Equal inverter pairs load out_a and
 * out_b alike whatever bs is.
 xbuffer_a1_n out_a_n out_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, light equal load on the latch
 xbuffer_a1_p out_a_n out_a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ small

@@ -17,9 +17,9 @@ xstrobe strobe strobe_in vdd vss sg13g2_buf_1
 
 * integrator 2 and adder switches on vdrv
 * Integrator 2's channel charge stays on its plates in every cycle and acts as an offset of
-* integrator 2, which the 64-cycle conversion sees as a μ error of about 2·offset/(65·18 mV). On
-* vdd it moved by about 0.5 mV between 1.08 and 1.32 V. The adder's PMOS gates at vdrv still
-* turn them off, since x1, x2 and the sum stay below 0.45 V.
+* integrator 2, which the 64-cycle conversion sees as a μ error of about 2·offset/(65·18 mV), so its gate
+* level must not follow vdd. The adder's PMOS gates at vdrv still turn them off, since x1, x2 and
+* the sum stay below 0.45 V.
 xadd add add_in vdrv vss sg13g2_buf_1
 xadd_n add_n add_in vdrv vss sg13g2_inv_1
 xsample sample sample_in vdrv vss sg13g2_buf_1

@@ -130,12 +130,14 @@ reason:
 ## Known limits
 
 The drawn front-end's tops carry 68 to 95 fF of wiring and device capacitance, so C_p as drawn is
-about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at tt). The packet
-testbench measures it, and the real-number model, when it is built, takes the simulated packet
+about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at tt, extracted,
+`signoff sim` of the packet testbench on revision 85eedeb). The packet testbench measures it, and the real-number model, when it is built, takes the simulated packet
 charges rather than the nominal ratio. In the whole converter the per-cycle charges still follow
-vdd by about 0.3 fC from 1.08 to 1.32 V at tt, which the packet testbench does not show, so the
-64-cycle conversions at the two supplies differ by nine code steps (design review R22).
+vdd by about 0.3 fC from 1.08 to 1.32 V at tt (extracted front-end, charge steps on C_int1 in a
+scratch 64-cycle copy of the conversion testbench), which the packet testbench does not show, so
+the 64-cycle conversions at the two supplies differ by nine code steps (codes 1102 and 1093, CI on
+revision 85eedeb, design review R22).
 
 The driver rail rejects vdd by 38.5 dB (vdrv, ff_hot) and 39.8 dB (vpre, ss_cold) against its
-40 dB rows. At about 3 fC per volt of vdrv for integrator 1's offset, that is under 0.01 fC from
+40 dB rows (schematic, CI on revision 85eedeb). At about 3 fC per volt of vdrv for integrator 1's offset, that is under 0.01 fC from
 1.08 to 1.32 V.

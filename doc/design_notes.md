@@ -271,7 +271,8 @@ are weakest (pm_swing_deg).
 
 The packet testbench runs the extracted front-end, integrator 1 with ota1, the bias block and the
 next stage (integrator 2 with ota2 and the adder's Cb1 switch) on transistors, with every switch
-gate from sg13g2_buf_1 and sg13g2_inv_1 cells on vdrv, each fed through 100 Ω. It runs six cycles: cycle 0 and cycle 5 with every plate switch off, cycles 1 and 2
+gate from sg13g2_buf_1 and sg13g2_inv_1 cells on vdrv, each fed through 100 Ω. It runs six
+cycles: cycle 0 and cycle 5 with every plate switch off, cycles 1 and 2
 with ΔVBE packets (A long, then B long), cycles 3 and 4 with VBE packets (A long, then B long).
 The charge of a cycle is C_int1 times the change of v(hold) - v(vg) between clock 0.3 of one
 cycle and clock 0.3 of the next, with C_int1 from the kit's MIM card (area, perimeter and
@@ -302,7 +303,8 @@ Packet testbench on the design before integrator 2's dummies and the comparator'
 loss then taken against C_p from the schematic's piece sizes (`signoff sim signoff/himtherm.toml
 packet --corner C --samples 0 --at temp=T`, one run each). CI on revision 85eedeb, with the loss
 against C_p as drawn, gives a loss of -0.28 to +0.12%, offset charges of -0.072 to -0.030 fC and
-supply changes of -0.012 to +0.017 fC at every corner from -40 to 105 °C. CPU is the user time of the run, which covers three
+supply changes of -0.012 to +0.017 fC at every corner from -40 to 105 °C. CPU is the user time of
+the run, which covers three
 supplies at tt and two elsewhere.
 
 | Corner, temperature | q_dvbe | q_vbe | q_offset | loss (%) | gap (mV) | dq_offset | dq_dvbe | dq_vbe | check (%) | CPU (s) |
@@ -480,8 +482,9 @@ every cycle of a 64-cycle scratch copy of the conversion testbench, are -10.486 
 ΔVBE and VBE packet at 1.08 V and -10.427 and +9.354 mV at 1.32 V, so μ from the charges moves from
 0.53050 to 0.52711, about 0.24 fC less ΔVBE charge and 0.29 fC more VBE charge at 1.32 V. The
 packet testbench's charges change by under 0.01 fC over the same supplies. VG sits 136 µV
-(1.08 V) and 54 µV (1.32 V) below its auto-zero level through the transfer in the converter,
-against 10 to 40 µV in the packet testbench. The cause of the difference is not found. It matters
+(1.08 V) and 54 µV (1.32 V) below its auto-zero level through the transfer in the converter
+(scratch copy, tt), while the packet testbench reads VG 10 to 40 µV below it at clock 0.3 after the
+transfer. The cause of the difference is not found. It matters
 beyond the 64-cycle test, because a charge that follows vdd is present in every cycle of a
 2,500-cycle conversion: 0.0034 of μ is about 1.8 °C over the supply range. The model will take its
 charges from the packet testbench, which does not show this, so the pss row must not be taken
@@ -490,7 +493,9 @@ from the packet testbench alone until the two agree.
 ## Testbench times
 
 CPU time of one run, one core, from `signoff sim signoff/himtherm.toml BENCH --corner CORNER
---samples 0` on the final netlists. A row with `at` runs once for each value.
+--samples 0` on the final netlists. A row with `at` runs once for each value. The whole of
+`.ci/run` on revision 10d43e1 took 166 CPU-minutes of user time (23.4 minutes on 8 cores), within
+the 200 CPU-minutes that a 2-core machine allows in CI's 120 minutes.
 
 | Testbench | CPU time of one run | Runs in CI |
 |---|---|---|
