@@ -4,15 +4,17 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair
+.PHONY: all cosim logic backend-reference typical test clean layout layout-png lvs-klayout supply-pair
 
 all: cosim logic layout
 
-# ---- controller (rtl) ----
-# Targets: cosim (the d_cosim libraries the decks load) and logic (the controller's testbench).
+# ---- controller and back-end (rtl) ----
+# Targets: cosim (the d_cosim libraries the decks load), logic (the lint and the controller's
+# testbench) and backend-reference (the back-end's Python reference and its vectors).
 
 # The wrapper goes first, because vlnggen names the library after the first .v source.
 RTL := rtl/himtherm_cosim.v rtl/himtherm_controller.sv
+LOGIC := rtl/himtherm_digital.sv rtl/himtherm_controller.sv rtl/himtherm_backend.sv
 N_CONV_short := 64
 N_CONV_full := 2500
 
@@ -37,11 +39,15 @@ build/cosim/%/himtherm_cosim.so: $(RTL)
 
 logic: build/logic/controller_tb.vvp
 	verilator --lint-only -Wall --top-module himtherm_cosim $(RTL)
+	verilator --lint-only -Wall -Irtl --top-module himtherm_digital $(LOGIC)
 	cd build/logic && vvp -n controller_tb.vvp
 
 build/logic/controller_tb.vvp: tests/logic/controller_tb.sv $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -Wno-timescale -s controller_tb -o $@ $^
+
+backend-reference:
+	python3 tests/test_backend.py
 
 # ---- converter ----
 typical: cosim
@@ -79,7 +85,7 @@ lvs-klayout: layout
 
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
-test: all
+test: all backend-reference
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -80,9 +80,9 @@ Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C), which prints its code 
 
     make typical
 
-Run the tests, that is the controller testbench and `signoff run` on each configuration in
-signoff/ (himtherm.toml for the converter, frontend.toml for the drawn front-end), followed by the
-pending list:
+Run the tests, that is the controller testbench, the back-end's Python reference tests and
+`signoff run` on each configuration in signoff/ (himtherm.toml for the converter, frontend.toml
+for the drawn front-end), followed by the pending list:
 
     make test
 
@@ -100,9 +100,10 @@ and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the fr
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file; himtherm.sp is the top level |
-| rtl/ | the controller and its d_cosim wrapper |
+| rtl/ | the controller, its d_cosim wrapper, the temperature back-end and the logic top |
+| model/ | the back-end's Python reference |
 | layout/ | the klayout.db script of the front-end and its picture script |
-| benches/ | ngspice testbenches |
-| tests/ | the controller testbench (tests/logic) and the planted faults (tests/faults) |
+| benches/ | ngspice testbenches and the logic bench (logic.sh) |
+| tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests and the planted faults (tests/faults) |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | datasheet, design review findings, design notes and the layout picture |
