@@ -4,9 +4,9 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference typical test clean layout layout-png lvs-klayout supply-pair
+.PHONY: all cosim logic backend-reference model model-tests constants typical test clean layout layout-png lvs-klayout supply-pair
 
-all: cosim logic layout
+all: cosim logic model layout
 
 # ---- controller and back-end (rtl) ----
 # Targets: cosim (the d_cosim libraries the decks load), logic (the lint and the controller's
@@ -49,6 +49,27 @@ build/logic/controller_tb.vvp: tests/logic/controller_tb.sv $(RTL)
 backend-reference:
 	python3 tests/test_backend.py
 
+# ---- real-number model ----
+# Targets: model (the model's Verilator testbench, which the model and agreement testbenches
+# run), model-tests (the parameter generator's and the model's own tests) and constants (A and B
+# of the back-end from the typical run's parameter file, then the back-end's vectors again).
+MODEL_SOURCES := rtl/himtherm_controller.sv rtl/himtherm_backend.sv model/himtherm_model.sv model/model_tb.sv
+
+model: build/model/model_tb
+
+build/model/model_tb: $(MODEL_SOURCES) rtl/himtherm_backend_constants.svh
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing -j 1 -Wno-TIMESCALEMOD -Irtl --top-module model_tb \
+		-Mdir build/model/obj -o ../model_tb $(MODEL_SOURCES)
+
+model-tests: model
+	python3 tests/test_model.py
+
+constants:
+	python3 model/himtherm_params.py constants model/typical.params --out rtl/himtherm_backend_constants.svh
+	python3 tests/make_backend_vectors.py
+
 # ---- converter ----
 typical: cosim
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
@@ -85,7 +106,7 @@ lvs-klayout: layout
 
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
-test: all backend-reference
+test: all backend-reference model-tests
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -96,4 +117,4 @@ test: all backend-reference
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/signoff build/gds build/lvs_klayout
+	rm -rf build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout

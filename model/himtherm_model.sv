@@ -1,0 +1,325 @@
+// himtherm real-number model
+
+module himtherm_model #(
+  parameter int     N_CONV = 2500,
+  parameter int     N_PARK = 32,
+  parameter longint SLOPE  = `HIMTHERM_SLOPE,
+  parameter longint OFFSET = `HIMTHERM_OFFSET
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  real                temperature_c,
+  input  real                vdd_v,
+  input  logic signed [11:0] trim,
+  output logic [21:0]        code,
+  output logic               done,
+  output logic signed [19:0] temperature,
+  output logic               temperature_done,
+  output logic               bs
+);
+
+  localparam int  MAX_POINTS = 64;
+  localparam real T_ZERO     = 273.15;
+  localparam real T_REF      = 298.15;
+
+  // Quantities of a charge point, in fC and with the sign of each packet
+  localparam int Q_OFFSET  = 0;
+  localparam int Q_DVBE_AB = 1;
+  localparam int Q_DVBE_BA = 2;
+  localparam int Q_VBE_A   = 3;
+  localparam int Q_VBE_B   = 4;
+
+  // Parameters from the block runs
+  real c_int1_ff;
+  real c_vg_ff;
+  real ota1_gain;
+  real comparator_offset_mv;
+  real noise_fc;
+  real integrator2_gain;
+  real adder_x1_weight;
+  real adder_x2_weight;
+  int  points;
+  real point_temp [MAX_POINTS];
+  real point_vdd  [MAX_POINTS];
+  real point_q    [MAX_POINTS][5];
+
+  // Switches of the model, set by plusargs: +params=FILE +noise=0|1 +seed=N +drop=TERM
+  logic   noise_on;
+  longint unsigned noise_state;
+  string  drop_term;
+
+  // Read the parameter file
+  function automatic void read_params(input string path);
+    int    file;
+    int    count;
+    int    line_number;
+    string key;
+    string line;
+    real   value;
+    real   fields [7];
+    logic  seen [string];
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "himtherm_model: cannot open parameter file %s", path);
+    points      = 0;
+    line_number = 0;
+    while ($fgets(line, file) != 0) begin
+      line_number++;
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+        continue;
+      count = $sscanf(line, "%s", key);
+      if (count != 1)
+        $fatal(1, "himtherm_model: %s line %0d: no key", path, line_number);
+      if (key == "point") begin
+        count = $sscanf(line, "point %f %f %f %f %f %f %f", fields[0], fields[1], fields[2],
+                        fields[3], fields[4], fields[5], fields[6]);
+        if (count != 7)
+          $fatal(1, "himtherm_model: %s line %0d: a point needs 7 numbers", path, line_number);
+        if (points == MAX_POINTS)
+          $fatal(1, "himtherm_model: %s has more than %0d points", path, MAX_POINTS);
+        point_temp[points] = fields[0];
+        point_vdd[points]  = fields[1];
+        for (int q = 0; q < 5; q++)
+          point_q[points][q] = fields[q + 2];
+        points++;
+      end else if (key == "end") begin
+        seen["end"] = 1'b1;
+      end else begin
+        count = $sscanf(line, "%s %f", key, value);
+        if (count != 2)
+          $fatal(1, "himtherm_model: %s line %0d: %s has no value", path, line_number, key);
+        case (key)
+          "c_int1_ff":            c_int1_ff = value;
+          "c_vg_ff":              c_vg_ff = value;
+          "ota1_gain":            ota1_gain = value;
+          "comparator_offset_mv": comparator_offset_mv = value;
+          "noise_fc":             noise_fc = value;
+          "integrator2_gain":     integrator2_gain = value;
+          "adder_x1_weight":      adder_x1_weight = value;
+          "adder_x2_weight":      adder_x2_weight = value;
+          "format":               if (value != 1.0) $fatal(1, "himtherm_model: %s is format %0g, not 1", path, value);
+          default:                $fatal(1, "himtherm_model: %s line %0d: unknown key %s", path, line_number, key);
+        endcase
+        seen[key] = 1'b1;
+      end
+    end
+    $fclose(file);
+
+    // A truncated file has no end line, and every key must be there
+    if (!seen.exists("end"))
+      $fatal(1, "himtherm_model: %s ends without its end line", path);
+    if (!(seen.exists("format") && seen.exists("c_int1_ff") && seen.exists("c_vg_ff") &&
+          seen.exists("ota1_gain") && seen.exists("comparator_offset_mv") &&
+          seen.exists("noise_fc") && seen.exists("integrator2_gain") &&
+          seen.exists("adder_x1_weight") && seen.exists("adder_x2_weight")))
+      $fatal(1, "himtherm_model: %s misses a key", path);
+    if (points < 3)
+      $fatal(1, "himtherm_model: %s has %0d points, fewer than 3", path, points);
+    if (c_int1_ff <= 0.0 || ota1_gain <= 1.0)
+      $fatal(1, "himtherm_model: %s has an unphysical C_int1 or gain", path);
+  endfunction
+
+  // Fit one quantity over temperature at one supply
+  // The basis 1, T and T·ln(T/T_REF) in kelvin holds the PTAT ΔVBE and the curved VBE alike. The
+  // fit is exact through three temperatures and least squares through more.
+  function automatic real fit_at(input int quantity, input real supply, input real temp_c);
+    real sums [3][3];
+    real rhs  [3];
+    real basis [3];
+    real det;
+    real coefficient [3];
+    real work [3][3];
+    real kelvin;
+    int  used;
+
+    for (int i = 0; i < 3; i++) begin
+      rhs[i] = 0.0;
+      for (int j = 0; j < 3; j++)
+        sums[i][j] = 0.0;
+    end
+    used = 0;
+    for (int p = 0; p < points; p++) begin
+      if (point_vdd[p] > supply + 1e-6 || point_vdd[p] < supply - 1e-6)
+        continue;
+      kelvin   = point_temp[p] + T_ZERO;
+      basis[0] = 1.0;
+      basis[1] = kelvin / T_REF - 1.0;
+      basis[2] = kelvin / T_REF * $ln(kelvin / T_REF);
+      for (int i = 0; i < 3; i++) begin
+        rhs[i] += basis[i] * point_q[p][quantity];
+        for (int j = 0; j < 3; j++)
+          sums[i][j] += basis[i] * basis[j];
+      end
+      used++;
+    end
+    if (used < 3)
+      $fatal(1, "himtherm_model: %0d temperatures at %0g V, fewer than 3", used, supply);
+
+    // solve by Cramer's rule
+    det = determinant(sums);
+    for (int k = 0; k < 3; k++) begin
+      work = sums;
+      for (int i = 0; i < 3; i++)
+        work[i][k] = rhs[i];
+      coefficient[k] = determinant(work) / det;
+    end
+    kelvin = temp_c + T_ZERO;
+    return coefficient[0] + coefficient[1] * (kelvin / T_REF - 1.0) +
+           coefficient[2] * kelvin / T_REF * $ln(kelvin / T_REF);
+  endfunction
+
+  function automatic real determinant(input real m [3][3]);
+    return m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) -
+           m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0]) +
+           m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
+  endfunction
+
+  // Interpolate one quantity over supply between the two nearest supplies run
+  function automatic real charge_at(input int quantity, input real supply, input real temp_c);
+    real below;
+    real above;
+    real low_q;
+    real high_q;
+
+    below = -1.0;
+    above = 1e9;
+    for (int p = 0; p < points; p++) begin
+      if (point_vdd[p] <= supply + 1e-6 && point_vdd[p] > below)
+        below = point_vdd[p];
+      if (point_vdd[p] >= supply - 1e-6 && point_vdd[p] < above)
+        above = point_vdd[p];
+    end
+
+    // hold the nearest supply outside the range run
+    if (below < 0.0)
+      below = above;
+    if (above > 1e8)
+      above = below;
+    low_q = fit_at(quantity, below, temp_c);
+    if (above - below < 1e-6)
+      return low_q;
+    high_q = fit_at(quantity, above, temp_c);
+    return low_q + (high_q - low_q) * (supply - below) / (above - below);
+  endfunction
+
+  // Draw a unit normal number (xorshift and Box-Muller)
+  function automatic real uniform();
+    noise_state ^= noise_state << 13;
+    noise_state ^= noise_state >> 7;
+    noise_state ^= noise_state << 17;
+    return (real'(noise_state >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gauss();
+    real u1;
+    real u2;
+    u1 = uniform();
+    u2 = uniform();
+    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+  endfunction
+
+  initial begin
+    string  path;
+    longint seed;
+
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "himtherm_model: no +params=FILE");
+    read_params(path);
+    noise_on = 1'b0;
+    if ($test$plusargs("noise"))
+      noise_on = 1'b1;
+    seed = 1;
+    void'($value$plusargs("seed=%d", seed));
+    noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
+    drop_term = "";
+    void'($value$plusargs("drop=%s", drop_term));
+  end
+
+  // Digital: the controller and the temperature back-end as in the IP
+  logic strobe, add, autozero, integrate, reset1, sample, release_plate, transfer2, sample2;
+  logic reset2, precharge_a, precharge_b, discharge_a, discharge_b, extend_a, extend_b;
+  logic join_tops, ground_a, ground_b, vg_unit_a, vg_unit_b, vg_rest_a, vg_rest_b;
+
+  himtherm_controller #(.N_CONV(N_CONV), .N_PARK(N_PARK)) controller (
+    .clk, .rst_n, .bs, .code, .done, .strobe, .add, .autozero, .integrate, .reset1, .sample,
+    .release_plate, .transfer2, .sample2, .reset2, .precharge_a, .precharge_b, .discharge_a,
+    .discharge_b, .extend_a, .extend_b, .join_tops, .ground_a, .ground_b, .vg_unit_a, .vg_unit_b,
+    .vg_rest_a, .vg_rest_b
+  );
+
+  himtherm_backend #(.N_CONV(N_CONV), .SLOPE(SLOPE), .OFFSET(OFFSET)) backend (
+    .clk, .rst_n, .code, .done, .trim, .temperature, .temperature_done
+  );
+
+  // Analog state, in mV against vcm
+  real x1_mv;
+  real x1_sampled_mv;
+  real x2_mv;
+  real sum_mv;
+  logic skip_transfer;
+
+  // Deliver the cycle's packet into C_int1 as x1 is sampled at 39.0
+  // The charges of the runs hold the residual offset charge of every cycle, so it is taken out
+  // of each packet and added back once. ΔQ = packet - q_offset + C_vg·x1/A: the charge that VG's
+  // capacitance keeps at the end of the transfer is lost to C_int1, and x1 = Q/(C_int1·(1 + 1/A)).
+  always @(negedge sample) begin
+    real q_offset;
+    real q;
+    real a;
+
+    q_offset = (drop_term == "offset") ? 0.0 : charge_at(Q_OFFSET, vdd_v, temperature_c);
+    if (join_tops)
+      q = -(charge_at(extend_a ? Q_DVBE_AB : Q_DVBE_BA, vdd_v, temperature_c)
+            - charge_at(Q_OFFSET, vdd_v, temperature_c));
+    else if (ground_a)
+      q = charge_at(Q_VBE_A, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
+    else if (ground_b)
+      q = charge_at(Q_VBE_B, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
+    else
+      q = 0.0;
+    q -= q_offset;
+    if (noise_on)
+      q += noise_fc * gauss();
+    a = (drop_term == "gain") ? 0.0 : 1.0 / ota1_gain;
+    x1_mv = (c_int1_ff * (1.0 + a) * x1_mv + 1000.0 * q) / (c_int1_ff * (1.0 + a) - c_vg_ff * a);
+    x1_sampled_mv = x1_mv;
+    sum_mv = adder_x1_weight * x1_mv + adder_x2_weight * x2_mv;
+  end
+
+  // Reset integrator 1 in the first cycle and in the park
+  always @(posedge clk) begin
+    if (reset1)
+      x1_mv = 0.0;
+  end
+
+  // Integrate x1 into x2 in clocks 1 to 11, after the first cycle's reset
+  always @(posedge clk) begin
+    if (reset2) begin
+      x2_mv = 0.0;
+      skip_transfer = 1'b1;
+    end
+  end
+
+  always @(negedge transfer2) begin
+    if (skip_transfer)
+      skip_transfer = 1'b0;
+    else
+      x2_mv = x2_mv + integrator2_gain * x1_sampled_mv;
+  end
+
+  // Decide at the strobe: a VBE packet when the sum is below the comparator's threshold
+  always @(posedge strobe) begin
+    bs <= (sum_mv < comparator_offset_mv);
+  end
+
+  initial begin
+    bs            = 1'b0;
+    x1_mv         = 0.0;
+    x1_sampled_mv = 0.0;
+    x2_mv         = 0.0;
+    sum_mv        = 0.0;
+    skip_transfer = 1'b1;
+  end
+
+endmodule
