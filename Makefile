@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair
+.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair flow
 
 all: cosim logic layout
 
@@ -77,6 +77,11 @@ lvs-klayout: layout
 		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
 		--run_mode=deep
 
+# ---- digital layout ----
+# The OpenROAD flow of himtherm_digital into build/flow. FLOW_SOURCES can replace its sources.
+flow:
+	bash flow/run.sh
+
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
 test: all
@@ -90,4 +95,4 @@ test: all
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/signoff build/gds build/lvs_klayout
+	rm -rf build/cosim build/logic build/signoff build/gds build/lvs_klayout build/flow
