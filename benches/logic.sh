@@ -5,7 +5,7 @@ set -euo pipefail
 root=$(pwd)
 work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 
-for tool in iverilog vvp; do
+for tool in iverilog vvp verilator; do
     command -v "$tool" >/dev/null || { echo "logic: $tool is not installed" >&2; exit 1; }
 done
 
@@ -51,5 +51,29 @@ for entry in "${testbenches[@]}"; do
     echo "logic: $name has $failures failures"
     total=$((total + failures))
 done
+
+# The logic top around the real-number model, which needs Verilator for its real ports
+echo "logic: building digital_tb"
+verilator --binary --timing -j 1 -Wno-TIMESCALEMOD -I"$root/rtl" --top-module digital_tb \
+    -Mdir digital_tb_obj -o ../digital_tb "$root/rtl/himtherm_controller.sv" \
+    "$root/rtl/himtherm_backend.sv" "$root/rtl/himtherm_digital.sv" "$root/model/himtherm_model.sv" \
+    "$root/tests/logic/digital_tb.sv" >digital_tb_build.log 2>&1 || {
+    tail -n 20 digital_tb_build.log >&2
+    echo "logic: digital_tb did not build" >&2
+    exit 1
+}
+echo "logic: running digital_tb"
+status=0
+./digital_tb "+params=$root/model/typical.params" >digital_tb.log 2>&1 || status=$?
+count=$(grep -c '^failures = [0-9][0-9]*$' digital_tb.log || true)
+if [ "$status" -ne 0 ] || [ "$count" -ne 1 ]; then
+    tail -n 20 digital_tb.log >&2
+    echo "logic: digital_tb exited with status $status and printed $count failure counts" >&2
+    exit 1
+fi
+failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' digital_tb.log)
+grep '^FAIL' digital_tb.log | head -n 5 | sed "s/^/logic: digital_tb: /" || true
+echo "logic: digital_tb has $failures failures"
+total=$((total + failures))
 
 echo "failures = $total"

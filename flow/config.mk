@@ -28,8 +28,8 @@ export HOLD_SLACK_MARGIN = 0.1
 # Floorplan
 # The core origin lies on the site and track grid (0.48 by 0.42 um) and leaves room for the
 # platform's TopMetal rings.
-export DIE_AREA      = 0 0 278.4 275.94
-export CORE_AREA     = 19.2 18.9 259.2 257.04
+export DIE_AREA      = 0 0 345.6 344.82
+export CORE_AREA     = 19.2 18.9 326.4 325.92
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS   = $(HIMTHERM_ROOT)/flow/make_tracks.tcl
 

@@ -28,25 +28,38 @@ module himtherm_model #(
   localparam int Q_DVBE_BA = 2;
   localparam int Q_VBE_A   = 3;
   localparam int Q_VBE_B   = 4;
+  localparam int DVBE_AB   = 5;
+  localparam int DVBE_BA   = 6;
+  localparam int V_LONG_A  = 7;
+  localparam int V_LONG_B  = 8;
 
   // Parameters from the block runs
   real c_int1_ff;
-  real c_vg_ff;
+  real c_vg_dvbe_ff;
+  real c_vg_vbe_ff;
   real ota1_gain;
   real comparator_offset_mv;
-  real noise_fc;
+  real noise_dvbe_fc;
+  real noise_vbe_fc;
   real integrator2_gain;
   real adder_x1_weight;
   real adder_x2_weight;
+  real c_packet_ff;
+  real c_unit_ff;
   int  points;
   real point_temp [MAX_POINTS];
   real point_vdd  [MAX_POINTS];
-  real point_q    [MAX_POINTS][5];
+  real point_q    [MAX_POINTS][9];
 
-  // Switches of the model, set by plusargs: +params=FILE +noise=0|1 +seed=N +drop=TERM
+  // Switches of the model, set by plusargs: +params=FILE +noise +seed=N +bits=0110... +trace
+  // and +drop=TERM, which turns off one term of the error budget (offset, gain, packet or
+  // curvature)
   logic   noise_on;
   longint unsigned noise_state;
   string  drop_term;
+  string  forced_bits;
+  logic   trace_on;
+  int     cycle_index;
 
   // Read the parameter file
   function automatic void read_params(input string path);
@@ -56,7 +69,7 @@ module himtherm_model #(
     string key;
     string line;
     real   value;
-    real   fields [7];
+    real   fields [11];
     logic  seen [string];
 
     file = $fopen(path, "r");
@@ -72,15 +85,16 @@ module himtherm_model #(
       if (count != 1)
         $fatal(1, "himtherm_model: %s line %0d: no key", path, line_number);
       if (key == "point") begin
-        count = $sscanf(line, "point %f %f %f %f %f %f %f", fields[0], fields[1], fields[2],
-                        fields[3], fields[4], fields[5], fields[6]);
-        if (count != 7)
-          $fatal(1, "himtherm_model: %s line %0d: a point needs 7 numbers", path, line_number);
+        count = $sscanf(line, "point %f %f %f %f %f %f %f %f %f %f %f", fields[0], fields[1],
+                        fields[2], fields[3], fields[4], fields[5], fields[6], fields[7], fields[8],
+                        fields[9], fields[10]);
+        if (count != 11)
+          $fatal(1, "himtherm_model: %s line %0d: a point needs 11 numbers", path, line_number);
         if (points == MAX_POINTS)
           $fatal(1, "himtherm_model: %s has more than %0d points", path, MAX_POINTS);
         point_temp[points] = fields[0];
         point_vdd[points]  = fields[1];
-        for (int q = 0; q < 5; q++)
+        for (int q = 0; q < 9; q++)
           point_q[points][q] = fields[q + 2];
         points++;
       end else if (key == "end") begin
@@ -91,13 +105,17 @@ module himtherm_model #(
           $fatal(1, "himtherm_model: %s line %0d: %s has no value", path, line_number, key);
         case (key)
           "c_int1_ff":            c_int1_ff = value;
-          "c_vg_ff":              c_vg_ff = value;
+          "c_vg_dvbe_ff":         c_vg_dvbe_ff = value;
+          "c_vg_vbe_ff":          c_vg_vbe_ff = value;
           "ota1_gain":            ota1_gain = value;
           "comparator_offset_mv": comparator_offset_mv = value;
-          "noise_fc":             noise_fc = value;
+          "noise_dvbe_fc":        noise_dvbe_fc = value;
+          "noise_vbe_fc":         noise_vbe_fc = value;
           "integrator2_gain":     integrator2_gain = value;
           "adder_x1_weight":      adder_x1_weight = value;
           "adder_x2_weight":      adder_x2_weight = value;
+          "c_packet_ff":          c_packet_ff = value;
+          "c_unit_ff":            c_unit_ff = value;
           "format":               if (value != 1.0) $fatal(1, "himtherm_model: %s is format %0g, not 1", path, value);
           default:                $fatal(1, "himtherm_model: %s line %0d: unknown key %s", path, line_number, key);
         endcase
@@ -109,20 +127,23 @@ module himtherm_model #(
     // A truncated file has no end line, and every key must be there
     if (!seen.exists("end"))
       $fatal(1, "himtherm_model: %s ends without its end line", path);
-    if (!(seen.exists("format") && seen.exists("c_int1_ff") && seen.exists("c_vg_ff") &&
-          seen.exists("ota1_gain") && seen.exists("comparator_offset_mv") &&
-          seen.exists("noise_fc") && seen.exists("integrator2_gain") &&
-          seen.exists("adder_x1_weight") && seen.exists("adder_x2_weight")))
+    if (!(seen.exists("format") && seen.exists("c_int1_ff") && seen.exists("c_vg_dvbe_ff") &&
+          seen.exists("c_vg_vbe_ff") && seen.exists("ota1_gain") &&
+          seen.exists("comparator_offset_mv") && seen.exists("noise_dvbe_fc") &&
+          seen.exists("noise_vbe_fc") && seen.exists("integrator2_gain") &&
+          seen.exists("adder_x1_weight") && seen.exists("adder_x2_weight") &&
+          seen.exists("c_packet_ff") && seen.exists("c_unit_ff")))
       $fatal(1, "himtherm_model: %s misses a key", path);
-    if (points < 3)
-      $fatal(1, "himtherm_model: %s has %0d points, fewer than 3", path, points);
+    if (points < 1)
+      $fatal(1, "himtherm_model: %s has no points", path);
     if (c_int1_ff <= 0.0 || ota1_gain <= 1.0)
       $fatal(1, "himtherm_model: %s has an unphysical C_int1 or gain", path);
   endfunction
 
   // Fit one quantity over temperature at one supply
   // The basis 1, T and T·ln(T/T_REF) in kelvin holds the PTAT ΔVBE and the curved VBE alike. The
-  // fit is exact through three temperatures and least squares through more.
+  // fit is exact through three temperatures and least squares through more. A single
+  // temperature is held.
   function automatic real fit_at(input int quantity, input real supply, input real temp_c);
     real sums [3][3];
     real rhs  [3];
@@ -145,7 +166,7 @@ module himtherm_model #(
       kelvin   = point_temp[p] + T_ZERO;
       basis[0] = 1.0;
       basis[1] = kelvin / T_REF - 1.0;
-      basis[2] = kelvin / T_REF * $ln(kelvin / T_REF);
+      basis[2] = (drop_term == "curvature") ? 0.0 : kelvin / T_REF * $ln(kelvin / T_REF);
       for (int i = 0; i < 3; i++) begin
         rhs[i] += basis[i] * point_q[p][quantity];
         for (int j = 0; j < 3; j++)
@@ -153,8 +174,18 @@ module himtherm_model #(
       end
       used++;
     end
+    // hold a single temperature's charges, as the agreement testbench runs one
+    if (used == 1) begin
+      for (int p = 0; p < points; p++)
+        if (point_vdd[p] <= supply + 1e-6 && point_vdd[p] >= supply - 1e-6)
+          return point_q[p][quantity];
+    end
     if (used < 3)
-      $fatal(1, "himtherm_model: %0d temperatures at %0g V, fewer than 3", used, supply);
+      $fatal(1, "himtherm_model: %0d temperatures at %0g V, neither 1 nor 3 or more", used, supply);
+
+    // without curvature the third coefficient is held at zero
+    if (drop_term == "curvature")
+      sums[2][2] = 1.0;
 
     // solve by Cramer's rule
     det = determinant(sums);
@@ -234,6 +265,9 @@ module himtherm_model #(
     noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
     drop_term = "";
     void'($value$plusargs("drop=%s", drop_term));
+    forced_bits = "";
+    void'($value$plusargs("bits=%s", forced_bits));
+    trace_on = $test$plusargs("trace") ? 1'b1 : 1'b0;
   end
 
   // Digital: the controller and the temperature back-end as in the IP
@@ -261,31 +295,56 @@ module himtherm_model #(
 
   // Deliver the cycle's packet into C_int1 as x1 is sampled at 39.0
   // The charges of the runs hold the residual offset charge of every cycle, so it is taken out
-  // of each packet and added back once. ΔQ = packet - q_offset + C_vg·x1/A: the charge that VG's
-  // capacitance keeps at the end of the transfer is lost to C_int1, and x1 = Q/(C_int1·(1 + 1/A)).
+  // of each packet and added back once. ΔQ = packet - q_offset + C_vg·x1/A: the charge that the
+  // packet's capacitance on VG keeps at the end of the transfer is lost to C_int1, and
+  // x1 = Q/(C_int1·(1 + 1/A)). The noise estimate is drawn once a packet. Without packet errors
+  // (+drop=packet) each packet is the drawn capacitance times the held voltage.
   always @(negedge sample) begin
     real q_offset;
     real q;
     real a;
+    real c_vg;
+    real noise;
 
     q_offset = (drop_term == "offset") ? 0.0 : charge_at(Q_OFFSET, vdd_v, temperature_c);
-    if (join_tops)
-      q = -(charge_at(extend_a ? Q_DVBE_AB : Q_DVBE_BA, vdd_v, temperature_c)
-            - charge_at(Q_OFFSET, vdd_v, temperature_c));
-    else if (ground_a)
-      q = charge_at(Q_VBE_A, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
-    else if (ground_b)
-      q = charge_at(Q_VBE_B, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
-    else
-      q = 0.0;
+    if (join_tops && drop_term == "packet") begin
+      q     = -c_packet_ff * charge_at(extend_a ? DVBE_AB : DVBE_BA, vdd_v, temperature_c) / 1000.0;
+      c_vg  = c_vg_dvbe_ff;
+      noise = noise_dvbe_fc;
+    end else if (drop_term == "packet" && (ground_a || ground_b)) begin
+      q     = c_unit_ff * charge_at(ground_a ? V_LONG_A : V_LONG_B, vdd_v, temperature_c);
+      c_vg  = c_vg_vbe_ff;
+      noise = noise_vbe_fc;
+    end else if (join_tops) begin
+      q     = -(charge_at(extend_a ? Q_DVBE_AB : Q_DVBE_BA, vdd_v, temperature_c)
+                - charge_at(Q_OFFSET, vdd_v, temperature_c));
+      c_vg  = c_vg_dvbe_ff;
+      noise = noise_dvbe_fc;
+    end else begin
+      if (ground_a)
+        q = charge_at(Q_VBE_A, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
+      else if (ground_b)
+        q = charge_at(Q_VBE_B, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
+      else
+        q = 0.0;
+      c_vg  = c_vg_vbe_ff;
+      noise = noise_vbe_fc;
+    end
     q -= q_offset;
     if (noise_on)
-      q += noise_fc * gauss();
+      q += noise * gauss();
     a = (drop_term == "gain") ? 0.0 : 1.0 / ota1_gain;
-    x1_mv = (c_int1_ff * (1.0 + a) * x1_mv + 1000.0 * q) / (c_int1_ff * (1.0 + a) - c_vg_ff * a);
+    x1_mv = (c_int1_ff * (1.0 + a) * x1_mv + 1000.0 * q) / (c_int1_ff * (1.0 + a) - c_vg * a);
     x1_sampled_mv = x1_mv;
     sum_mv = adder_x1_weight * x1_mv + adder_x2_weight * x2_mv;
+    if (trace_on)
+      $display("x1 cycle=%0d packet=%0s x1_mv=%0.5f", cycle_index,
+               join_tops ? "dvbe" : (ground_a || ground_b) ? "vbe" : "none", x1_mv);
+    cycle_index++;
   end
+
+  always @(negedge rst_n)
+    cycle_index = 0;
 
   // Reset integrator 1 in the first cycle and in the park
   always @(posedge clk) begin
@@ -309,8 +368,13 @@ module himtherm_model #(
   end
 
   // Decide at the strobe: a VBE packet when the sum is below the comparator's threshold
+  // The strobe in cycle k decides cycle k's packet. A forced bitstream replaces the comparator
+  // for as many cycles as it has bits.
   always @(posedge strobe) begin
-    bs <= (sum_mv < comparator_offset_mv);
+    if (cycle_index < forced_bits.len())
+      bs <= (forced_bits[cycle_index] == "1");
+    else
+      bs <= (sum_mv < comparator_offset_mv);
   end
 
   initial begin
@@ -320,6 +384,7 @@ module himtherm_model #(
     x2_mv         = 0.0;
     sum_mv        = 0.0;
     skip_transfer = 1'b1;
+    cycle_index   = 0;
   end
 
 endmodule

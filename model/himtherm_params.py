@@ -11,9 +11,9 @@ FORMAT = 1
 T_ZERO = 273.15
 T_REF = 298.15
 QUANTITIES = ("q_offset", "q_dvbe_ab", "q_dvbe_ba", "q_vbe_a", "q_vbe_b")
-CHARGE_FIELDS = ("temp", "vdd", "c_int1_ff") + QUANTITIES
-OTA_FIELDS = ("gain", "noise_fc")
-BOLTZMANN = 1.380649e-23
+HELD = ("dvbe_ab_mv", "dvbe_ba_mv", "v_long_a", "v_long_b")
+CHARGE_FIELDS = ("temp", "vdd", "c_int1_ff") + QUANTITIES + HELD
+OTA_FIELDS = ("gain", "noise_dvbe_fc", "noise_vbe_fc", "c_vg_dvbe_ff", "c_vg_vbe_ff")
 
 # Loop constants of the schematics
 # Integrator 2 is Cs2/C_int2 = 0.2/0.4 pF, and the adder joins Cb1 and Cb2 of about 0.1 pF each.
@@ -24,9 +24,10 @@ ADDER_X1_WEIGHT = 0.5
 ADDER_X2_WEIGHT = 0.5
 COMPARATOR_OFFSET_MV = 6.1
 
-# Capacitance on VG that keeps charge at the end of a transfer: the packet pieces of one cell
-# (1 pF) and C_AZ's plate with its wiring (estimate)
-C_VG_FF = 1100.0
+# Packet and unit capacitances as drawn and extracted (packet testbench's AC runs at tt), for the
+# ideal packets of the error budget
+C_PACKET_FF = 472.0
+C_UNIT_FF = 67.9
 
 
 class ParamError(Exception):
@@ -96,8 +97,8 @@ def check_points(run, where):
             raise ParamError(f"{where}: two points at {point['temp']} °C and {point['vdd']} V")
         temps.append(round(point["temp"], 3))
     for supply, temps in supplies.items():
-        if len(temps) < 3:
-            raise ParamError(f"{where}: {len(temps)} temperatures at {supply} V, fewer than 3")
+        if len(temps) == 2:
+            raise ParamError(f"{where}: 2 temperatures at {supply} V, neither 1 nor 3 or more")
     for point in run["points"]:
         if point["q_dvbe_ab"] <= 0 or point["q_dvbe_ba"] <= 0 or point["q_vbe_a"] <= 0 or point["q_vbe_b"] <= 0:
             raise ParamError(f"{where}: a packet charge is not positive at {point['temp']} °C")
@@ -114,17 +115,22 @@ def parameter_text(run, source):
         f"# corner {run['corner']} seed {run['seed']}",
         f"format {FORMAT}",
         f"c_int1_ff {c_int1:.6g}",
-        f"c_vg_ff {C_VG_FF:.6g}",
+        f"c_vg_dvbe_ff {run['ota']['c_vg_dvbe_ff']:.6g}",
+        f"c_vg_vbe_ff {run['ota']['c_vg_vbe_ff']:.6g}",
         f"ota1_gain {run['ota']['gain']:.6g}",
-        f"noise_fc {run['ota']['noise_fc']:.6g}",
+        f"noise_dvbe_fc {run['ota']['noise_dvbe_fc']:.6g}",
+        f"noise_vbe_fc {run['ota']['noise_vbe_fc']:.6g}",
         f"comparator_offset_mv {COMPARATOR_OFFSET_MV:.6g}",
         f"integrator2_gain {INTEGRATOR2_GAIN:.6g}",
         f"adder_x1_weight {ADDER_X1_WEIGHT:.6g}",
         f"adder_x2_weight {ADDER_X2_WEIGHT:.6g}",
-        "# point temp vdd q_offset q_dvbe_ab q_dvbe_ba q_vbe_a q_vbe_b (°C, V, fC)",
+        f"c_packet_ff {C_PACKET_FF:.6g}",
+        f"c_unit_ff {C_UNIT_FF:.6g}",
+        "# point temp vdd q_offset q_dvbe_ab q_dvbe_ba q_vbe_a q_vbe_b (°C, V, fC), then the held",
+        "# dvbe_ab_mv dvbe_ba_mv v_long_a v_long_b (mV, mV, V, V)",
     ]
     for point in points:
-        values = " ".join(f"{point[name]:.9g}" for name in QUANTITIES)
+        values = " ".join(f"{point[name]:.9g}" for name in QUANTITIES + HELD)
         lines.append(f"point {point['temp']:.6g} {point['vdd']:.6g} {values}")
     lines.append("end")
     return "\n".join(lines) + "\n"
@@ -144,13 +150,13 @@ def read_parameters(path):
         if words[0] == "end":
             ended = True
         elif words[0] == "point":
-            if len(words) != 8:
-                raise ParamError(f"{path}:{number}: a point needs 7 numbers")
+            if len(words) != 12:
+                raise ParamError(f"{path}:{number}: a point needs 11 numbers")
             try:
                 values = [float(word) for word in words[1:]]
             except ValueError:
                 raise ParamError(f"{path}:{number}: garbled point") from None
-            points.append(dict(zip(("temp", "vdd") + QUANTITIES, values)))
+            points.append(dict(zip(("temp", "vdd") + QUANTITIES + HELD, values)))
     if not ended:
         raise ParamError(f"{path}: ends without its end line")
     return points

@@ -20,13 +20,18 @@ TRIM_TEMP = 25.0
 TRIM_VDD = 1.2
 SUPPLY_LOW = 1.08
 SUPPLY_HIGH = 1.32
-RESOLUTION_REPEATS = 16
+RESOLUTION_REPEATS = 64
 
-# Sampled capacitances for the kT/C part of the noise estimate
-# Each packet is taken from the held tops (about 1 pF each) through the packet capacitance
-# (packet testbench, 471 to 473 fF at tt), and autozero samples VG's capacitance once a cycle.
+# Capacitances of the noise estimate
+# A ΔVBE packet takes the tops (about 1 pF each) through the packet capacitance (packet testbench,
+# 471 to 473 fF at tt), and a VBE packet takes one 66.7 fF unit. From VG, each packet is its
+# pieces in series with the rest of its tops, so VG sees about the packet capacitance, plus 20 fF
+# of wiring. ota1's noise reaches C_int1 through that capacitance.
 C_TOP_FF = 1000.0
 C_PACKET_FF = 472.0
+C_UNIT_FF = 66.7
+C_VG_DVBE_FF = 492.0
+C_VG_VBE_FF = 82.0
 BOLTZMANN = 1.380649e-23
 
 MODEL = ROOT / "build" / "model" / "model_tb"
@@ -102,8 +107,9 @@ def main():
     sample = seed_text != ""
     own_vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # A mismatch sample needs its own supply only, a corner the supply pair too
-    supplies = [own_vdd] if sample else sorted({own_vdd, SUPPLY_LOW, SUPPLY_HIGH})
+    # A mismatch sample needs its own supply only. A corner runs the supply pair, between which
+    # the model interpolates 1.2 V.
+    supplies = [own_vdd] if sample else [SUPPLY_LOW, SUPPLY_HIGH]
     supply_list = " ".join(f"{supply:g}" for supply in supplies)
 
     # Charge runs
@@ -120,13 +126,17 @@ def main():
     print("model: ota1 gain and noise", flush=True)
     ota = himtherm_params.parse_fields(ngspice(folder, "ota1 ", 1)[0], folder / "run.log", 0)
     kt = BOLTZMANN * (25 + 273.15)
-    c_vg = himtherm_params.C_VG_FF * 1e-15
-    q_ktc = math.sqrt(kt * (2 * (C_PACKET_FF * 1e-15) ** 2 / (C_TOP_FF * 1e-15) + c_vg))
-    q_ota = math.sqrt(2) * c_vg * ota["x1_noise_uv"] * 1e-6 / ota["noise_gain"]
-    noise_fc = 1e15 * math.hypot(q_ktc, q_ota)
-    run_lines.append(f"ota1 gain={ota['gain']:.6g} noise_fc={noise_fc:.6g}")
-    print(f"model: noise estimate {noise_fc:.3f} fC a cycle ({1e15 * q_ktc:.3f} kT/C, "
-          f"{1e15 * q_ota:.3f} ota1)", flush=True)
+    noise_in = ota["x1_noise_uv"] * 1e-6 / ota["noise_gain"]
+    noise = {}
+    for packet, c_sampled, c_vg in (("dvbe", 2 * C_PACKET_FF ** 2 / C_TOP_FF, C_VG_DVBE_FF),
+                                    ("vbe", C_UNIT_FF ** 2 / C_TOP_FF, C_VG_VBE_FF)):
+        q_ktc = math.sqrt(kt * (c_sampled + c_vg) * 1e-15)
+        q_ota = c_vg * 1e-15 * noise_in
+        noise[packet] = 1e15 * math.hypot(q_ktc, q_ota)
+        print(f"model: {packet} packet noise {noise[packet]:.3f} fC ({1e15 * q_ktc:.3f} kT/C, "
+              f"{1e15 * q_ota:.3f} ota1)", flush=True)
+    run_lines.append(f"ota1 gain={ota['gain']:.6g} noise_dvbe_fc={noise['dvbe']:.6g} "
+                     f"noise_vbe_fc={noise['vbe']:.6g} c_vg_dvbe_ff={C_VG_DVBE_FF:g} c_vg_vbe_ff={C_VG_VBE_FF:g}")
 
     # Parameter file
     figures = work / "figures.txt"

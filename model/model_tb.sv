@@ -95,7 +95,7 @@ module model_tb;
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
 
-    // Run the plan: "trim T VDD", "set_trim WORD" or "read T VDD REPEATS"
+    // Run the plan: "trim T VDD", "set_trim WORD", "read T VDD REPEATS" or "cycles T VDD COUNT"
     while (!$feof(plan)) begin
       count = $fscanf(plan, "%s", step);
       if (count != 1)
@@ -105,6 +105,16 @@ module model_tb;
         if (count != 2)
           $fatal(1, "model_tb: a trim step needs a temperature and a supply");
         trim_search(step_temp, step_vdd);
+      end else if (step == "cycles") begin
+        count = $fscanf(plan, "%f %f %d", step_temp, step_vdd, repeats);
+        if (count != 3)
+          $fatal(1, "model_tb: a cycles step needs a temperature, a supply and a count");
+        temperature_c = step_temp;
+        vdd_v         = step_vdd;
+        rst_n         = 1'b0;
+        repeat (3) @(posedge clk);
+        rst_n = 1'b1;
+        repeat (40 * (repeats + 1) + 2) @(posedge clk);
       end else if (step == "set_trim") begin
         count = $fscanf(plan, "%d", repeats);
         if (count != 1)

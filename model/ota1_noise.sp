@@ -31,10 +31,14 @@ ac lin 1 100k 100k
 let noise_gain = abs(v(x1))
 set noise_gain_text = "$&noise_gain"
 
-* output noise at x1 above the cycle rate
-* Autozero takes out what is slower than a cycle, so the band starts at 40 kHz.
-noise v(x1) vinput dec 20 40k 1g
-let x1_noise_uv = 1e6 * onoise_total
+* sampled noise at x1
+* Autozero stores ota1's noise at 34.5 and the transfer ends at 40.0, so the charge error holds
+* the difference of two samples 550 ns apart: the spectrum is weighted by 4·sin²(π·f·550 ns).
+noise v(x1) vinput dec 20 10k 1g
+setplot previous
+let weight = 4 * sin(pi * frequency * 550e-9)^2
+let area = integ(onoise_spectrum^2 * weight)
+let x1_noise_uv = 1e6 * sqrt(area[length(area) - 1])
 echo "ota1 gain=$gain_text noise_gain=$noise_gain_text x1_noise_uv=$&x1_noise_uv"
 .endc
 

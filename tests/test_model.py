@@ -36,7 +36,9 @@ def charge_line(temp_c, vdd, dvbe_ab, dvbe_ba, vbe_a, vbe_b, offset=0.0):
     # The runs print each packet with the cycle's offset charge in it
     return (f"charges temp={temp_c} vdd={vdd} c_int1_ff={C_INT1} q_offset={offset} "
             f"q_dvbe_ab={dvbe_ab + offset} q_dvbe_ba={dvbe_ba + offset} "
-            f"q_vbe_a={vbe_a - offset} q_vbe_b={vbe_b - offset}")
+            f"q_vbe_a={vbe_a - offset} q_vbe_b={vbe_b - offset} "
+            f"dvbe_ab_mv={1000 * dvbe_ab / C_PACKET} dvbe_ba_mv={1000 * dvbe_ba / C_PACKET} "
+            f"v_long_a={vbe_a / C_UNIT} v_long_b={vbe_b / C_UNIT}")
 
 
 def ideal_run(corner="known", temps=(-40, 25, 105), vdd=1.2, vbe_shift=None, ratios=(32.0, 32.0),
@@ -49,7 +51,7 @@ def ideal_run(corner="known", temps=(-40, 25, 105), vdd=1.2, vbe_shift=None, rat
             vbe += vbe_shift(temp_c)
         lines.append(charge_line(temp_c, vdd, scale_ab * dvbe_fc(temp_c, ratios[0]), dvbe_fc(temp_c, ratios[1]),
                                  vbe, vbe))
-    lines.append("ota1 gain=1e6 noise_fc=0")
+    lines.append("ota1 gain=1e6 noise_dvbe_fc=0 noise_vbe_fc=0 c_vg_dvbe_ff=1000 c_vg_vbe_ff=100")
     return "\n".join(lines) + "\n"
 
 
@@ -195,7 +197,7 @@ class BadFiles(ModelCase):
         text = self.params_of(ideal_run()).read_text()
         garbled = self.path / "garbled.params"
         garbled.write_text(text.replace("point -40", "point minus40", 1))
-        self.expect_refused(garbled, "a point needs 7 numbers")
+        self.expect_refused(garbled, "a point needs 11 numbers")
 
     def test_garbled_run(self):
         print("generator test: a garbled charges line", flush=True)
