@@ -196,16 +196,28 @@ def evaluate(coefficients, temp_c):
             + coefficients[2] * kelvin / T_REF * math.log(kelvin / T_REF))
 
 
+def charge_at(points, quantity, supply, temp_c):
+    """A charge at any supply, interpolated between the two nearest supplies run, as the model does."""
+    supplies = sorted({round(p["vdd"], 4) for p in points})
+    below = max([v for v in supplies if v <= supply + 1e-6], default=supplies[0])
+    above = min([v for v in supplies if v >= supply - 1e-6], default=supplies[-1])
+    values = []
+    for edge in (below, above):
+        at_edge = [p for p in points if abs(p["vdd"] - edge) < 1e-4]
+        if len(at_edge) < 3:
+            raise ParamError(f"fewer than 3 temperatures at {edge} V")
+        values.append(evaluate(fit_basis(at_edge, quantity), temp_c))
+    if above - below < 1e-6:
+        return values[0]
+    return values[0] + (values[1] - values[0]) * (supply - below) / (above - below)
+
+
 def mu_curve(points, supply):
     """μ from the charge balance of the loop: N_dvbe·q_dvbe = N_vbe·q_vbe, mean of both orders."""
-    at_supply = [p for p in points if abs(p["vdd"] - supply) < 1e-4]
-    if len(at_supply) < 3:
-        raise ParamError(f"fewer than 3 temperatures at {supply} V")
-    fits = {name: fit_basis(at_supply, name) for name in QUANTITIES}
     curve = []
     for temp_c in range(-40, 106, 5):
-        dvbe = (evaluate(fits["q_dvbe_ab"], temp_c) + evaluate(fits["q_dvbe_ba"], temp_c)) / 2
-        vbe = (evaluate(fits["q_vbe_a"], temp_c) + evaluate(fits["q_vbe_b"], temp_c)) / 2
+        dvbe = (charge_at(points, "q_dvbe_ab", supply, temp_c) + charge_at(points, "q_dvbe_ba", supply, temp_c)) / 2
+        vbe = (charge_at(points, "q_vbe_a", supply, temp_c) + charge_at(points, "q_vbe_b", supply, temp_c)) / 2
         curve.append((temp_c, dvbe / (dvbe + vbe)))
     return curve
 
