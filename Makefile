@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference model model-tests constants typical test clean layout layout-png lvs-klayout supply-pair flow
+.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow
 
 all: cosim logic model layout
 
@@ -69,6 +69,21 @@ model-tests: model
 constants:
 	python3 model/himtherm_params.py constants model/typical.params --out rtl/himtherm_backend_constants.svh
 	python3 tests/make_backend_vectors.py
+
+# ---- records and plots ----
+# Targets: records (the model's error after trim at 1 °C steps for every corner and mismatch
+# sample, its error budget and one whole conversion, from the parameter files of the last signoff
+# run) and plots (the datasheet's figures). RUN names the run that made build/signoff/himtherm, for
+# example RUN="CI on revision 1234abc"; the records and plots carry it.
+SIGNOFF_RUN := build/signoff/himtherm/spec
+
+records: model
+	python3 model/records.py $(SIGNOFF_RUN)/model --out doc/records --run "$(RUN)"
+
+plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+	python3 model/plots.py --records doc/records/error_after_trim.csv --model $(SIGNOFF_RUN)/model \
+		--agreement $(SIGNOFF_RUN)/agreement --run "$(RUN)"
 
 # ---- converter ----
 typical: cosim

@@ -86,12 +86,15 @@ def main():
         fail("the model traced fewer than 6 cycles")
 
     worst = 0.0
+    table = ["cycle bit circuit_mv model_mv"]
     for k in range(CYCLES):
         packet, x1_mv = model[k]
         if (packet == "vbe") != bool(bits[k]):
             fail(f"cycle {k}: the model's packet is {packet}, the circuit's bit {int(bits[k])}")
         print(f"agreement: cycle {k} bit {int(bits[k])} circuit {circuit[k]:+8.3f} mV model {x1_mv:+8.3f} mV")
+        table.append(f"{k} {int(bits[k])} {circuit[k]:.4f} {x1_mv:.4f}")
         worst = max(worst, abs(x1_mv - circuit[k]))
+    (work / "agreement.txt").write_text("\n".join(table) + "\n")
     print(f"int1_error_mv = {worst:.4f}")
 
 

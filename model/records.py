@@ -139,6 +139,22 @@ def main():
         for label, worst, shift in rows:
             lines.append(f"{name},{label},{worst:.4f},{shift:.4f}")
     (out / "error_budget.csv").write_text("\n".join(lines) + "\n")
+    # One whole conversion at 25 °C and 1.2 V at tt, with integrator 1 traced
+    if typical is not None:
+        plan = work / "full.plan"
+        plan.write_text(f"trim {TRIM_TEMP} {TRIM_VDD}\nread 25 1.2 1\n")
+        result = subprocess.run([str(MODEL), f"+params={typical}", f"+plan={plan}", "+trace"],
+                                capture_output=True, text=True)
+        if result.returncode != 0 or "plan done" not in result.stdout:
+            raise RuntimeError("the model stopped in the whole conversion")
+        x1 = [float(line.split("x1_mv=")[1]) for line in result.stdout.splitlines() if line.startswith("x1 ")]
+        reading = [line for line in result.stdout.splitlines() if line.startswith("reading ")][-1]
+        (out / "full_conversion.txt").write_text(
+            f"# One 2,500-cycle conversion at tt, 25 °C, 1.2 V after the trim, model, parameters from "
+            f"{args.run}; written by model/records.py\n{reading}\n"
+            f"x1 over the traced cycles: {min(x1):+.2f} to {max(x1):+.2f} mV against vcm\n")
+        print(f"records: whole conversion: {reading}")
+
     print(f"records: wrote {out / 'error_after_trim.csv'} and {out / 'error_budget.csv'}")
     return 0
 
