@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair
+.PHONY: all cosim logic typical test clean layout layout-png lvs-klayout supply-pair measure-tests
 
 all: cosim logic layout
 
@@ -77,9 +77,15 @@ lvs-klayout: layout
 		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
 		--run_mode=deep
 
+# ---- testbench measurements ----
+# Each testbench's measurement code (benches/measure) run on known signals by the decks in
+# tests/measure, in a few CPU-seconds.
+measure-tests:
+	python3 tests/run_measure_tests.py
+
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
-test: all
+test: all measure-tests
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -283,12 +283,13 @@ foreach supply 0 1.08 1.32
       reset
       tran 20n 20.05u
       set runs = ( $runs $curplot )
+      echo "packet: run at $supply V done"
     else
       tran 20n 24.05u
       let own_vdd = v(vdd)[0]
       set runs = $curplot
+      echo "packet: run at the corner's own supply done"
     end
-    echo "packet: run at $supply V done"
   end
 end
 

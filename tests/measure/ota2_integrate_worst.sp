@@ -1,0 +1,16 @@
+ota2 measurement, integration loop the worst
+
+* Loops T0/((1 + f/f1)(1 + f/f2)), phase not referred to its low-frequency value:
+*   integrate 200, 500Hz, 50kHz: crossing 62.4798 kHz, margin 39.1273 deg
+*   hold 100, 1kHz, 200kHz: crossing 91.0133 kHz, margin 66.1608 deg
+*   reset 50, 2kHz, 80kHz: crossing 73.5766 kHz, margin 48.9521 deg
+* expect pm_deg 39.1273 0.01
+* expect pm_hold_deg 66.1608 0.01
+* expect pm_reset_deg 48.9521 0.01
+
+.param gain_integrate=200 pole1_integrate=500 pole2_integrate=50k
+.param gain_hold=100 pole1_hold=1k pole2_hold=200k
+.param gain_reset=50 pole1_reset=2k pole2_reset=80k
+.include ota2_stand_in.inc
+
+.end

@@ -80,9 +80,9 @@ Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C), which prints its code 
 
     make typical
 
-Run the tests, that is the controller testbench and `signoff run` on each configuration in
-signoff/ (himtherm.toml for the converter, frontend.toml for the drawn front-end), followed by the
-pending list:
+Run the tests, that is the controller testbench, the measurement tests and `signoff run` on each
+configuration in signoff/ (himtherm.toml for the converter, frontend.toml for the drawn
+front-end), followed by the pending list:
 
     make test
 
@@ -90,6 +90,14 @@ Both commands build the d_cosim libraries of the controller and the front-end's 
 first. The layout script needs a Python with the klayout module, named by PYTHON_EXE. .ci/run
 installs the missing build packages, finds or installs that Python module, and then runs
 `make test`.
+
+Each testbench's measurement code, the part of its control section that turns the simulated
+vectors into figures, is in its own file in benches/measure, which the testbench includes. `make
+measure-tests` runs that same code on known signals with the decks in tests/measure, in a few
+CPU-seconds. A test deck states what it must print in comment lines (`* expect NAME VALUE
+TOLERANCE`), or that it must fail (`* expect-fail`, followed by the figures that it must not
+print). A deck that fails for a known fault of a measurement is listed with its reason in
+tests/measure/known_misses.txt, and is reported without failing the run.
 
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
 and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
@@ -102,7 +110,7 @@ and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the fr
 | spice/ | one subcircuit a file; himtherm.sp is the top level |
 | rtl/ | the controller and its d_cosim wrapper |
 | layout/ | the klayout.db script of the front-end and its picture script |
-| benches/ | ngspice testbenches |
-| tests/ | the controller testbench (tests/logic) and the planted faults (tests/faults) |
+| benches/ | ngspice testbenches, with their measurement code in benches/measure |
+| tests/ | the controller testbench (tests/logic), the planted faults (tests/faults) and the measurement tests (tests/measure) |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | datasheet, design review findings, design notes and the layout picture |
