@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 FOLDER = Path(__file__).resolve().parent / "measure"
+MEASURES = Path(__file__).resolve().parent.parent / "benches" / "measure"
 MISSES = FOLDER / "known_misses.txt"
 
 # A hung ngspice counts as a failed case, never as a pass.
@@ -43,6 +44,15 @@ def read_expectations(deck):
     return expected, must_fail, absent, problems
 
 
+def measures_used(deck):
+    """The measurement files that a deck runs, through its own includes one level deep."""
+    text = deck.read_text()
+    for name in re.findall(r"(?im)^\.include\s+(\S+)", text):
+        if (FOLDER / name).is_file():
+            text += (FOLDER / name).read_text()
+    return set(re.findall(r"benches/measure/(\w+)\.inc", text))
+
+
 def read_misses():
     misses = {}
     if MISSES.exists():
@@ -66,14 +76,17 @@ def run(deck):
 
 
 def judge(deck):
-    """Return the list of problems of one deck; empty when it passes."""
+    """The problems of one deck, empty when it passes, and whether the deck could be judged at all."""
     expected, must_fail, absent, problems = read_expectations(deck)
     if problems:
-        return problems
+        return problems, False
     code, output = run(deck)
     if code is None:
-        return [output]
+        return [output], False
+    if code < 0:
+        return [f"ngspice stopped on signal {-code}"], False
 
+    # collect the figures and the error lines
     figures, errors = {}, []
     for line in output.splitlines():
         if ERROR.match(line):
@@ -81,12 +94,14 @@ def judge(deck):
         elif match := FIGURE.match(line):
             figures.setdefault(match[1], []).append(match[2])
 
+    # judge a deck that must fail
     if must_fail:
         if code == 0 and not errors:
             problems.append("the deck should fail, but ngspice exited 0 with no error line")
         problems += [f"{name} printed although the deck fails: {figures[name]}" for name in absent if name in figures]
-        return problems
+        return problems, True
 
+    # compare every expected figure
     if code != 0:
         problems.append(f"ngspice exited {code}")
     problems += [f"error line: {line}" for line in errors]
@@ -102,7 +117,7 @@ def judge(deck):
                 continue
             if not math.isfinite(printed) or abs(printed - value) > tolerance:
                 problems.append(f"{name} = {printed:.6g}, expected {value:.6g} ± {tolerance:g}")
-    return problems
+    return problems, True
 
 
 def main():
@@ -112,15 +127,17 @@ def main():
         print("error: no test decks in", FOLDER)
         return 1
 
+    # run every deck and report it at once
+    # A listed miss that cannot run, or that passes, fails the run.
     passed, failed, missed = 0, 0, 0
     start = time.process_time()
     for deck in decks:
-        problems = judge(deck)
+        problems, judged = judge(deck)
         listed = misses.pop(deck.stem, None)
-        if listed is not None and problems:
+        if listed is not None and problems and judged:
             missed += 1
             print(f"MISS {deck.stem} (known: {listed})")
-        elif listed is not None:
+        elif listed is not None and not problems:
             failed += 1
             print(f"FAIL {deck.stem}: passes but is listed in {MISSES.name}")
         elif problems:
@@ -133,11 +150,20 @@ def main():
             print(f"     {problem}")
         sys.stdout.flush()
 
+    # check that every measurement file has a deck with figures and one that must fail
+    for measure in sorted(MEASURES.glob("*.inc")):
+        kinds = {read_expectations(deck)[1] for deck in decks if measure.stem in measures_used(deck)}
+        for must_fail, wanted in ((False, "with expected figures"), (True, "that must fail")):
+            if must_fail not in kinds:
+                failed += 1
+                print(f"FAIL {measure.name}: no test deck {wanted}")
+
     # A listed miss without its deck is stale.
     for name in misses:
         failed += 1
         print(f"FAIL {name}: listed in {MISSES.name} but has no deck")
 
+    # summarize
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     used = time.process_time() - start + children.ru_utime + children.ru_stime
     print(f"{missed} known misses, {used:.1f} CPU-seconds")

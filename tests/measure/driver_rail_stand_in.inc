@@ -35,18 +35,8 @@ iprecharge precharge_load 0 pwl(0 0 100n 0 100.001n 24u 150n 24u 150.001n 0 4100
 vstart_drv start_vdrv 0 pwl(0 0 30u 0.95 {settle_drv} 0.9605 {settle_drv + 1n} 0.9585 150u 0.9585)
 vstart_pre start_vpre 0 pwl(0 0 20u 0.85 {settle_pre} 0.8975 {settle_pre + 1n} 0.8995 150u 0.8995)
 
-* loops of known gain, T0/((1 + s/pole1)(1 + s/pole2)) through a halving output divider
-.subckt loop_stand_in sense drive gain=1 pole1=1 pole2=1
-rload sense 0 1k
-einput first 0 sense 0 {-2*gain}
-rfirst first second 1k
-cfirst second 0 {1/(6.283185307e3*pole1)}
-ebuffer third 0 second 0 1
-rsecond third fourth 1k
-csecond fourth 0 {1/(6.283185307e3*pole2)}
-eoutput fifth 0 fourth 0 1
-routput fifth drive 1k
-.ends loop_stand_in
+* loops of known gain
+.include loop_stand_in.inc
 xloop_ref loop_ref_gate loop_ref_out loop_stand_in gain={gain_ref} pole1={pole1_ref} pole2={pole2_ref}
 xloop_drv loop_feedback_in loop_feedback loop_stand_in gain={gain_drv} pole1={pole1_drv} pole2={pole2_drv}
 xloop_pre loop_pre_in loop_pre_feedback loop_stand_in gain={gain_pre} pole1={pole1_pre} pole2={pole2_pre}

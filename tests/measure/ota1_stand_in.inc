@@ -4,18 +4,8 @@
 vvcm vcm 0 0
 ex1 x1 0 vcm inn_ota 316.228
 
-* loops of known gain, T0/((1 + s/pole1)(1 + s/pole2)) through a halving output divider
-.subckt loop_stand_in sense drive gain=1 pole1=1 pole2=1
-rload sense 0 1k
-einput first 0 sense 0 {-2*gain}
-rfirst first second 1k
-cfirst second 0 {1/(6.283185307e3*pole1)}
-ebuffer third 0 second 0 1
-rsecond third fourth 1k
-csecond fourth 0 {1/(6.283185307e3*pole2)}
-eoutput fifth 0 fourth 0 1
-routput fifth drive 1k
-.ends loop_stand_in
+* loops of known gain
+.include loop_stand_in.inc
 xloop inn_ota inn loop_stand_in gain={gain_integrate} pole1={pole1_integrate} pole2={pole2_integrate}
 xloop_az inn_ota_az inn_az loop_stand_in gain={gain_autozero} pole1={pole1_autozero} pole2={pole2_autozero}
 xloop_swing inn_ota_swing inn_swing loop_stand_in gain={gain_swing} pole1={pole1_swing} pole2={pole2_swing}

@@ -4,18 +4,8 @@
 vvcm vcm 0 0
 ex2 x2 0 vcm inn_ota 562.341
 
-* loops of known gain, T0/((1 + s/pole1)(1 + s/pole2)) through a halving output divider
-.subckt loop_stand_in sense drive gain=1 pole1=1 pole2=1
-rload sense 0 1k
-einput first 0 sense 0 {-2*gain}
-rfirst first second 1k
-cfirst second 0 {1/(6.283185307e3*pole1)}
-ebuffer third 0 second 0 1
-rsecond third fourth 1k
-csecond fourth 0 {1/(6.283185307e3*pole2)}
-eoutput fifth 0 fourth 0 1
-routput fifth drive 1k
-.ends loop_stand_in
+* loops of known gain
+.include loop_stand_in.inc
 xloop inn_ota inn loop_stand_in gain={gain_integrate} pole1={pole1_integrate} pole2={pole2_integrate}
 xloop_hold inn_ota_hold inn_hold loop_stand_in gain={gain_hold} pole1={pole1_hold} pole2={pole2_hold}
 xloop_reset inn_ota_reset inn_reset loop_stand_in gain={gain_reset} pole1={pole1_reset} pole2={pole2_reset}
