@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow
+.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow measure-tests
 
 all: cosim logic model layout
 
@@ -124,9 +124,15 @@ lvs-klayout: layout
 flow:
 	bash flow/run.sh
 
+# ---- testbench measurements ----
+# Each testbench's measurement code (benches/measure) run on known signals by the decks in
+# tests/measure, in a few CPU-seconds.
+measure-tests:
+	python3 tests/run_measure_tests.py
+
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
-test: all backend-reference model-tests
+test: all backend-reference model-tests measure-tests
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
