@@ -5,8 +5,19 @@ let alpha = v(alpha_level)[0]
 let half = supply/2
 
 * find cycle 0 from its integrate window at clock 35.0
+* Both edges are cleared first, because a failed measure keeps its old value.
+let first_integrate = -1
+let last_integrate = -1
 meas tran first_integrate when v(xdut.integrate)=$&half rise=1
 meas tran last_integrate when v(xdut.integrate)=$&half rise=$&cycles
+if first_integrate lt 0
+  echo "error: no integrate window"
+  quit 1
+end
+if last_integrate lt 0
+  echo "error: no integrate window in the last cycle"
+  quit 1
+end
 let start = first_integrate - 35*period
 let drift = last_integrate - first_integrate - (cycles - 1)*cycle
 if abs(drift) gt 1e-9

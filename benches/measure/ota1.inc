@@ -64,8 +64,8 @@ let pm = -999
 let pm_az = -999
 let pm_swing = -999
 meas ac pm find margin at=crossover
-meas ac pm_az find margin at=crossover_az
-meas ac pm_swing find margin at=crossover_swing
+meas ac pm_az find margin_az at=crossover_az
+meas ac pm_swing find margin_swing at=crossover_swing
 if pm_swing < -900
   set failed = 1
 end

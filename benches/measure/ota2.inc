@@ -42,8 +42,8 @@ let pm = -999
 let pm_hold = -999
 let pm_reset = -999
 meas ac pm find margin at=crossover
-meas ac pm_hold find margin at=crossover_hold
-meas ac pm_reset find margin at=crossover_reset
+meas ac pm_hold find margin_hold at=crossover_hold
+meas ac pm_reset find margin_reset at=crossover_reset
 if pm < -900 | pm_hold < -900 | pm_reset < -900
   set failed = 1
 end
