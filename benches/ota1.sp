@@ -129,13 +129,13 @@ echo "ota1: ac done"
 
 * packet run and reference run
 save v(x1_st) v(vg_st) v(xnetwork_st.hold)
-tran 0.2n 3100n
+tran 1n 3100n
 set plot_packet = "$curplot"
 echo "ota1: packet run done"
 
 alterparam step=0
 reset
-tran 0.2n 3100n
+tran 1n 3100n
 set plot_reference = "$curplot"
 echo "ota1: reference run done"
 

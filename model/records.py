@@ -59,20 +59,23 @@ def sweep(entry, work):
 
 
 def with_typical_vbe(params, typical, out):
-    """The corner's parameter file with the VBE packets of the typical run at the same points."""
-    vbe = {}
+    """The corner's parameter file with the typical run's held V_L at the same points: each VBE
+    packet is scaled by the ratio of the two, so the corner keeps its own capacitors."""
+    held = {}
     for line in typical.read_text().splitlines():
         words = line.split()
         if words and words[0] == "point":
-            vbe[(words[1], words[2])] = (words[6], words[7], words[10], words[11])
+            held[(words[1], words[2])] = (float(words[10]), float(words[11]))
     lines = []
     for line in params.read_text().splitlines():
         words = line.split()
         if words and words[0] == "point":
             key = (words[1], words[2])
-            if key not in vbe:
+            if key not in held:
                 raise RuntimeError(f"the typical run has no point at {key}")
-            words[6], words[7], words[10], words[11] = vbe[key]
+            for charge, level, typical_level in ((6, 10, held[key][0]), (7, 11, held[key][1])):
+                words[charge] = f"{float(words[charge]) * typical_level / float(words[level]):.9g}"
+                words[level] = f"{typical_level:.9g}"
             line = " ".join(words)
         lines.append(line)
     out.write_text("\n".join(lines) + "\n")
