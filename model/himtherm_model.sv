@@ -50,6 +50,8 @@ module himtherm_model #(
   real point_temp [MAX_POINTS];
   real point_vdd  [MAX_POINTS];
   real point_q    [MAX_POINTS][9];
+  real  curvature     [9];
+  logic has_curvature [9];
 
   // Switches of the model, set by plusargs: +params=FILE +noise +seed=N +bits=0110... +trace
   // and +drop=TERM, which turns off one term of the error budget (offset, gain, packet or
@@ -72,6 +74,8 @@ module himtherm_model #(
     real   fields [11];
     logic  seen [string];
 
+    for (int q = 0; q < 9; q++)
+      has_curvature[q] = 1'b0;
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "himtherm_model: cannot open parameter file %s", path);
@@ -97,6 +101,26 @@ module himtherm_model #(
         for (int q = 0; q < 9; q++)
           point_q[points][q] = fields[q + 2];
         points++;
+      end else if (key == "curvature") begin
+        string name;
+        int    index;
+        count = $sscanf(line, "curvature %s %f", name, value);
+        if (count != 2)
+          $fatal(1, "himtherm_model: %s line %0d: a curvature line needs a name and a number", path, line_number);
+        case (name)
+          "q_offset":   index = Q_OFFSET;
+          "q_dvbe_ab":  index = Q_DVBE_AB;
+          "q_dvbe_ba":  index = Q_DVBE_BA;
+          "q_vbe_a":    index = Q_VBE_A;
+          "q_vbe_b":    index = Q_VBE_B;
+          "dvbe_ab_mv": index = DVBE_AB;
+          "dvbe_ba_mv": index = DVBE_BA;
+          "v_long_a":   index = V_LONG_A;
+          "v_long_b":   index = V_LONG_B;
+          default:      $fatal(1, "himtherm_model: %s line %0d: unknown quantity %s", path, line_number, name);
+        endcase
+        curvature[index]     = value;
+        has_curvature[index] = 1'b1;
       end else if (key == "end") begin
         seen["end"] = 1'b1;
       end else begin
@@ -143,7 +167,7 @@ module himtherm_model #(
   // Fit one quantity over temperature at one supply
   // The basis 1, T and T·ln(T/T_REF) in kelvin holds the PTAT ΔVBE and the curved VBE alike. The
   // fit is exact through three temperatures and least squares through more. A single
-  // temperature is held.
+  // temperature is held, and two take the T·ln(T) coefficient of their curvature line.
   function automatic real fit_at(input int quantity, input real supply, input real temp_c);
     real sums [3][3];
     real rhs  [3];
@@ -180,11 +204,38 @@ module himtherm_model #(
         if (point_vdd[p] <= supply + 1e-6 && point_vdd[p] >= supply - 1e-6)
           return point_q[p][quantity];
     end
-    if (used < 3)
-      $fatal(1, "himtherm_model: %0d temperatures at %0g V, neither 1 nor 3 or more", used, supply);
+    if (used < 2)
+      $fatal(1, "himtherm_model: no temperature at %0g V", supply);
+
+    // two temperatures take the T·ln(T) coefficient given for them
+    if (used == 2) begin
+      if (!has_curvature[quantity])
+        $fatal(1, "himtherm_model: 2 temperatures at %0g V and no curvature line", supply);
+      for (int i = 0; i < 3; i++) begin
+        rhs[i] = 0.0;
+        for (int j = 0; j < 3; j++)
+          sums[i][j] = 0.0;
+      end
+      for (int p = 0; p < points; p++) begin
+        if (point_vdd[p] > supply + 1e-6 || point_vdd[p] < supply - 1e-6)
+          continue;
+        kelvin   = point_temp[p] + T_ZERO;
+        basis[0] = 1.0;
+        basis[1] = kelvin / T_REF - 1.0;
+        for (int i = 0; i < 2; i++) begin
+          rhs[i] += basis[i] * (point_q[p][quantity] -
+                                (drop_term == "curvature" ? 0.0 : curvature[quantity]) *
+                                kelvin / T_REF * $ln(kelvin / T_REF));
+          for (int j = 0; j < 2; j++)
+            sums[i][j] += basis[i] * basis[j];
+        end
+      end
+      sums[2][2] = 1.0;
+      rhs[2]     = (drop_term == "curvature") ? 0.0 : curvature[quantity];
+    end
 
     // without curvature the third coefficient is held at zero
-    if (drop_term == "curvature")
+    if (drop_term == "curvature" && used != 2)
       sums[2][2] = 1.0;
 
     // solve by Cramer's rule

@@ -88,7 +88,7 @@ def read_run(path):
     return run
 
 
-def check_points(run, where):
+def check_points(run, where, curvature=False):
     supplies = {}
     for point in run["points"]:
         key = round(point["vdd"], 4)
@@ -97,17 +97,17 @@ def check_points(run, where):
             raise ParamError(f"{where}: two points at {point['temp']} °C and {point['vdd']} V")
         temps.append(round(point["temp"], 3))
     for supply, temps in supplies.items():
-        if len(temps) == 2:
-            raise ParamError(f"{where}: 2 temperatures at {supply} V, neither 1 nor 3 or more")
+        if len(temps) == 2 and not curvature:
+            raise ParamError(f"{where}: 2 temperatures at {supply} V and no curvature given")
     for point in run["points"]:
         if point["q_dvbe_ab"] <= 0 or point["q_dvbe_ba"] <= 0 or point["q_vbe_a"] <= 0 or point["q_vbe_b"] <= 0:
             raise ParamError(f"{where}: a packet charge is not positive at {point['temp']} °C")
 
 
-def parameter_text(run, source):
+def parameter_text(run, source, curvature=None):
     """Write the model's parameter file for one corner or sample, sorted so that input order
-    never matters."""
-    check_points(run, source)
+    never matters. A run with two temperatures takes its curvature terms from a typical one."""
+    check_points(run, source, curvature is not None)
     points = sorted(run["points"], key=lambda p: (round(p["vdd"], 4), round(p["temp"], 3)))
     c_int1 = sum(p["c_int1_ff"] for p in points) / len(points)
     lines = [
@@ -132,8 +132,31 @@ def parameter_text(run, source):
     for point in points:
         values = " ".join(f"{point[name]:.9g}" for name in QUANTITIES + HELD)
         lines.append(f"point {point['temp']:.6g} {point['vdd']:.6g} {values}")
+    if curvature is not None:
+        supplies = sorted({round(p["vdd"], 4) for p in points})
+        if len(supplies) != 1:
+            raise ParamError(f"{source}: curvature is taken for one supply only")
+        lines.append(f"# T·ln(T) terms of the typical run at {supplies[0]:g} V, {curvature[1]}")
+        for name in QUANTITIES + HELD:
+            lines.append(f"curvature {name} {curvature_at(curvature[0], name, supplies[0]):.9g}")
     lines.append("end")
     return "\n".join(lines) + "\n"
+
+
+def curvature_at(points, quantity, supply):
+    """The T·ln(T) coefficient of a typical run, interpolated between its two nearest supplies."""
+    supplies = sorted({round(p["vdd"], 4) for p in points})
+    below = max([v for v in supplies if v <= supply + 1e-6], default=supplies[0])
+    above = min([v for v in supplies if v >= supply - 1e-6], default=supplies[-1])
+    values = []
+    for edge in (below, above):
+        at_edge = [p for p in points if abs(p["vdd"] - edge) < 1e-4]
+        if len(at_edge) < 3:
+            raise ParamError(f"the typical run has fewer than 3 temperatures at {edge} V")
+        values.append(fit_basis(at_edge, quantity)[2])
+    if above - below < 1e-6:
+        return values[0]
+    return values[0] + (values[1] - values[0]) * (supply - below) / (above - below)
 
 
 def read_parameters(path):
@@ -253,6 +276,7 @@ def main(argv=None):
     params = commands.add_parser("params", help="write the parameter file of each run")
     params.add_argument("runs", nargs="+", help="printed figures of one run each")
     params.add_argument("--out", required=True, help="folder for the parameter files")
+    params.add_argument("--curvature", help="typical parameter file whose T·ln(T) terms a run of two temperatures takes")
     constants = commands.add_parser("constants", help="fit A and B from a typical run")
     constants.add_argument("params", help="parameter file of the typical run")
     constants.add_argument("--vdd", type=float, default=1.2)
@@ -264,13 +288,16 @@ def main(argv=None):
             out = Path(args.out)
             out.mkdir(parents=True, exist_ok=True)
             seen = set()
+            curvature = None
+            if args.curvature:
+                curvature = (read_parameters(args.curvature), Path(args.curvature).name)
             for path in args.runs:
                 run = read_run(path)
                 name = f"{run['corner']}_seed{run['seed']}"
                 if name in seen:
                     raise ParamError(f"{path}: a second run of {name}")
                 seen.add(name)
-                (out / f"{name}.params").write_text(parameter_text(run, Path(path).name))
+                (out / f"{name}.params").write_text(parameter_text(run, Path(path).name, curvature))
                 print(f"params: wrote {name}.params")
         else:
             points = read_parameters(args.params)

@@ -14,7 +14,12 @@ sys.path.insert(0, str(ROOT / "model"))
 import himtherm_params  # noqa: E402
 
 # Temperatures of the charge runs and of the readings
+# A mismatch sample runs the two ends only and takes the T·ln(T) terms of its charges from the
+# typical run (model/typical.params): mismatch moves the charges' offset and slope, while their
+# curvature is set by the npn13G2's physics and the discharge timing.
 CHARGE_TEMPS = (-40, 25, 105)
+SAMPLE_CHARGE_TEMPS = (-40, 105)
+TYPICAL = ROOT / "model" / "typical.params"
 READ_TEMPS = (-40, -20, 0, 25, 45, 65, 85, 105)
 TRIM_TEMP = 25.0
 TRIM_VDD = 1.2
@@ -114,7 +119,7 @@ def main():
 
     # Charge runs
     run_lines = [f"run corner={corner} seed={int(seed_text) if sample else 0}"]
-    for temp_c in CHARGE_TEMPS:
+    for temp_c in (SAMPLE_CHARGE_TEMPS if sample else CHARGE_TEMPS):
         folder = work / f"charges_{temp_c}"
         prepare(folder, header, temp_c, "model/charges.sp", {"$SUPPLIES": supply_list})
         print(f"model: charge run at {temp_c} °C, {supply_list} V", flush=True)
@@ -141,7 +146,8 @@ def main():
     # Parameter file
     figures = work / "figures.txt"
     figures.write_text("\n".join(run_lines) + "\n")
-    if himtherm_params.main(["params", str(figures), "--out", str(work)]) != 0:
+    curvature = ["--curvature", str(TYPICAL)] if sample else []
+    if himtherm_params.main(["params", str(figures), "--out", str(work)] + curvature) != 0:
         fail("the parameter generator failed")
     params = sorted(work.glob("*.params"))
     if len(params) != 1:

@@ -152,6 +152,38 @@ class KnownTemperature(ModelCase):
             self.assertLess(abs(code / N_SUM - expected) * SLOPE_C, 0.05, f"at {temp_c} °C")
 
 
+class TwoTemperatures(ModelCase):
+
+    def test_curvature_from_typical(self):
+        # A mismatch sample runs two temperatures and takes the T·ln(T) terms of a typical run
+        print("model test: two temperatures with the typical run's curvature", flush=True)
+        bend = lambda temp_c: 2.0 * (temp_c + 273.15) / 298.15 * math.log((temp_c + 273.15) / 298.15)  # noqa: E731
+        typical = self.params_of(ideal_run(corner="typical", temps=(-40, 25, 105), vbe_shift=bend), "typical.txt")
+        two = self.path / "two.txt"
+        two.write_text(ideal_run(corner="two", temps=(-40, 105), vbe_shift=bend))
+        self.assertEqual(himtherm_params.main(["params", str(two), "--out", str(self.path),
+                                               "--curvature", str(typical)]), 0)
+        three_codes = self.codes_at(typical)
+        two_codes = self.codes_at(self.path / "two_seed0.params")
+        straight = self.path / "straight.txt"
+        straight.write_text(ideal_run(corner="straight", temps=(-40, 105)))
+        self.assertEqual(himtherm_params.main(["params", str(straight), "--out", str(self.path),
+                                               "--curvature", str(typical)]), 0)
+        bent_codes = self.codes_at(self.path / "straight_seed0.params")
+        for temp_c in TEMPS:
+            self.assertLess(abs(three_codes[temp_c] - two_codes[temp_c]) / N_SUM * SLOPE_C, 0.02,
+                            f"at {temp_c} °C")
+        # a straight VBE given the bent one's curvature must read differently in between
+        self.assertGreater(max(abs(bent_codes[t] - self.codes_at(self.params_of(ideal_run()))[t])
+                               for t in (0, 25, 45)) / N_SUM * SLOPE_C, 0.1)
+
+    def test_two_temperatures_need_curvature(self):
+        print("generator test: two temperatures without a typical run", flush=True)
+        run = self.path / "two.txt"
+        run.write_text(ideal_run(temps=(-40, 105)))
+        self.assertEqual(himtherm_params.main(["params", str(run), "--out", str(self.path)]), 1)
+
+
 class GeneratorOrder(ModelCase):
 
     def test_corners_in_both_orders(self):
