@@ -24,6 +24,7 @@ xdrop1 drop drop2 vss rppd w=0.5u l=650u b=0 $ four segments make 1.35 Mohm, 0.2
 xdrop2 drop2 drop3 vss rppd w=0.5u l=650u b=0
 xdrop3 drop3 drop4 vss rppd w=0.5u l=650u b=0
 xdrop4 drop4 vss vss rppd w=0.5u l=650u b=0
+xlevel_filter level vss cap_cmim w=57.74u l=57.74u $ 5 pF against the level node's 1.4 Mohm, a pole near 23 kHz that keeps the drop's and the mirror's noise off vcm1 in the transfer
 
 * vcm follower
 xfollower vdd level vcm vss sg13_lv_nmos w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u $ 0.2 uA, about 170 kohm out
