@@ -17,12 +17,12 @@ OTA_FIELDS = ("gain", "noise_dvbe_fc", "noise_vbe_fc", "c_vg_dvbe_ff", "c_vg_vbe
 
 # Loop constants of the schematics
 # Integrator 2 is Cs2/C_int2 = 0.2/0.4 pF, and the adder joins Cb1 and Cb2 of about 0.1 pF each.
-# The comparator's threshold is the largest offset of its CI rows (comparator testbench, 6.1 mV
-# at ff_hot), with the sign that the circuit's bitstream shows.
+# The threshold is that of the adder and comparator together: the agreement testbench's first
+# six bits at tt need the sum to flip bs between -7.2 and -3.4 mV against vcm.
 INTEGRATOR2_GAIN = 0.5
 ADDER_X1_WEIGHT = 0.5
 ADDER_X2_WEIGHT = 0.5
-COMPARATOR_OFFSET_MV = 6.1
+COMPARATOR_OFFSET_MV = -5.0
 
 # Packet and unit capacitances as drawn and extracted (packet testbench's AC runs at tt), for the
 # ideal packets of the error budget

@@ -490,6 +490,44 @@ beyond the 64-cycle test, because a charge that follows vdd is present in every 
 charges from the packet testbench, which does not show this, so the pss row must not be taken
 from the packet testbench alone until the two agree.
 
+## Model, back-end and flow
+
+The real-number model (model/himtherm_model.sv) takes every charge from a transistor-level run of
+the packet cycles (model/charges.sp, the packet testbench's circuit without its check capacitor and
+measurement copy) at its corner and seed, and ota1's gain and noise from model/ota1_noise.sp. The
+figures below are model figures unless they say otherwise.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| With the comparator testbench's largest offset (+6.1 mV) as its threshold, the model's own loop decided bit 2 of the agreement testbench's bitstream the other way | The circuit's adder and comparator flip bs together, and the circuit's first six bits at tt need the sum to flip between -7.2 and -3.4 mV against vcm (worked from the agreement testbench's x1 with integrator 2 adding +0.5·x1 of the previous transfer, as Cs2 and C_int2 are wired) | The model's threshold is -5 mV. Its own loop then gives the circuit's bits 0, 1, 0, 1, 1, 0 at tt, and driven by the circuit's bitstream, as the agreement testbench drives it, its x1 is within 0.56 mV of the circuit's over the six cycles (signoff sim of the agreement testbench at tt) |
+| The charge deck gave ota1's gain as 67 from x1 against VG at clock 0.3 | VG at clock 0.3 also holds the transfer's switch charge, which differs between the packets | ota1's gain comes from model/ota1_noise.sp, at 10 Hz in the transfer's feedback network: 879 (58.9 dB) at tt |
+| reltol = 1e-3 in the charge deck would have saved a quarter of its time | It moved the offset charge by 0.07 fC and each packet by about 0.06 fC (scratch run at tt, 25 °C) | The charge deck keeps the configuration's reltol = 1e-4 |
+| Resolution 34.9 mK at tt and 36.4 mK at ff_hot against 30 mK (signoff sim of the model testbench with 16 repeated conversions), from a sampled noise of 0.52 fC a ΔVBE packet | First, the noise estimate put the long cell's whole 1 pF on VG; from VG a packet is its pieces in series with the rest of its tops, about the packet capacitance (0.49 pF with wiring). Second, ngspice's noise contributions at 1 MHz showed the bias block's level node (the 1.35 MΩ drop and the PMOS mirror) reaching vcm1, whose 2 pF with the follower's 170 kΩ is a pole at 470 kHz, above ota1's own input pair | The estimate uses 0.49 pF and 0.08 pF for the two packets, and a 5 pF MIM on the level node puts a pole near 23 kHz, below the cycle rate. ota1's sampled noise fell from 648 to 320 µV at x1 (scratch run of model/ota1_noise.sp at tt) and the resolution to 19.0 mK at tt with 64 repeated conversions (signoff sim of the model testbench at tt) |
+| Three mismatch samples of the model testbench stopped with no model binary | build/model was rebuilt while the samples ran | Only make builds the model, before the testbenches run |
+| The OpenROAD flow did not finish routing within its 15 minutes (7.4 CPU-minutes), with 2,039 violations in the first detailed-route iteration | The back-end's two combinational multipliers made the logic about 51,000 µm², and 66,000 µm² after the flow's repair | The back-end forms both products sequentially before its division (see the flow figures in the README) |
+| The ota1 testbench took 45 s a run, 17 CPU-minutes in CI with its 20 mismatch samples | Its two settling runs stepped at 0.2 ns | A 1 ns step moved settling_error from 9.69e-5 to 9.79e-5 and the other figures by under 1e-6, at a quarter of the time (signoff sim of the ota1 testbench at tt) |
+| The OTA testbenches read the auto-zero, swing, hold and reset phase margins from the integration loop's phase | A copied measure line named the wrong vector | Each margin is read from its own loop. At tt, ota1's pm_autozero_deg is 83.63° (89.26° before) and pm_swing_deg 88.66° (89.60°), and ota2's pm_deg 80.62° (83.41°) (signoff sim of the OTA testbenches at tt) |
+| The conversion testbench printed its figures when its last integrate edge could not be measured | The measure's failure left the drift undefined, which skipped the 40-clock check | Both integrate edges are cleared before they are measured, and a missing one stops the run |
+
+### Mismatch samples at two temperatures
+
+Each mismatch sample runs its charges at -40 and 105 °C only, and takes the T·ln(T) terms of its
+charges from the typical run (model/typical.params). Against the same samples run at three
+temperatures, the error after trim changed from 1.007 to 1.007 °C, 1.199 to 1.263 °C, 1.445 to
+1.572 °C and 1.441 to 1.441 °C (samples 1, 2, 12 and 13, both read by the model from the charges of
+one signoff sim of the model testbench at tt with its 20 samples). It saves about 30 s of one core
+for each sample.
+
+### Model against the whole converter
+
+The model's charges come from the charge deck, which agrees with the packet testbench to about
+0.04 fC. The whole converter's first six cycles (agreement testbench at tt) show ΔVBE steps of
+-10.24 and -10.35 mV and VBE steps of +9.13 to +9.21 mV on x1, where the model has -10.37 to
+-10.45 and +9.34 mV. μ from the circuit's steps is then about 0.0023 above the model's, about
+0.2 fC a cycle, which is the same difference that the supply pair shows (see "The supply pair"). The agreement
+row allows it (0.56 mV after six cycles against 5 mV), but the model's inaccuracy and pss do not
+contain it.
+
 ## Testbench times
 
 CPU time of one run, one core, from `signoff sim signoff/himtherm.toml BENCH --corner CORNER
