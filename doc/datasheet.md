@@ -8,9 +8,10 @@ balances VBE against a capacitor-scaled ΔVBE, and a SystemVerilog controller se
 and decimates the bitstream with a CoI² filter. A conversion takes 2,500 cycles of 4 µs (10 ms).
 
 The front-end is drawn (layout/frontend.py), and every figure that involves it comes from its
-extracted netlist. The other blocks are schematics with estimated wire loads. The real-number
-model is not built yet. The runs that made each figure are named in the results table of
-README.md.
+extracted netlist. The other blocks are schematics with estimated wire loads. The temperature
+back-end turns the code and a trim word into degrees Celsius, and a real-number model of the whole
+converter (model/himtherm_model.sv) serves chip simulations and judges the accuracy, supply and
+resolution rows. The run that made each figure is named beside it.
 
 ## Pins
 
@@ -23,6 +24,12 @@ README.md.
 | ibias | input | bias current sink, 1 µA drawn from vdd through the bias block |
 | code[21:0] | output | result of the last conversion, held until the next result |
 | done | output | high for the first cycle (40 clocks) after each new code |
+| trim[11:0] | input | signed trim word of the part, from the one-point trim at 25 °C |
+| temperature[19:0] | output | signed temperature of the last conversion in 1/1024 °C, held until the next result |
+| temperature_done | output | low from the rising edge of done until the back-end's result, then high until the next done |
+
+code, done, trim and the temperature outputs belong to the logic top (rtl/himtherm_digital.sv),
+which holds the controller and the back-end and runs on clk outside the analog supply.
 
 ## Operation
 
@@ -30,11 +37,28 @@ Conversions repeat from the end of the park after rst_n rises until the next res
 both integrators reset and with its first bit forced to 0, and ends after N_conv = 2,500 cycles,
 when the second accumulator of the decimator is copied into code and done is asserted for 4 µs.
 code is valid from the first rising edge of done until the next one, so it can be read at any
-time after the first done. The bitstream average is μ = code / (N_conv·(N_conv + 1)/2), and
-temperature follows from T = A·μ' - B with μ' = αX / (1 + (α + α_trim)·X), X = μ / (α·(1 - μ)), as
-in the thesis "A Compact Sub-1V Capacitively Biased Temperature Sensor in 65nm CMOS"
-(section 1.3). The trim word α_trim acts on the reference term alone. A, B and the trim belong to
-the model and are not fixed yet.
+time after the first done. The bitstream average is μ = code / N_sum with
+N_sum = N_conv·(N_conv + 1)/2 = 3,126,250, and temperature follows from T = A·μ' - B with
+μ' = αX / (1 + (α + α_trim)·X), X = μ / (α·(1 - μ)), as in the thesis "A Compact Sub-1V
+Capacitively Biased Temperature Sensor in 65nm CMOS" (section 1.3). The trim acts on the reference
+term alone, and the expression reduces to μ' = μ / (1 + k·μ) with k = α_trim/α. The back-end forms
+
+    temperature = floor(SLOPE·code·2^13 / (N_sum·2^13 + trim·code)) - OFFSET
+
+in 1/1024 °C, with k = trim·2^-13, SLOPE = round(1024·A) and OFFSET = round(1024·B). It starts on
+the rising edge of done and raises temperature_done well within the first cycle of the next
+conversion. A = 601.94 and B = 291.92 are fixed for the design by a least-squares fit of T = A·μ - B
+over -40 to 105 °C to the charges of the typical run at 1.2 V (model/typical.params, written by the
+model testbench at tt; `make constants` writes rtl/himtherm_backend_constants.svh from it).
+
+## Trim
+
+Each part is trimmed once, at 25 °C and 1.2 V, by a binary search of the trim word as a production
+test would run it: convert, read temperature, and keep the half of the word range that holds
+25 °C, twelve conversions in all, then take the nearer of the last two words. The word is signed
+12 bits, so k runs from -0.25 to +0.2498 in steps of 1.22e-4, about 0.02 °C at 25 °C. The model
+testbench's searches at the three corners and the 20 mismatch samples found the words listed in
+the results below, well inside the range.
 
 While rst_n is low, and for 32 cycles (1,280 clocks, 128 µs) after it rises, the controller parks
 the analog: ota1 in auto-zero with VG on ground, both integrator resets on, both plates of Cs2 on
