@@ -55,6 +55,10 @@ module backend_tb;
     #1;
     if (temperature_done !== 1'b0)
       fail($sformatf("vector %0d: temperature_done still high after the start", index));
+
+    // Change code and trim once the start has taken them, which must not reach the result
+    code = ~22'(new_code);
+    trim = ~12'(new_trim);
     while (temperature_done !== 1'b1 && clocks_to_result < CLOCKS) begin
       @(posedge clk);
       #1;

@@ -120,7 +120,7 @@ module reset_tb;
 
     // Stop the clock high in a division, then assert and release reset before restarting it
     @(posedge out_short[DONE]);
-    repeat (5) @(posedge clk);
+    repeat (20) @(posedge clk);
     #(PERIOD / 4);
     clock_on = 1'b0;
     #(PERIOD);
