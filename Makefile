@@ -83,7 +83,7 @@ records: model
 plots:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 model/plots.py --records doc/records/error_after_trim.csv --model $(SIGNOFF_RUN)/model \
-		--agreement $(SIGNOFF_RUN)/agreement --run "$(RUN)"
+		--agreement $(SIGNOFF_RUN)/agreement --ota1 $(SIGNOFF_RUN)/ota1/tt/ota1_loop.txt --run "$(RUN)"
 
 # ---- converter ----
 typical: cosim

@@ -141,6 +141,10 @@ echo "ota1: reference run done"
 
 * figures
 .include $ROOT/benches/measure/ota1.inc
+
+* keep the integration loop's gain and phase margin for the datasheet's plot
+setplot ac2
+wrdata ota1_loop.txt db(loop) margin
 .endc
 
 .end

@@ -29,8 +29,9 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - serious
      - One role pointer for each packet type, toggled only after a cycle of that type, with bs
        decided at the start of the cycle.
-     - The controller testbench (patterns 0101, 0011 and 011). Row inaccuracy_mismatch and a model
-       case at μ = 0.5 with 10% npn area mismatch come with the model and are pending.
+     - The controller testbench (patterns 0101, 0011 and 011), row inaccuracy_mismatch (model
+       testbench, 20 samples), and the model test of a 10% npn area mismatch near μ = 0.5
+       (tests/test_model.py), which must read within 0.05 °C of the mean of both orderings.
    * - R3
      - A one-cycle front-end testbench sees one cell ordering, and about 12 of 20 mismatch seeds
        then exceed the 2% ΔVBE row.
@@ -43,7 +44,8 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - serious
      - The two tops are joined through a TG T-switch, with the short cell's pieces on ground and
        the long cell's on VG, so matched top parasitics only move the shared midpoint.
-     - Rows int1_agreement and inaccuracy, both pending until the model exists. Row
+     - Rows int1_agreement (agreement testbench against the model) and inaccuracy (model
+       testbench, whose charges come from the joined-top packet on the extracted front-end). Row
        function_typical runs the joined-top packet on transistors.
    * - R5
      - The adder had no x1 to sample, since ota1 is in auto-zero from clock 0 to 34 and C_int1's
@@ -58,8 +60,8 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - moderate
      - Precharge in one clock, transfer over five (450 ns), C_int1 about 4 pF with the joined-top
        packet (β about 0.75), and settling to 1e-3 at ff_hot with ibias 20% low.
-     - The settling_error figure of the ota1 testbench at each corner. The model's integrator gain
-       and row inaccuracy are pending.
+     - The settling_error figure of the ota1 testbench at each corner. The model takes ota1's
+       gain from model/ota1_noise.sp at its corner, and row inaccuracy judges the result.
    * - R7
      - With both integrators reset, the first decision is made at the comparator threshold, so it
        follows the latch's offset and noise, and one differing bit moves x1 by about 85 mV against
@@ -67,15 +69,16 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - serious
      - The controller forces bs = 0 in the first cycle of every conversion, and the agreement
        testbench drives the model with the circuit's own bitstream.
-     - The controller testbench (forced first bit). Row int1_agreement is pending until the model
-       exists.
+     - The controller testbench (forced first bit) and row int1_agreement, in which the model runs
+       on the circuit's own bitstream.
    * - R8
      - Trimming α in both places of μ' leaves +1.7 °C (ff) and -1.9 °C (ss) at 105 °C.
      - serious
      - The trim acts on the reference term only, μ' = αX / (1 + (α + α_trim)·X), as in the
        thesis "A Compact Sub-1V Capacitively Biased Temperature Sensor in 65nm CMOS" (section 1.3).
-     - Row inaccuracy at ss_cold and ff_hot and a model test on a PTAT-shifted VBE(T), pending
-       until the model exists.
+     - Row inaccuracy at ss_cold and ff_hot, and the model test of a PTAT-shifted VBE(T)
+       (tests/test_model.py), which must read within 0.05 °C after the trim and more than 2 °C
+       off without it.
    * - R9
      - The emitter node keeps charging after the discharge switch opens, so ΔVBE falls by 0.5 to
        0.8%.
@@ -100,7 +103,10 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - ota1's sampled noise, with Cc = 0.5 pF, is two to four times the kT/C term, for 18 to 27 mK.
      - moderate
      - Cc near 1 pF and the joined-top packet's 0.5 pF on VG, for about 12 to 15 mK.
-     - Row resolution, pending until the model and the noise estimate exist.
+     - Row resolution (model testbench with the noise estimate). The estimate first missed the
+       row at tt and ff_hot, because the bias block's level node carried the drop resistors' and
+       its mirror's noise onto vcm1, ota1's positive input. A 5 pF filter on the level node fixed
+       it (design notes, "Model, back-end and flow").
    * - R13
      - The 64-cycle conversion testbench takes 6 to 12 minutes of one core per corner.
      - moderate
@@ -116,7 +122,11 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The model takes the charge that each packet type delivers to C_int1, simulated with the
        front-end and integrator 1 at every model temperature, supply and seed, in place of held
        voltage times nominal capacitance.
-     - Rows pss and inaccuracy, pending until the model exists.
+     - Rows pss and inaccuracy. The model testbench simulates the packet cycles with the extracted
+       front-end and integrator 1 at -40, 25 and 105 °C and 1.08 and 1.32 V at each corner, and at
+       -40 and 105 °C at each mismatch sample. The whole converter's charges still differ from
+       these by about 0.2 fC a cycle (design notes, "Model against the whole converter"), which
+       the model does not contain; see R22.
    * - C2
      - Nothing said what follows a finished conversion or how long code stays valid. With code
        defined as the second accumulator, a read one cycle after done gets a cleared or partial
@@ -170,17 +180,18 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
        105 °C and -2.8 °C at -40 °C after trim, so the ±2.5 °C row allows only about 0.57 fC of
        per-cycle charge error in all.
      - serious
-     - Charge errors are budgeted in fC (architecture, "Charge errors"). The packet testbench
-       measures each packet type's charge, from which the model will fix A and B and state the
-       trim supply.
-     - The packet rows now. Rows inaccuracy and pss are pending until the model exists.
+     - Charge errors are budgeted in fC (architecture, "Charge errors"). A and B are fitted to the
+       typical run's simulated charges at 1.2 V (model/typical.params), and each part is trimmed
+       at 25 °C and 1.2 V.
+     - The packet rows, rows inaccuracy and pss, and the error budget of the datasheet (make
+       records).
    * - R19
      - The agreement testbench read each measure without clearing it, so a failed measure printed
        the previous cycle's value.
      - moderate
      - Every measure is cleared before it is read, and a missing one stops the run with an error.
-     - The agreement testbench itself. Its known-answer test is part of the pending
-       measurement_tests item.
+     - The agreement testbench itself, and its known-answer tests in tests/measure, which feed its
+       measurement a missing integrate window and a cycle with no single packet.
    * - R20
      - The 40 pF vcm reservoir is about 27,000 µm² of MIM, because the vcm follower is about
        100 kΩ.

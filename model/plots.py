@@ -104,7 +104,7 @@ def ota1_loop(data, out, run):
     gain_axes.set_ylabel("loop gain (dB)", color="C0")
     phase_axes = gain_axes.twinx()
     phase_axes.semilogx(frequency, phase, color="C1")
-    phase_axes.set_ylabel("phase (°)", color="C1")
+    phase_axes.set_ylabel("180° + phase (°)", color="C1")
     gain_axes.axhline(0, color="0.5", linewidth=0.6)
     gain_axes.set_title("ota1 loop gain and phase in the transfer, tt", fontsize=9)
     gain_axes.grid(alpha=0.3)

@@ -5,7 +5,9 @@ the laser-driver die of an optical-link chip. It is specified to read within ±2
 one-point trim at 25 °C, from 1.08 to 1.32 V and -40 to 105 °C, at under 18 µW. A CBD front-end
 (1 pF cap_cmim pieces discharged through a diode-connected npn13G2) feeds a second-order
 feed-forward switched-capacitor incremental delta-sigma modulator, run by a SystemVerilog
-controller with a CoI² decimator. A conversion is 2,500 cycles of 4 µs.
+controller with a CoI² decimator. A conversion is 2,500 cycles of 4 µs. A temperature back-end in
+the same logic turns the code and a one-point trim word into degrees Celsius, and a real-number
+SystemVerilog model of the whole converter serves chip simulations.
 
 ```
             +------------- controller (SystemVerilog, d_cosim) --------------+
@@ -20,6 +22,7 @@ controller with a CoI² decimator. A conversion is 2,500 cycles of 4 µs.
                                                +--------------------+
   ibias --> bias: OTA bias currents, vcm and ota1's own vcm1
   ibias --> driver rail: vdrv (switch drivers) and vpre (precharge level), neither follows vdd
+  code, done, trim --> temperature back-end (SystemVerilog): temperature[19:0], temperature_done
 ```
 
 The design is described in doc/datasheet.md, its review findings are in doc/design_review.rst,
@@ -28,50 +31,65 @@ and the failures met on the way, with their causes and fixes, are in doc/design_
 ## Results
 
 The front-end is drawn, and every testbench simulates its extracted netlist. The other blocks are
-schematics with estimated wire loads. The real-number model, the logic bench and the OpenROAD flow
-are not built yet, so their rows have no figure. Every figure below comes from `.ci/run` on a
-clean clone of revision 85eedeb with an empty HOME, which passed in 25.7 minutes and 183
-CPU-minutes on 8 cores: signoff/frontend.toml ended SIGNOFF PASS, and signoff/himtherm.toml ended
-SIGNOFF OPEN with 34 of 45 items passed and every failure on the pending list. The open items,
-each with its figure or reason, are in signoff/pending, which `make test` prints. The revision after
-85eedeb changes only the documents and the records that the two rail rows name as out of reach.
+schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
+revision 6c225a4 with an empty HOME. It passed, and took 40.2 minutes and 253 CPU-minutes of user
+time on 8 cores, over CI's aims of 30 minutes and 200 CPU-minutes (see signoff/pending and
+doc/design_notes.md, "Testbench times"). signoff/frontend.toml ended SIGNOFF PASS, and
+signoff/himtherm.toml ended SIGNOFF OPEN with 43 of 45 rows met, all three planted faults caught,
+and the two rail rows that miss on the pending list. Rows judged by the model are model figures
+from charges simulated with the extracted front-end. signoff/pending holds every open item with
+its figure or reason, and `make test` prints it.
 
 | Row | Specification | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| dvbe (ΔVBE against (kT/q)·ln 32, -40 and 105 °C) | ±2% | -1.51% to +0.99% | tt, ss_cold, ff_hot | extracted |
-| dvbe_mismatch | ±2% | 40 values from -1.70% to +0.98% | tt, 20 samples | extracted |
-| function_typical (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0039 (code 1102) | tt | extracted |
-| function_corners | ≤ 0.01 | 0.0039 / 0.0009 / 0.0015 | tt / ss_cold / ff_hot | extracted |
-| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0039 at tt and 0.0040 at ff_hot, 1.08 V; 0.0004 at tt and 0.0007 at ss_cold, 1.32 V | | extracted |
+| inaccuracy (error after the 25 °C trim, -40 to 105 °C) | ±2.5 °C | 1.10 / 0.91 / 1.79 °C | tt / ss_cold / ff_hot | model |
+| inaccuracy_mismatch | ±2.5 °C | 0.96 to 1.39 °C over 20 samples | tt | model |
+| inaccuracy_stretch (stretch) | ±1.0 °C | 1.79 °C at ff_hot, missed | all | model |
+| pss (1.08 to 1.32 V) | ≤ 1 °C/V | 0.085 / 0.159 / 0.407 °C/V | tt / ss_cold / ff_hot | model |
+| pss_stretch (stretch) | ≤ 0.2 °C/V | 0.407 °C/V at ff_hot, missed | all | model |
+| resolution (10 ms, noise estimate) | ≤ 30 mK | 16.3 / 15.2 / 17.5 mK | tt / ss_cold / ff_hot | model |
+| int1_agreement (first 6 cycles) | ≤ 5 mV | 0.56 / 0.34 / 0.12 mV | tt / ss_cold / ff_hot | extracted front-end against the model |
+| dvbe (ΔVBE against (kT/q)·ln 32, -40 and 105 °C) | ±2% | -1.51% to +0.99% | all | extracted |
+| dvbe_mismatch | ±2% | 40 values from -1.61% to +0.95% | tt, 20 samples | extracted |
+| function_typical, function_corners (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0039 / 0.0009 / 0.0015 | tt / ss_cold / ff_hot | extracted |
+| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0039 and 0.0040 at 1.08 V (tt, ff_hot), 0.0004 and 0.0007 at 1.32 V (tt, ss_cold) | | extracted |
 | power | ≤ 18 µW | 14.4 µW | tt | extracted |
-| power_corners (own stretch row) | ≤ 18 µW | 11.0 to 19.9 µW (19.9 at ff_hot) | all | extracted |
-| ota1_gain, ota1_pm, ota1_pm_autozero | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 72.0 to 96.2°, 70.6 to 100.4° | all | schematic |
-| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.2 to 58.5 dB, 86.3 to 92.3° | tt, 20 samples | schematic |
-| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.2 dB, 73.5 to 94.4° | all | schematic |
-| ota2 mismatch rows | ≥ 40 dB, ≥ 60° | 58.0 to 58.4 dB, 78.7 to 87.5° | tt, 20 samples | schematic |
+| power_corners (own stretch row) | ≤ 18 µW | 11.0 to 19.9 µW, missed at ff_hot | all | extracted |
+| ota1_gain, ota1_pm, ota1_pm_autozero | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 72.0 to 96.2°, 66.0 to 95.5° | all | schematic |
+| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.3 to 58.5 dB, 87.3 to 93.0° | tt, 20 samples | schematic |
+| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.1 dB, 70.9 to 93.9° | all | schematic |
+| ota2 mismatch rows | ≥ 40 dB, ≥ 60° | 58.0 to 58.3 dB, 76.6 to 82.5° | tt, 20 samples | schematic |
 | comparator_offset, comparator_hysteresis (own rows, 1.08 and 1.32 V) | ±10 mV, ±2 mV | -0.8 to +6.1 mV, -1.26 to +0.30 mV | all | schematic |
 | rail_level (vdrv, -40 to 105 °C) | 0.95 to 0.98 V | 0.961 to 0.972 V | all | schematic |
 | rail_rejection, rail_rejection_precharge | ≥ 40 dB | 38.5 to 48.4 dB (missed at ff_hot), 39.8 to 44.0 dB (missed at ss_cold), both out of reach after three recorded attempts | all | schematic |
 | rail_kick, rail_sag, rail_startup, rail_pm | ≤ 2 mV, ≤ 25 mV, ≤ 128 µs, ≥ 45° | 1.25 to 1.67 mV, 17.4 to 22.4 mV, 48 to 67 µs, 55.3 to 81.5° | all | schematic |
-| packet_loss (against C_p as drawn, -40 to 105 °C) | ±0.3% | -0.28% to +0.12% | all | extracted |
-| packet_gap (tops after the join, -40 to 105 °C) | ≤ 0.05 mV | 0.0007 mV at most | all | extracted |
+| packet_loss (-40 to 105 °C) | ±0.3% | -0.28% to +0.12% | all | extracted |
+| packet_gap | ≤ 0.05 mV | 0.0007 mV at most | all | extracted |
 | packet_offset | ±0.1 fC | -0.072 to -0.030 fC | all | extracted |
-| packet_supply_offset, _dvbe, _vbe (1.08 to 1.32 V, -40 to 105 °C) | ±0.03 fC | -0.012 to +0.017 fC | all | extracted |
-| int1_agreement, inaccuracy, pss, resolution | see the specification | not measured | | model not built |
-| logic_bench, flow rows | see the specification | not measured | | not built |
+| packet_supply_offset, _dvbe, _vbe (1.08 to 1.32 V, -40 to 105 °C) | ±0.03 fC | -0.012 to +0.018 fC | all | extracted |
+| logic_bench (controller, back-end, reset and model-loop testbenches) | 0 failures | 0 | tt | RTL |
+| flow_violations | 0 | 0 | tt | OpenROAD, sg13g2_stdcell |
+| flow_slack_slow, flow_slack_fast (5% derate) | ≥ 0 ns | 0.317 ns, 0.129 ns | tt | OpenROAD, sg13g2_stdcell |
 
-The drawn front-end (signoff/frontend.toml) passes DRC, LVS and its dvbe row, which its own
-testbench (benches/frontend_alone.sp) judges on the extracted front-end alone, with the driver
-rail's levels and output capacitance from bench sources. The 64-cycle conversions at tt, 1.08 and
-1.32 V (rows function_supply_low and function_supply_high in the same run) gave codes 1102 and
-1093, against the one-step aim of the design review (R22). The difference is in the converter's
-per-cycle charges, which the packet testbench does not show (doc/design_notes.md, "The supply
-pair"). `make supply-pair` runs that pair on its own; it was not run separately.
+The model's trim words were 16 (tt), -121 (ss_cold), 133 (ff_hot) and -45 to 75 over the 20
+mismatch samples, against a range of ±2047. The three planted faults are a dummy of integrator 1
+driven on the wrong phase (caught by packet_offset), a dummy of integrator 1 drawn too narrow
+(caught by inaccuracy through the model) and a ΔVBE role pointer that toggles every cycle (caught
+by logic_bench).
+
+The model does not contain one difference that the transistor-level converter shows. Its
+first six cycles (agreement testbench) give a μ about 0.002 above the model's, about 0.2 fC a
+cycle, and the 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1102 and 1093 in the same
+CI run, against the one-step aim of the design review (R22). Both come from per-cycle charges that
+the packet and charge testbenches do not show (doc/design_notes.md, "The supply pair" and "Model
+against the whole converter"), so the model's inaccuracy and pss rest on those testbenches' charges.
+The item stays open as supply_pair.
 
 ## Getting started
 
 You need the IHP SG13G2 kit under PDK_ROOT, ngspice 45 with XSPICE and its vlnggen script,
-Verilator, Icarus Verilog, GNU make and a C++ compiler, and the sign-off command `signoff`. The
+Verilator 5, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, GNU make,
+Python 3 and a C++ compiler, and the sign-off command `signoff`. The
 project depends on `signoff` to judge every row. It builds nothing itself, and its last line is the
 verdict: only SIGNOFF PASS is signed off, while SIGNOFF OPEN means that everything that failed is on
 the pending list.
@@ -100,9 +118,46 @@ TOLERANCE`), or that it must fail (`* expect-fail`, followed by the figures that
 print). A deck that fails for a known fault of a measurement is listed with its reason in
 tests/measure/known_misses.txt, and is reported without failing the run.
 
+## The real-number model
+
+model/himtherm_model.sv has the IP's pins (clk, rst_n, code, done, trim, temperature,
+temperature_done and bs) and takes the die temperature and the supply as real inputs. It holds the
+controller and the back-end themselves, so its code and temperature are the logic's, and models
+the analog one cycle at a time: the packet charges into C_int1 with the residual offset charge,
+ota1's finite gain through the packet's capacitance on VG, integrator 2, the adder and the
+comparator's threshold. It needs Verilator 5 for its real ports. It reads its parameters from a
+file given as `+params=FILE`:
+
+    verilator --binary --timing -Wno-TIMESCALEMOD -Irtl --top-module YOUR_TOP rtl/himtherm_controller.sv \
+        rtl/himtherm_backend.sv model/himtherm_model.sv YOUR_TESTBENCH.sv
+    ./obj_dir/VYOUR_TOP +params=model/typical.params
+
+model/typical.params holds the typical corner. The model testbench (model/model_bench.py, run by
+signoff at each corner and mismatch sample) writes a parameter file for its own corner and seed:
+it simulates the packet cycles (model/charges.sp) at -40, 25 and 105 °C and 1.08 and 1.32 V, and
+ota1's gain and noise (model/ota1_noise.sp), through signoff's header and netlist, and
+model/himtherm_params.py turns the printed figures into the file. The model interpolates each charge
+over temperature with a fit to 1, T and T·ln(T), and linearly over supply.
+
+`+noise` adds a charge noise to every packet from a seeded generator (`+seed=N`). It is an
+estimate: ngspice has no periodic noise analysis and its devices make no noise in a transient, so
+model/ota1_noise.sp weights ota1's .noise spectrum in the transfer network by the 550 ns between
+auto-zero and the end of the transfer, refers it through the packet's capacitance on VG, and adds
+the kT/C of the packet and of VG. `+drop=offset`, `gain`, `packet` or `curvature` turns one term
+off, for the error budget.
+
+`make model-tests` runs the model's and the generator's own tests: a known ΔVBE and VBE from an
+equation, which the model must read within 0.05 °C, a doubled packet and a packet of the wrong
+sign, a PTAT-shifted VBE after the one-point trim, a 10% npn mismatch near μ = 0.5, two unequal
+corners given in both orders, and a missing, truncated or garbled parameter file.
+
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
 and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
-`make layout-png` draws doc/frontend_layout.png from the GDS.
+`make layout-png` draws doc/frontend_layout.png from the GDS. After a `make test`,
+`make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
+turns each term of the error budget off in turn, into doc/records, and `make plots RUN="..."`
+draws the datasheet's plots. RUN names the run that made the data, and both write it into their
+output. `make flow` runs the OpenROAD flow of the logic on its own.
 
 ## Repository
 
@@ -110,9 +165,10 @@ and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the fr
 |---|---|
 | spice/ | one subcircuit a file; himtherm.sp is the top level |
 | rtl/ | the controller, its d_cosim wrapper, the temperature back-end and the logic top |
-| model/ | the back-end's Python reference |
+| model/ | the real-number model, its testbench, parameter generator, charge and noise decks, the typical parameter file, the records and plot scripts, and the back-end's Python reference |
+| flow/ | the OpenROAD flow of the logic top: configuration, constraints and scripts |
 | layout/ | the klayout.db script of the front-end and its picture script |
 | benches/ | ngspice testbenches with their measurement code in benches/measure, and the logic bench (logic.sh) |
 | tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests, the model's tests, the planted faults (tests/faults) and the measurement tests (tests/measure) |
 | signoff/ | the locked limits, the two configurations and the pending list |
-| doc/ | datasheet, design review findings, design notes and the layout picture |
+| doc/ | datasheet, design review findings, design notes, the rail's recorded attempts, the model's records (doc/records) and the plots |

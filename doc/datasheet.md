@@ -115,7 +115,7 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 | frontend | two CBD cells of 15 + extension cap_cmim pieces (66.7 fF, 178.6 fF), diode-connected npn13G2, stacked PMOS precharge from vpre, NMOS discharge switch with emitter lift to vdrv and half-size dummies, a transmission gate between the tops (NMOS side on vdrv, PMOS side on vdd) with half-size dummies, hv NMOS ground and extension switches; drawn, 109.7 × 104.7 µm | dynamic |
 | ota1 | two-stage Miller OTA, PMOS input pair, Cc 1 pF, Rz 25 kΩ | 7.9 µA |
 | ota2 | same topology, Cc 0.5 pF, Rz 89 kΩ | 0.97 µA |
-| bias | PMOS diode for the 1 µA ibias branch, mirrors for both OTAs, vcm from an rppd drop copied by two NMOS followers (vcm with a 40 pF reservoir, vcm1 for ota1 with 2 pF) | 1.7 µA |
+| bias | PMOS diode for the 1 µA ibias branch, mirrors for both OTAs, vcm from an rppd drop copied by two NMOS followers (vcm with a 40 pF reservoir, vcm1 for ota1 with 2 pF), the drop's level node filtered by 5 pF | 1.7 µA |
 | driver_rail | sub-bandgap reference (pnpMPA 1:8, rhigh, about 100 nA a branch) and two PMOS-pass regulators, vdrv (about 0.965 V) for the switch drivers and vpre (about 80 mV lower) for the precharge, on hv NMOS decoupling | 0.94 µA with the precharge charge |
 | integrator1 | C_AZ 1 pF, C_int1 4 pF, NMOS switches with charge-cancelling dummies | - |
 | integrator2 | Cs2 0.2 pF, C_int2 0.4 pF, NMOS switches with half-size dummies on Cs2's plates | - |
@@ -123,9 +123,191 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 | comparator | StrongARM latch with a PMOS preamplifier pair, buffered outputs and a NAND set-reset latch | dynamic |
 | drivers | sg13g2 buf_1 and inv_1 cells: those of the front-end, both integrators and the adder on vdrv, except the join PMOS's pair on vdd, and the comparator's strobe and the clock and reset receivers on vdd | dynamic |
 | controller | SystemVerilog, run in ngspice through d_cosim (Verilator) | outside vdd |
+| back-end | SystemVerilog: both products formed two code bits a clock, then a restoring division, 35 clocks after done rises | outside vdd |
+| logic top | controller and back-end (rtl/himtherm_digital.sv); 28,000 µm² of sg13g2_stdcell after synthesis for area, routed by the OpenROAD flow in flow/ | outside vdd |
 
 vcm lies between about 0.26 V (ff_hot) and 0.30 V (ss_cold), which is why every switch in the
 integrators is an NMOS and the OTAs have PMOS input pairs.
+
+## Results
+
+Every row of the specification, and the project's own rows, at every corner that it names, from
+`.ci/run` on a clean clone of revision 6c225a4. The corners are tt (1.2 V, 25 °C), ss_cold (ss
+MOS with res, cap and hbt at wcs, 1.08 V, -40 °C) and ff_hot (ff MOS with bcs, 1.32 V, 105 °C); a row with
+temperatures or supplies runs at each of them inside its corner. "Model" marks a figure of the
+real-number model, whose charges are simulated with the extracted front-end; "extracted front-end"
+a testbench on transistors with the drawn front-end and the other blocks as schematics;
+"schematic" a testbench of schematics alone. Stretch rows are printed and gate nothing.
+
+| Row | Limit | Corner | Worst | Margin | Netlist |
+|---|---|---|---|---|---|
+| dvbe | -2 to 2 % | ff_hot (2 values) | -1.452 | 0.548 | extracted front-end |
+| dvbe | -2 to 2 % | ss_cold (2 values) | -1.512 | 0.488 | extracted front-end |
+| dvbe | -2 to 2 % | tt (2 values) | -1.473 | 0.527 | extracted front-end |
+| dvbe_mismatch | -2 to 2 % | tt, samples (40 values) | -1.612 | 0.388 | extracted front-end |
+| ota1_gain | ≥ 40 dB | ff_hot | 53.94 | 13.9 | schematic |
+| ota1_gain | ≥ 40 dB | ss_cold | 60.9 | 20.9 | schematic |
+| ota1_gain | ≥ 40 dB | tt | 58.36 | 18.4 | schematic |
+| ota1_pm | ≥ 60 deg | ff_hot | 71.99 | 12 | schematic |
+| ota1_pm | ≥ 60 deg | ss_cold | 96.18 | 36.2 | schematic |
+| ota1_pm | ≥ 60 deg | tt | 89.57 | 29.6 | schematic |
+| ota1_pm_autozero | ≥ 60 deg | ff_hot | 65.97 | 5.97 | schematic |
+| ota1_pm_autozero | ≥ 60 deg | ss_cold | 95.46 | 35.5 | schematic |
+| ota1_pm_autozero | ≥ 60 deg | tt | 83.62 | 23.6 | schematic |
+| ota1_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.26 | 18.3 | schematic |
+| ota1_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 87.32 | 27.3 | schematic |
+| ota2_gain | ≥ 40 dB | ff_hot | 50.7 | 10.7 | schematic |
+| ota2_gain | ≥ 40 dB | ss_cold | 61.15 | 21.1 | schematic |
+| ota2_gain | ≥ 40 dB | tt | 58.18 | 18.2 | schematic |
+| ota2_pm | ≥ 60 deg | ff_hot | 70.92 | 10.9 | schematic |
+| ota2_pm | ≥ 60 deg | ss_cold | 93.86 | 33.9 | schematic |
+| ota2_pm | ≥ 60 deg | tt | 80.62 | 20.6 | schematic |
+| ota2_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.01 | 18 | schematic |
+| ota2_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 76.6 | 16.6 | schematic |
+| function_typical | ≤ 0.01 | tt | 0.003886 | 0.00611 | extracted front-end |
+| function_corners | ≤ 0.01 | ff_hot | 0.001529 | 0.00847 | extracted front-end |
+| function_corners | ≤ 0.01 | ss_cold | 0.0009328 | 0.00907 | extracted front-end |
+| function_corners | ≤ 0.01 | tt | 0.003886 | 0.00611 | extracted front-end |
+| power | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end |
+| int1_agreement | ≤ 5 mV | ff_hot | 0.1158 | 4.88 | extracted front-end, against the model |
+| int1_agreement | ≤ 5 mV | ss_cold | 0.3423 | 4.66 | extracted front-end, against the model |
+| int1_agreement | ≤ 5 mV | tt | 0.5598 | 4.44 | extracted front-end, against the model |
+| inaccuracy | ≤ 2.5 C | ff_hot | 1.789 | 0.711 | model |
+| inaccuracy | ≤ 2.5 C | ss_cold | 0.9102 | 1.59 | model |
+| inaccuracy | ≤ 2.5 C | tt | 1.103 | 1.4 | model |
+| inaccuracy_mismatch | ≤ 2.5 C | tt, samples (20 values) | 1.391 | 1.11 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | ff_hot | 1.789 | -0.789 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | ss_cold | 0.9102 | 0.0898 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | tt | 1.103 | -0.103 | model |
+| pss | ≤ 1 C/V | ff_hot | 0.4069 | 0.593 | model |
+| pss | ≤ 1 C/V | ss_cold | 0.1587 | 0.841 | model |
+| pss | ≤ 1 C/V | tt | 0.0854 | 0.915 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | ff_hot | 0.4069 | -0.207 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | ss_cold | 0.1587 | 0.0413 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | tt | 0.0854 | 0.115 | model |
+| resolution | ≤ 30 mK | ff_hot | 17.54 | 12.5 | model |
+| resolution | ≤ 30 mK | ss_cold | 15.24 | 14.8 | model |
+| resolution | ≤ 30 mK | tt | 16.27 | 13.7 | model |
+| logic_bench | ≤ 0 | tt | 0 | 0 | RTL |
+| flow_violations | ≤ 0 | tt | 0 | 0 | OpenROAD layout |
+| flow_slack_slow | ≥ 0 ns | tt | 0.317 | 0.317 | OpenROAD layout |
+| flow_slack_fast | ≥ 0 ns | tt | 0.129 | 0.129 | OpenROAD layout |
+| function_supply_low | ≤ 0.01 | ff_hot vdd=1.08 | 0.00397 | 0.00603 | extracted front-end |
+| function_supply_low | ≤ 0.01 | tt vdd=1.08 | 0.003882 | 0.00612 | extracted front-end |
+| function_supply_high | ≤ 0.01 | ss_cold vdd=1.32 | 0.0006841 | 0.00932 | extracted front-end |
+| function_supply_high | ≤ 0.01 | tt vdd=1.32 | 0.0004254 | 0.00957 | extracted front-end |
+| power_corners (stretch) | ≤ 18 uW | ff_hot | 19.94 | -1.94 | extracted front-end |
+| power_corners (stretch) | ≤ 18 uW | ss_cold | 11 | 7 | extracted front-end |
+| power_corners (stretch) | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end |
+| rail_level | 0.95 to 0.98 V | ff_hot (3 values) | 0.961 | 0.011 | schematic |
+| rail_level | 0.95 to 0.98 V | ss_cold (3 values) | 0.9715 | 0.00847 | schematic |
+| rail_level | 0.95 to 0.98 V | tt (3 values) | 0.9682 | 0.0118 | schematic |
+| rail_precharge | 50 to 100 mV | ff_hot (3 values) | 68.7 | 18.7 | schematic |
+| rail_precharge | 50 to 100 mV | ss_cold (3 values) | 78.96 | 21 | schematic |
+| rail_precharge | 50 to 100 mV | tt (3 values) | 72.08 | 22.1 | schematic |
+| rail_precharge_floor | ≥ 0.85 V | ff_hot | 0.8915 | 0.0415 | schematic |
+| rail_precharge_floor | ≥ 0.85 V | ss_cold | 0.89 | 0.04 | schematic |
+| rail_precharge_floor | ≥ 0.85 V | tt | 0.8891 | 0.0391 | schematic |
+| rail_rejection | ≥ 40 dB | ff_hot | 38.54 | -1.46 | schematic |
+| rail_rejection | ≥ 40 dB | ss_cold | 40.8 | 0.795 | schematic |
+| rail_rejection | ≥ 40 dB | tt | 48.38 | 8.38 | schematic |
+| rail_rejection_precharge | ≥ 40 dB | ff_hot | 41.18 | 1.18 | schematic |
+| rail_rejection_precharge | ≥ 40 dB | ss_cold | 39.82 | -0.179 | schematic |
+| rail_rejection_precharge | ≥ 40 dB | tt | 43.96 | 3.96 | schematic |
+| rail_kick | ≤ 2 mV | ff_hot | 1.668 | 0.332 | schematic |
+| rail_kick | ≤ 2 mV | ss_cold | 1.246 | 0.754 | schematic |
+| rail_kick | ≤ 2 mV | tt | 1.411 | 0.589 | schematic |
+| rail_sag | ≤ 25 mV | ff_hot | 17.39 | 7.61 | schematic |
+| rail_sag | ≤ 25 mV | ss_cold | 22.37 | 2.63 | schematic |
+| rail_sag | ≤ 25 mV | tt | 19.71 | 5.29 | schematic |
+| rail_startup | ≤ 128 us | ff_hot | 66.08 | 61.9 | schematic |
+| rail_startup | ≤ 128 us | ss_cold | 67.13 | 60.9 | schematic |
+| rail_startup | ≤ 128 us | tt | 47.65 | 80.4 | schematic |
+| comparator_offset | -10 to 10 mV | ff_hot vdd=1.08 | 2.548 | 7.45 | schematic |
+| comparator_offset | -10 to 10 mV | ff_hot vdd=1.32 | 6.061 | 3.94 | schematic |
+| comparator_offset | -10 to 10 mV | ss_cold vdd=1.08 | -0.8134 | 9.19 | schematic |
+| comparator_offset | -10 to 10 mV | ss_cold vdd=1.32 | 0.7414 | 9.26 | schematic |
+| comparator_offset | -10 to 10 mV | tt vdd=1.08 | 0.4234 | 9.58 | schematic |
+| comparator_offset | -10 to 10 mV | tt vdd=1.32 | 2.318 | 7.68 | schematic |
+| comparator_hysteresis | -2 to 2 mV | ff_hot vdd=1.08 | -0.6399 | 1.36 | schematic |
+| comparator_hysteresis | -2 to 2 mV | ff_hot vdd=1.32 | -1.26 | 0.74 | schematic |
+| comparator_hysteresis | -2 to 2 mV | ss_cold vdd=1.08 | 0.1947 | 1.81 | schematic |
+| comparator_hysteresis | -2 to 2 mV | ss_cold vdd=1.32 | 0.1478 | 1.85 | schematic |
+| comparator_hysteresis | -2 to 2 mV | tt vdd=1.08 | 0.0884 | 1.91 | schematic |
+| comparator_hysteresis | -2 to 2 mV | tt vdd=1.32 | 0.3043 | 1.7 | schematic |
+| rail_pm | ≥ 45 deg | ff_hot | 81.5 | 36.5 | schematic |
+| rail_pm | ≥ 45 deg | ss_cold | 55.33 | 10.3 | schematic |
+| rail_pm | ≥ 45 deg | tt | 71.86 | 26.9 | schematic |
+| rail_current | ≤ 1 uA | tt | 0.9223 | 0.0777 | schematic |
+| packet_loss | -0.3 to 0.3 % | ff_hot (5 values) | -0.2788 | 0.0212 | extracted front-end |
+| packet_loss | -0.3 to 0.3 % | ss_cold (5 values) | -0.1827 | 0.117 | extracted front-end |
+| packet_loss | -0.3 to 0.3 % | tt (5 values) | -0.1945 | 0.106 | extracted front-end |
+| packet_gap | ≤ 0.05 mV | ff_hot (5 values) | 0.0006 | 0.0494 | extracted front-end |
+| packet_gap | ≤ 0.05 mV | ss_cold (5 values) | 0.0007 | 0.0493 | extracted front-end |
+| packet_gap | ≤ 0.05 mV | tt (5 values) | 0.0004 | 0.0496 | extracted front-end |
+| packet_offset | -0.1 to 0.1 fC | ff_hot | -0.03028 | 0.0697 | extracted front-end |
+| packet_offset | -0.1 to 0.1 fC | ss_cold | -0.07225 | 0.0278 | extracted front-end |
+| packet_offset | -0.1 to 0.1 fC | tt | -0.04961 | 0.0504 | extracted front-end |
+| packet_supply_offset | -0.03 to 0.03 fC | ff_hot (5 values) | 0.009545 | 0.0205 | extracted front-end |
+| packet_supply_offset | -0.03 to 0.03 fC | ss_cold (5 values) | 0.01569 | 0.0143 | extracted front-end |
+| packet_supply_offset | -0.03 to 0.03 fC | tt (5 values) | -0.0035 | 0.0265 | extracted front-end |
+| packet_supply_dvbe | -0.03 to 0.03 fC | ff_hot (5 values) | 0.018 | 0.012 | extracted front-end |
+| packet_supply_dvbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0058 | 0.0242 | extracted front-end |
+| packet_supply_dvbe | -0.03 to 0.03 fC | tt (5 values) | -0.0084 | 0.0216 | extracted front-end |
+| packet_supply_vbe | -0.03 to 0.03 fC | ff_hot (5 values) | -0.0089 | 0.0211 | extracted front-end |
+| packet_supply_vbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0118 | 0.0182 | extracted front-end |
+| packet_supply_vbe | -0.03 to 0.03 fC | tt (5 values) | -0.0026 | 0.0274 | extracted front-end |
+| packet_method | -0.5 to 0.5 % | ff_hot | -0.4136 | 0.0864 | extracted front-end |
+| packet_method | -0.5 to 0.5 % | ss_cold | -0.02254 | 0.477 | extracted front-end |
+| packet_method | -0.5 to 0.5 % | tt | -0.007836 | 0.492 | extracted front-end |
+| ota1_pm_swing | ≥ 60 deg | ff_hot | 71.68 | 11.7 | schematic |
+| ota1_pm_swing | ≥ 60 deg | ss_cold | 93.83 | 33.8 | schematic |
+| ota1_pm_swing | ≥ 60 deg | tt | 88.65 | 28.7 | schematic |
+
+Made by model/results_table.py from CI on revision 6c225a4. A negative margin is a miss.
+
+The model testbench's trim searches found the words 16 (tt), -121 (ss_cold) and 133 (ff_hot), and
+-45 to 75 over the 20 mismatch samples (same run), well inside the range of ±2047.
+
+![Error after the 25 °C trim at every corner and mismatch sample, model, 1 °C steps (make records, parameters of CI on revision 6c225a4)](error_after_trim.png)
+
+![Held ΔVBE against (kT/q)·ln 32, mean of both cell orders, from the model testbench's charge runs (CI on revision 6c225a4)](dvbe_error.png)
+
+![Integrator 1 over the first six cycles, transistors against the model on the same bitstream (agreement testbench, CI on revision 6c225a4)](int1_agreement.png)
+
+![ota1's integration loop gain and phase in the transfer at tt (signoff sim of the ota1 testbench)](ota1_loop.png)
+
+![Front-end layout](frontend_layout.png)
+
+## Error budget
+
+Each term is turned off in the model in turn (`make records`, parameters of CI on revision
+6c225a4, eight temperatures from -40 to 105 °C, trimmed at 25 °C and 1.2 V). The figure is the
+largest change of the error after trim that the term makes.
+
+| Term | How it is turned off | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| curvature of the charges over temperature | each charge a straight line in T through its runs | 1.38 °C | 1.47 °C | 1.00 °C |
+| residual offset charge | offset charge of integrator 1 left out | 0.51 °C | 0.51 °C | 0.59 °C |
+| packet charge errors | each packet is the drawn capacitance times the held tops | 0.07 °C | 0.10 °C | 0.78 °C |
+| ota1 finite gain | infinite gain | 0.009 °C | 0.024 °C | 0.010 °C |
+| VBE spread against tt | the corner's VBE packets scaled to tt's held V_L | - | 0.018 °C | 0.009 °C |
+| noise | the noise estimate is on only in the resolution row | 16.3 mK rms | 15.2 mK rms | 17.5 mK rms |
+
+The curvature left after the straight T = A·μ' - B is the largest term, and the one-point trim
+cannot remove it. The VBE spread of the corners trims out, as design review R8 intended.
+
+## The model
+
+model/himtherm_model.sv is described in README.md. Its parameters come from runs of the packet
+cycles with the extracted front-end at the model testbench's own corner and seed, so every model
+figure above holds the front-end's layout. Its noise is an estimate: ngspice has no periodic noise
+analysis and its devices are silent in a transient, so ota1's .noise spectrum in the transfer
+network is weighted by the 550 ns between the end of auto-zero and the end of the transfer,
+referred to charge through the packet's capacitance on VG (0.49 pF for a ΔVBE packet and 0.08 pF
+for a VBE packet), and added to the kT/C of the tops and of VG. At tt this gives 0.14 fC rms for a
+ΔVBE packet and 0.03 fC for a VBE packet (signoff sim of the model testbench at tt). Each mismatch
+sample simulates its charges at -40 and 105 °C and takes their T·ln(T) terms from the typical run.
 
 ## Changes from the 65 nm design
 
@@ -155,12 +337,18 @@ reason:
 
 The drawn front-end's tops carry 68 to 95 fF of wiring and device capacitance, so C_p as drawn is
 about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at tt, extracted,
-`signoff sim` of the packet testbench on revision 85eedeb). The packet testbench measures it, and the real-number model, when it is built, takes the simulated packet
-charges rather than the nominal ratio. In the whole converter the per-cycle charges still follow
+`signoff sim` of the packet testbench on revision 85eedeb). The packet testbench measures it, and
+the real-number model takes the simulated packet charges rather than the nominal ratio.
+
+In the whole converter the per-cycle charges differ from those of the packet cycles. They follow
 vdd by about 0.3 fC from 1.08 to 1.32 V at tt (extracted front-end, charge steps on C_int1 in a
-scratch 64-cycle copy of the conversion testbench), which the packet testbench does not show, so
-the 64-cycle conversions at the two supplies differ by nine code steps (codes 1102 and 1093, CI on
-revision 85eedeb, design review R22).
+scratch 64-cycle copy of the conversion testbench), so the 64-cycle conversions at the two supplies
+differ by nine code steps (codes 1102 and 1093, CI on revision 6c225a4, design review R22). In the
+agreement testbench's first six cycles they give a μ about 0.002 above the model's, about 0.2 fC
+a cycle (CI on revision 6c225a4). The model does not contain either, so its inaccuracy and pss
+figures rest on the packet cycles' charges. By the trim's leverage (R18), 0.2 fC a cycle that does
+not follow temperature would add about 0.9 °C at 105 °C and 0.6 °C at -40 °C after trim. The cause
+is not found.
 
 The driver rail rejects vdd by 38.5 dB (vdrv, ff_hot) and 39.8 dB (vpre, ss_cold) against its
 40 dB rows (schematic, CI on revision 85eedeb). At about 3 fC per volt of vdrv for integrator 1's offset, that is under 0.01 fC from

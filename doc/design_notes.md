@@ -530,21 +530,32 @@ contain it.
 
 ## Testbench times
 
-CPU time of one run, one core, from `signoff sim signoff/himtherm.toml BENCH --corner CORNER
---samples 0` on the final netlists. A row with `at` runs once for each value. The whole of
-`.ci/run` on revision 10d43e1 took 166 CPU-minutes of user time (23.4 minutes on 8 cores), within
-the 200 CPU-minutes that a 2-core machine allows in CI's 120 minutes.
+Wall time of each run in `.ci/run` on revision 6c225a4, from its run folder's files, with eight runs
+sharing the 8 cores. Each run is one ngspice or script process on one core, except the flow, which
+uses two. The whole of `.ci/run` took 40.2 minutes and 253 CPU-minutes of user time, over CI's aims
+of 30 minutes and 200 CPU-minutes, which is listed in signoff/pending (ci_time). Alone on the
+machine a run is about 15% shorter (the model testbench at tt took 204 s alone and 237 s in CI).
 
-| Testbench | CPU time of one run | Runs in CI |
-|---|---|---|
-| frontend | about 12 s for one temperature (two temperatures a run) | 3 corners, and 20 mismatch samples at tt (9 min 21 s) |
-| packet | about 80 s at ss_cold (two supplies and the AC runs on the measurement copy a run) | 3 corners at 5 temperatures |
-| driver_rail | 20 to 40 s (its rows run at 3 temperatures) | 3 corners |
-| ota1 | 36 to 45 s | 3 corners and 20 mismatch samples |
-| ota2 | about 2 s | 3 corners and 20 mismatch samples |
-| comparator | about 28 s for one supply (two supplies a corner) | 3 corners |
-| agreement | about 1 min 50 s | 3 corners |
-| conversion | about 13 min | 3 corners and 4 supply ends |
+| Testbench | Time of one run | Runs in CI | Sum |
+|---|---|---|---|
+| conversion | 16 to 20 min | 3 corners and 4 supply ends | 124 min |
+| packet | 95 to 174 s | 3 corners at 5 temperatures, and the 3 corners' own points | 38 min |
+| model | 65 to 77 s for a mismatch sample, 212 to 237 s for a corner | 3 corners and 20 mismatch samples | 34 min |
+| frontend | 14 to 24 s for one temperature | 3 corners and 20 mismatch samples at 2 temperatures | 14 min |
+| agreement | 156 to 163 s, of which about 30 s is the model's charge run | 3 corners | 8 min |
+| driver_rail | 23 to 41 s | 3 corners, at 3 temperatures for the level rows | 6 min |
+| ota1 | 11 to 15 s | 3 corners and 20 mismatch samples | 5 min |
+| flow | 175 s on 2 cores (about 4.3 CPU-minutes) | once | 3 min |
+| comparator | 24 to 29 s | 3 corners at 2 supplies | 3 min |
+| logic | 31 s | once | 0.5 min |
+| ota2 | about 1 s | 3 corners and 20 mismatch samples | 0.3 min |
+
+The planted faults add three packet runs, three model runs and one logic run, 7.5 minutes of wall
+time on 8 cores. A profile of the agreement testbench at tt (`rusage` in a copy of its run) put 94%
+of its 104 s in the evaluation of the kit's transistor models, over 16,883 time points for seven
+and a half cycles, and ngspice's KLU and sparse solvers took the same time on the charge deck, so
+the converter testbenches cannot be made faster by the solver. No run was found that could be
+shortened without easing a row.
 
 ## Crossings
 
