@@ -83,7 +83,10 @@ cycle, and the 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1102 and 1
 CI run, against the one-step aim of the design review (R22). Both come from per-cycle charges that
 the packet and charge testbenches do not show (doc/design_notes.md, "The supply pair" and "Model
 against the whole converter"), so the model's inaccuracy and pss rest on those testbenches' charges.
-The item stays open as supply_pair.
+The pair's nine code steps are 0.0043 of μ, about 2.6 °C from 1.08 to 1.32 V or 11 °C/V before
+trim, against the model's 0.09 °C/V at tt: the pss row is met by the model, while the whole
+converter on transistors points to a supply sensitivity far above 1 °C/V. The item stays open as
+supply_pair.
 
 ## Getting started
 

@@ -346,7 +346,9 @@ scratch 64-cycle copy of the conversion testbench), so the 64-cycle conversions 
 differ by nine code steps (codes 1102 and 1093, CI on revision 6c225a4, design review R22). In the
 agreement testbench's first six cycles they give a μ about 0.002 above the model's, about 0.2 fC
 a cycle (CI on revision 6c225a4). The model does not contain either, so its inaccuracy and pss
-figures rest on the packet cycles' charges. By the trim's leverage (R18), 0.2 fC a cycle that does
+figures rest on the packet cycles' charges. The supply pair alone is 0.0043 of μ, about 11 °C/V
+before trim, so the whole converter's supply sensitivity is likely far above the 1 °C/V row that
+the model meets. By the trim's leverage (R18), 0.2 fC a cycle that does
 not follow temperature would add about 0.9 °C at 105 °C and 0.6 °C at -40 °C after trim. The cause
 is not found.
 

@@ -486,9 +486,9 @@ packet testbench's charges change by under 0.01 fC over the same supplies. VG si
 (scratch copy, tt), while the packet testbench reads VG 10 to 40 µV below it at clock 0.3 after the
 transfer. The cause of the difference is not found. It matters
 beyond the 64-cycle test, because a charge that follows vdd is present in every cycle of a
-2,500-cycle conversion: 0.0034 of μ is about 1.8 °C over the supply range. The model will take its
-charges from the packet testbench, which does not show this, so the pss row must not be taken
-from the packet testbench alone until the two agree.
+2,500-cycle conversion: 0.0034 of μ is about 1.8 °C over the supply range. The model takes its
+charges from the packet cycles, which do not show this, so its pss row does not contain it
+(see "Model against the whole converter").
 
 ## Model, back-end and flow
 
