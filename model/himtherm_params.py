@@ -143,8 +143,9 @@ def parameter_text(run, source, curvature=None):
     return "\n".join(lines) + "\n"
 
 
-def curvature_at(points, quantity, supply):
-    """The T·ln(T) coefficient of a typical run, interpolated between its two nearest supplies."""
+def across_supplies(points, supply, take):
+    """take(points at one supply) interpolated between the two nearest supplies run, as the
+    model does."""
     supplies = sorted({round(p["vdd"], 4) for p in points})
     below = max([v for v in supplies if v <= supply + 1e-6], default=supplies[0])
     above = min([v for v in supplies if v >= supply - 1e-6], default=supplies[-1])
@@ -152,11 +153,16 @@ def curvature_at(points, quantity, supply):
     for edge in (below, above):
         at_edge = [p for p in points if abs(p["vdd"] - edge) < 1e-4]
         if len(at_edge) < 3:
-            raise ParamError(f"the typical run has fewer than 3 temperatures at {edge} V")
-        values.append(fit_basis(at_edge, quantity)[2])
+            raise ParamError(f"fewer than 3 temperatures at {edge} V")
+        values.append(take(at_edge))
     if above - below < 1e-6:
         return values[0]
     return values[0] + (values[1] - values[0]) * (supply - below) / (above - below)
+
+
+def curvature_at(points, quantity, supply):
+    """The T·ln(T) coefficient of a typical run at a supply."""
+    return across_supplies(points, supply, lambda at_edge: fit_basis(at_edge, quantity)[2])
 
 
 def read_parameters(path):
@@ -220,19 +226,8 @@ def evaluate(coefficients, temp_c):
 
 
 def charge_at(points, quantity, supply, temp_c):
-    """A charge at any supply, interpolated between the two nearest supplies run, as the model does."""
-    supplies = sorted({round(p["vdd"], 4) for p in points})
-    below = max([v for v in supplies if v <= supply + 1e-6], default=supplies[0])
-    above = min([v for v in supplies if v >= supply - 1e-6], default=supplies[-1])
-    values = []
-    for edge in (below, above):
-        at_edge = [p for p in points if abs(p["vdd"] - edge) < 1e-4]
-        if len(at_edge) < 3:
-            raise ParamError(f"fewer than 3 temperatures at {edge} V")
-        values.append(evaluate(fit_basis(at_edge, quantity), temp_c))
-    if above - below < 1e-6:
-        return values[0]
-    return values[0] + (values[1] - values[0]) * (supply - below) / (above - below)
+    """A charge at any supply and temperature."""
+    return across_supplies(points, supply, lambda at_edge: evaluate(fit_basis(at_edge, quantity), temp_c))
 
 
 def mu_curve(points, supply):
