@@ -90,11 +90,20 @@ typical: cosim
 	signoff sim $(CONFIG) conversion --corner tt --samples 0
 
 # The supply pair: the 64-cycle conversion at tt, 1.08 and 1.32 V, whose codes must lie within one
-# step of each other. It writes build/supply_pair.log and fails when signoff does.
+# step of each other (design review R22). It runs a copy of the conversion testbench at the
+# configuration's reltol = 1e-4, because the testbench's own 1e-3 moves x1 by about 0.1 mV a
+# cycle, and writes build/supply_pair/pair.log. It takes about 35 minutes on two cores.
 supply-pair: cosim layout
-	mkdir -p build
+	rm -rf build/supply_pair
+	mkdir -p build/supply_pair
+	sed '/^option reltol=1e-3$$/d' benches/conversion.sp > build/supply_pair/conversion.sp
+	sed 's|^deck = "benches/conversion.sp"$$|deck = "build/supply_pair/conversion.sp"|' $(CONFIG) \
+		> build/supply_pair/pair.toml
+	grep -q 'build/supply_pair/conversion.sp' build/supply_pair/pair.toml
 	set -o pipefail; \
-	signoff sim $(CONFIG) conversion --corner tt --samples 0 --at vdd=1.08,1.32 2>&1 | tee build/supply_pair.log
+	signoff sim build/supply_pair/pair.toml conversion --corner tt --samples 0 --at vdd=1.08,1.32 \
+		--out build/supply_pair/signoff 2>&1 | tee build/supply_pair/pair.log
+	grep -h '^code = ' build/supply_pair/signoff/spec/conversion/*/run.log
 
 # ---- front-end layout ----
 # Targets: layout (build/gds/frontend.gds), layout-png (doc/frontend_layout.png) and lvs-klayout

@@ -77,16 +77,13 @@ driven on the wrong phase (caught by packet_offset), a dummy of integrator 1 dra
 (caught by inaccuracy through the model) and a ΔVBE role pointer that toggles every cycle (caught
 by logic_bench).
 
-The model does not contain one difference that the transistor-level converter shows. Its
-first six cycles (agreement testbench) give a μ about 0.002 above the model's, about 0.2 fC a
-cycle, and the 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1102 and 1093 in the same
-CI run, against the one-step aim of the design review (R22). Both come from per-cycle charges that
-the packet and charge testbenches do not show (doc/design_notes.md, "The supply pair" and "Model
-against the whole converter"), so the model's inaccuracy and pss rest on those testbenches' charges.
-The pair's nine code steps are 0.0043 of μ, about 2.6 °C from 1.08 to 1.32 V or 11 °C/V before
-trim, against the model's 0.09 °C/V at tt: the pss row is met by the model, while the whole
-converter on transistors points to a supply sensitivity far above 1 °C/V. The item stays open as
-supply_pair.
+The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1102 and 1093 in the same CI run,
+nine steps apart against the one-step aim of the design review (R22), and the agreement
+testbench's first six cycles a μ about 0.002 above the model's. Both come from the converter
+testbenches' reltol = 1e-3. Run at the configuration's 1e-4, the pair gives code 1095 at both
+supplies (`make supply-pair`, doc/records/supply_pair.txt), and x1 after six cycles agrees with the
+model to about 0.1 mV (doc/design_notes.md, "Model against the whole converter"). CI keeps 1e-3,
+because at 1e-4 each 64-cycle conversion takes about 35 minutes of one core.
 
 ## Getting started
 
@@ -155,7 +152,7 @@ sign, a PTAT-shifted VBE after the one-point trim, a 10% npn mismatch near μ = 
 corners given in both orders, and a missing, truncated or garbled parameter file.
 
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
-and 1.08 and 1.32 V, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
+and 1.08 and 1.32 V at reltol = 1e-4, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
 `make layout-png` draws doc/frontend_layout.png from the GDS. After a `make test`,
 `make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
 turns each term of the error budget off in turn, into doc/records, and `make plots RUN="..."`

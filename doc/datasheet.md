@@ -340,17 +340,12 @@ about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at 
 `signoff sim` of the packet testbench on revision 85eedeb). The packet testbench measures it, and
 the real-number model takes the simulated packet charges rather than the nominal ratio.
 
-In the whole converter the per-cycle charges differ from those of the packet cycles. They follow
-vdd by about 0.3 fC from 1.08 to 1.32 V at tt (extracted front-end, charge steps on C_int1 in a
-scratch 64-cycle copy of the conversion testbench), so the 64-cycle conversions at the two supplies
-differ by nine code steps (codes 1102 and 1093, CI on revision 6c225a4, design review R22). In the
-agreement testbench's first six cycles they give a μ about 0.002 above the model's, about 0.2 fC
-a cycle (CI on revision 6c225a4). The model does not contain either, so its inaccuracy and pss
-figures rest on the packet cycles' charges. The supply pair alone is 0.0043 of μ, about 11 °C/V
-before trim, so the whole converter's supply sensitivity is likely far above the 1 °C/V row that
-the model meets. By the trim's leverage (R18), 0.2 fC a cycle that does
-not follow temperature would add about 0.9 °C at 105 °C and 0.6 °C at -40 °C after trim. The cause
-is not found.
+In the CI runs the 64-cycle conversions at tt, 1.08 and 1.32 V differ by nine code steps (codes
+1102 and 1093, CI on revision 6c225a4), and the agreement testbench's first six cycles give a μ
+about 0.002 above the model's. Both come from the converter testbenches' reltol = 1e-3: at the
+configuration's 1e-4 the pair gives code 1095 at both supplies (make supply-pair,
+doc/records/supply_pair.txt) and x1 after six cycles agrees with the model to about 0.1 mV, so
+the model's charges and its pss figure stand for the whole converter (design review R22).
 
 The driver rail rejects vdd by 38.5 dB (vdrv, ff_hot) and 39.8 dB (vpre, ss_cold) against its
 40 dB rows (schematic, CI on revision 85eedeb). At about 3 fC per volt of vdrv for integrator 1's offset, that is under 0.01 fC from

@@ -486,9 +486,12 @@ packet testbench's charges change by under 0.01 fC over the same supplies. VG si
 (scratch copy, tt), while the packet testbench reads VG 10 to 40 µV below it at clock 0.3 after the
 transfer. The cause of the difference is not found. It matters
 beyond the 64-cycle test, because a charge that follows vdd is present in every cycle of a
-2,500-cycle conversion: 0.0034 of μ is about 1.8 °C over the supply range. The model takes its
-charges from the packet cycles, which do not show this, so its pss row does not contain it
-(see "Model against the whole converter").
+2,500-cycle conversion: 0.0034 of μ is about 1.8 °C over the supply range.
+
+The cause is the testbench's reltol = 1e-3 (see "Model against the whole converter"). With the
+configuration's reltol = 1e-4 in a copy of the conversion testbench, the pair gave code 1095 at
+both 1.08 and 1.32 V, μ error 0.00055 (`signoff sim` of the copy at tt, 64.7 CPU-minutes for the
+two runs, doc/records/supply_pair.txt). `make supply-pair` now runs that copy.
 
 ## Model, back-end and flow
 
@@ -527,6 +530,16 @@ The model's charges come from the charge deck, which agrees with the packet test
 0.2 fC a cycle, which is the same difference that the supply pair shows (see "The supply pair"). The agreement
 row allows it (0.56 mV after six cycles against 5 mV), but the model's inaccuracy and pss do not
 contain it.
+
+Most of the difference is the converter testbenches' tolerance. A copy of the agreement
+testbench's run at tt with the configuration's reltol = 1e-4 in place of the testbenches' 1e-3
+gave x1 of -10.459, -1.137, -11.478, -2.147, +7.125 and -3.322 mV after cycles 0 to 5, and with
+trtol = 1 as well -10.457, -1.038, -11.477, -2.045, +7.218 and -3.320 mV, against the model's
+-10.448, -1.110, -11.485, -2.135, +7.203 and -3.243 mV (ngspice on copies of the CI run's deck,
+228 s and 355 s against 104 s at reltol = 1e-3). The converter's charge steps then agree with the
+packet cycles to about 0.1 mV over six cycles, and the 0.2 fC a cycle seen at reltol = 1e-3 is
+mostly the simulator's. The converter testbenches keep reltol = 1e-3, because at 1e-4 each
+64-cycle conversion would take about 40 minutes of one core.
 
 ## Testbench times
 
