@@ -33,7 +33,10 @@ and the failures met on the way, with their causes and fixes, are in doc/design_
 The front-end is drawn, and every testbench simulates its extracted netlist. The other blocks are
 schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
 revision 6c225a4 with an empty HOME. It passed, and took 40.2 minutes and 253 CPU-minutes of user
-time on 8 cores, over CI's aims of 30 minutes and 200 CPU-minutes (see signoff/pending and
+time on 8 cores, over CI's aims of 30 minutes and 200 CPU-minutes. The last revision, 657767c,
+changes only the documents, the supply-pair target and a data file that the ota1 testbench writes
+for its plot; its `.ci/run` on a clean clone passed in 38.0 minutes and 241 CPU-minutes with the
+same figures and verdicts (see signoff/pending and
 doc/design_notes.md, "Testbench times"). signoff/frontend.toml ended SIGNOFF PASS, and
 signoff/himtherm.toml ended SIGNOFF OPEN with 43 of 45 rows met, all three planted faults caught,
 and the two rail rows that miss on the pending list. Rows judged by the model are model figures
