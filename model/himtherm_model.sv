@@ -176,28 +176,17 @@ module himtherm_model #(
     real coefficient [3];
     real work [3][3];
     real kelvin;
+    real target;
+    real bend;
+    logic pinned;
     int  used;
+    int  size;
 
-    for (int i = 0; i < 3; i++) begin
-      rhs[i] = 0.0;
-      for (int j = 0; j < 3; j++)
-        sums[i][j] = 0.0;
-    end
     used = 0;
-    for (int p = 0; p < points; p++) begin
-      if (point_vdd[p] > supply + 1e-6 || point_vdd[p] < supply - 1e-6)
-        continue;
-      kelvin   = point_temp[p] + T_ZERO;
-      basis[0] = 1.0;
-      basis[1] = kelvin / T_REF - 1.0;
-      basis[2] = (drop_term == "curvature") ? 0.0 : kelvin / T_REF * $ln(kelvin / T_REF);
-      for (int i = 0; i < 3; i++) begin
-        rhs[i] += basis[i] * point_q[p][quantity];
-        for (int j = 0; j < 3; j++)
-          sums[i][j] += basis[i] * basis[j];
-      end
-      used++;
-    end
+    for (int p = 0; p < points; p++)
+      if (point_vdd[p] <= supply + 1e-6 && point_vdd[p] >= supply - 1e-6)
+        used++;
+
     // hold a single temperature's charges, as the agreement testbench runs one
     if (used == 1) begin
       for (int p = 0; p < points; p++)
@@ -206,37 +195,37 @@ module himtherm_model #(
     end
     if (used < 2)
       $fatal(1, "himtherm_model: no temperature at %0g V", supply);
+    if (used == 2 && !has_curvature[quantity])
+      $fatal(1, "himtherm_model: 2 temperatures at %0g V and no curvature line", supply);
 
-    // two temperatures take the T·ln(T) coefficient given for them
-    if (used == 2) begin
-      if (!has_curvature[quantity])
-        $fatal(1, "himtherm_model: 2 temperatures at %0g V and no curvature line", supply);
-      for (int i = 0; i < 3; i++) begin
-        rhs[i] = 0.0;
-        for (int j = 0; j < 3; j++)
-          sums[i][j] = 0.0;
-      end
-      for (int p = 0; p < points; p++) begin
-        if (point_vdd[p] > supply + 1e-6 || point_vdd[p] < supply - 1e-6)
-          continue;
-        kelvin   = point_temp[p] + T_ZERO;
-        basis[0] = 1.0;
-        basis[1] = kelvin / T_REF - 1.0;
-        for (int i = 0; i < 2; i++) begin
-          rhs[i] += basis[i] * (point_q[p][quantity] -
-                                (drop_term == "curvature" ? 0.0 : curvature[quantity]) *
-                                kelvin / T_REF * $ln(kelvin / T_REF));
-          for (int j = 0; j < 2; j++)
-            sums[i][j] += basis[i] * basis[j];
-        end
-      end
-      sums[2][2] = 1.0;
-      rhs[2]     = (drop_term == "curvature") ? 0.0 : curvature[quantity];
+    // Two temperatures take the T·ln(T) coefficient given for them, and without curvature it is
+    // zero: either way the third coefficient is pinned and the first two fit what is left.
+    pinned = used == 2 || drop_term == "curvature";
+    bend   = (used == 2 && drop_term != "curvature") ? curvature[quantity] : 0.0;
+    size   = pinned ? 2 : 3;
+    for (int i = 0; i < 3; i++) begin
+      rhs[i] = 0.0;
+      for (int j = 0; j < 3; j++)
+        sums[i][j] = 0.0;
     end
-
-    // without curvature the third coefficient is held at zero
-    if (drop_term == "curvature" && used != 2)
+    for (int p = 0; p < points; p++) begin
+      if (point_vdd[p] > supply + 1e-6 || point_vdd[p] < supply - 1e-6)
+        continue;
+      kelvin   = point_temp[p] + T_ZERO;
+      basis[0] = 1.0;
+      basis[1] = kelvin / T_REF - 1.0;
+      basis[2] = kelvin / T_REF * $ln(kelvin / T_REF);
+      target   = point_q[p][quantity] - (pinned ? bend * basis[2] : 0.0);
+      for (int i = 0; i < size; i++) begin
+        rhs[i] += basis[i] * target;
+        for (int j = 0; j < size; j++)
+          sums[i][j] += basis[i] * basis[j];
+      end
+    end
+    if (pinned) begin
       sums[2][2] = 1.0;
+      rhs[2]     = bend;
+    end
 
     // solve by Cramer's rule
     det = determinant(sums);
@@ -351,13 +340,15 @@ module himtherm_model #(
   // x1 = Q/(C_int1·(1 + 1/A)). The noise estimate is drawn once a packet. Without packet errors
   // (+drop=packet) each packet is the drawn capacitance times the held voltage.
   always @(negedge sample) begin
+    real measured_offset;
     real q_offset;
     real q;
     real a;
     real c_vg;
     real noise;
 
-    q_offset = (drop_term == "offset") ? 0.0 : charge_at(Q_OFFSET, vdd_v, temperature_c);
+    measured_offset = charge_at(Q_OFFSET, vdd_v, temperature_c);
+    q_offset        = (drop_term == "offset") ? 0.0 : measured_offset;
     if (join_tops && drop_term == "packet") begin
       q     = -c_packet_ff * charge_at(extend_a ? DVBE_AB : DVBE_BA, vdd_v, temperature_c) / 1000.0;
       c_vg  = c_vg_dvbe_ff;
@@ -368,14 +359,14 @@ module himtherm_model #(
       noise = noise_vbe_fc;
     end else if (join_tops) begin
       q     = -(charge_at(extend_a ? Q_DVBE_AB : Q_DVBE_BA, vdd_v, temperature_c)
-                - charge_at(Q_OFFSET, vdd_v, temperature_c));
+                - measured_offset);
       c_vg  = c_vg_dvbe_ff;
       noise = noise_dvbe_fc;
     end else begin
       if (ground_a)
-        q = charge_at(Q_VBE_A, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
+        q = charge_at(Q_VBE_A, vdd_v, temperature_c) + measured_offset;
       else if (ground_b)
-        q = charge_at(Q_VBE_B, vdd_v, temperature_c) + charge_at(Q_OFFSET, vdd_v, temperature_c);
+        q = charge_at(Q_VBE_B, vdd_v, temperature_c) + measured_offset;
       else
         q = 0.0;
       c_vg  = c_vg_vbe_ff;
