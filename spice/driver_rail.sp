@@ -81,30 +81,10 @@ xpre_pass vpre pre_gate vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8 ad=2.72p as=3.4p 
 
 * decoupling, hv nmos in inversion
 * vdrv takes 12 devices (about 1.4 mV for 45 fC at tt) and vpre 12, for the 1 pC of both tops precharged at clock 1.
-xdrv_decouple1 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple2 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple3 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple4 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple5 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple6 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple7 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple8 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple9 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple10 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple11 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xdrv_decouple12 vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple1 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple2 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple3 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple4 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple5 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple6 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple7 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple8 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple9 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple10 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple11 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
-xpre_decouple12 vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 ad=17p as=20.4p pd=117u ps=140.4u
+* Each set is one instance with m, so it costs the simulator one device. Their mismatch is of no
+* consequence, and m on the kit's own subcircuit passes through to the model as mult.
+xdrv_decouple vss vdrv vss vss sg13_hv_nmos w=100u l=10u ng=10 m=12 ad=17p as=20.4p pd=117u ps=140.4u $ 12 devices of 100 x 10 um
+xpre_decouple vss vpre vss vss sg13_hv_nmos w=100u l=10u ng=10 m=12 ad=17p as=20.4p pd=117u ps=140.4u $ 12 devices of 100 x 10 um
 
 .ends rail_circuit
 
