@@ -11,6 +11,10 @@ vcheck check_source 0 pwl(0 0 23550n 0 23551n 0.2)
 * measurement copy of the front-end
 * Only the AC runs use it, with DC gates in each packet state. They give the capacitance of each
 * top and its transfer into VG as drawn and extracted, against which the packets are judged.
+* The control section sets measure_copy to 0 before the transient runs, which then carry the
+* circuit alone.
+.param measure_copy=1
+.if (measure_copy == 1)
 vcaps_drv caps_drv 0 0.967
 vcaps_pre caps_pre 0 0.899
 vcaps_vdd caps_vdd 0 {vdd}
@@ -42,6 +46,7 @@ rcaps_a caps_top xcaps.top_a 1g
 rcaps_b caps_top xcaps.top_b 1g
 icaps_a 0 xcaps.top_a dc 0 ac 0
 icaps_b 0 xcaps.top_b dc 0 ac 0
+.endif
 
 * simulator temperature and the kit's MIM capacitance per um2, for the figures
 btemperature temperature 0 v=temper
@@ -94,6 +99,10 @@ foreach state 1 2 3 4
   end
 end
 echo "packet: capacitance runs done"
+
+* drop the measurement copy
+alterparam measure_copy = 0
+reset
 save v(xintegrator1.hold) v(vg) v(xfrontend.top_a) v(xfrontend.top_b) v(vdd) v(check_source)
 + v(temperature) v(cap_area)
 
