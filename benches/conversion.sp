@@ -27,8 +27,8 @@ let period = 100e-9
 let cycle = 40*period
 let cycles = 64
 
-* run reset, the park, the conversion and part of the next one
-let run_time = 4.4e-6 + (cycles + 1)*cycle
+* run reset, the park, the conversion and the next cycle up to the code's read at clock 20
+let run_time = 4.4e-6 + cycles*cycle + 25*period
 tran 10n $&run_time
 .include $ROOT/benches/measure/conversion.inc
 .endc
