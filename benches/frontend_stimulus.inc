@@ -66,19 +66,19 @@ xbuf_discharge_a discharge_a discharge_a_in vdrv 0 sg13g2_buf_1
 xbuf_discharge_b discharge_b discharge_b_in vdrv 0 sg13g2_buf_1
 xbuf_extend_a extend_a extend_a_in vdrv 0 sg13g2_buf_1
 xbuf_extend_b extend_b extend_b_in vdrv 0 sg13g2_buf_1
-xbuf_join join join_in vdrv 0 sg13g2_buf_1
+xdrive_join join join_n vdrv 0 sg13g2_inv_1
 xinv_join join_n join_in vdrv 0 sg13g2_inv_1
-xbuf_join_vdd join_vdd join_in vdd 0 sg13g2_buf_1
+xdrive_join_vdd join_vdd join_vdd_n vdd 0 sg13g2_inv_1
 xinv_join_vdd join_vdd_n join_in vdd 0 sg13g2_inv_1
 xbuf_ground_a ground_a 0 vdrv 0 sg13g2_buf_1
 xbuf_ground_b ground_b 0 vdrv 0 sg13g2_buf_1
-xbuf_vg_unit_a vg_unit_a vg_a_in vdrv 0 sg13g2_buf_1
+xdrive_vg_unit_a vg_unit_a vg_unit_a_n vdrv 0 sg13g2_inv_1
 xinv_vg_unit_a vg_unit_a_n vg_a_in vdrv 0 sg13g2_inv_1
-xbuf_vg_rest_a vg_rest_a vg_a_in vdrv 0 sg13g2_buf_1
+xdrive_vg_rest_a vg_rest_a vg_rest_a_n vdrv 0 sg13g2_inv_1
 xinv_vg_rest_a vg_rest_a_n vg_a_in vdrv 0 sg13g2_inv_1
-xbuf_vg_unit_b vg_unit_b vg_b_in vdrv 0 sg13g2_buf_1
+xdrive_vg_unit_b vg_unit_b vg_unit_b_n vdrv 0 sg13g2_inv_1
 xinv_vg_unit_b vg_unit_b_n vg_b_in vdrv 0 sg13g2_inv_1
-xbuf_vg_rest_b vg_rest_b vg_b_in vdrv 0 sg13g2_buf_1
+xdrive_vg_rest_b vg_rest_b vg_rest_b_n vdrv 0 sg13g2_inv_1
 xinv_vg_rest_b vg_rest_b_n vg_b_in vdrv 0 sg13g2_inv_1
 xbuf_autozero autozero autozero_in vdrv 0 sg13g2_buf_1
 

@@ -115,35 +115,35 @@ xbuf_discharge_a discharge_a discharge_a_in vdrv 0 sg13g2_buf_1
 xbuf_discharge_b discharge_b discharge_b_in vdrv 0 sg13g2_buf_1
 xbuf_extend_a extend_a extend_a_in vdrv 0 sg13g2_buf_1
 xbuf_extend_b extend_b extend_b_in vdrv 0 sg13g2_buf_1
-xbuf_join join join_in vdrv 0 sg13g2_buf_1
+xdrive_join join join_n vdrv 0 sg13g2_inv_1
 xinv_join join_n join_in vdrv 0 sg13g2_inv_1
-xbuf_join_vdd join_vdd join_in vdd 0 sg13g2_buf_1
+xdrive_join_vdd join_vdd join_vdd_n vdd 0 sg13g2_inv_1
 xinv_join_vdd join_vdd_n join_in vdd 0 sg13g2_inv_1
 xbuf_ground_a ground_a ground_a_in vdrv 0 sg13g2_buf_1
 xbuf_ground_b ground_b ground_b_in vdrv 0 sg13g2_buf_1
-xbuf_vg_unit_a vg_unit_a vg_unit_a_in vdrv 0 sg13g2_buf_1
+xdrive_vg_unit_a vg_unit_a vg_unit_a_n vdrv 0 sg13g2_inv_1
 xinv_vg_unit_a vg_unit_a_n vg_unit_a_in vdrv 0 sg13g2_inv_1
-xbuf_vg_rest_a vg_rest_a vg_rest_a_in vdrv 0 sg13g2_buf_1
+xdrive_vg_rest_a vg_rest_a vg_rest_a_n vdrv 0 sg13g2_inv_1
 xinv_vg_rest_a vg_rest_a_n vg_rest_a_in vdrv 0 sg13g2_inv_1
-xbuf_vg_unit_b vg_unit_b vg_unit_b_in vdrv 0 sg13g2_buf_1
+xdrive_vg_unit_b vg_unit_b vg_unit_b_n vdrv 0 sg13g2_inv_1
 xinv_vg_unit_b vg_unit_b_n vg_unit_b_in vdrv 0 sg13g2_inv_1
-xbuf_vg_rest_b vg_rest_b vg_rest_b_in vdrv 0 sg13g2_buf_1
+xdrive_vg_rest_b vg_rest_b vg_rest_b_n vdrv 0 sg13g2_inv_1
 xinv_vg_rest_b vg_rest_b_n vg_rest_b_in vdrv 0 sg13g2_inv_1
-xbuf_autozero autozero autozero_in vdrv 0 sg13g2_buf_1
+xdrive_autozero autozero autozero_n vdrv 0 sg13g2_inv_1
 xinv_autozero autozero_n autozero_in vdrv 0 sg13g2_inv_1
-xbuf_integrate integrate integrate_in vdrv 0 sg13g2_buf_1
+xdrive_integrate integrate integrate_n vdrv 0 sg13g2_inv_1
 xinv_integrate integrate_n integrate_in vdrv 0 sg13g2_inv_1
-xbuf_reset1 reset1 reset1_in vdrv 0 sg13g2_buf_1
+xdrive_reset1 reset1 reset1_n vdrv 0 sg13g2_inv_1
 xinv_reset1 reset1_n reset1_in vdrv 0 sg13g2_inv_1
-xbuf_sample sample sample_in vdrv 0 sg13g2_buf_1
+xdrive_sample sample sample_n vdrv 0 sg13g2_inv_1
 xinv_sample sample_n sample_in vdrv 0 sg13g2_inv_1
-xbuf_release release release_in vdrv 0 sg13g2_buf_1
+xdrive_release release release_n vdrv 0 sg13g2_inv_1
 xinv_release release_n release_in vdrv 0 sg13g2_inv_1
-xbuf_sample2 sample2 sample2_in vdrv 0 sg13g2_buf_1
+xdrive_sample2 sample2 sample2_n vdrv 0 sg13g2_inv_1
 xinv_sample2 sample2_n sample2_in vdrv 0 sg13g2_inv_1
-xbuf_transfer2 transfer2 transfer2_in vdrv 0 sg13g2_buf_1
+xdrive_transfer2 transfer2 transfer2_n vdrv 0 sg13g2_inv_1
 xinv_transfer2 transfer2_n transfer2_in vdrv 0 sg13g2_inv_1
-xbuf_reset2 reset2 reset2_in vdrv 0 sg13g2_buf_1
+xdrive_reset2 reset2 reset2_n vdrv 0 sg13g2_inv_1
 xinv_reset2 reset2_n reset2_in vdrv 0 sg13g2_inv_1
 
 * time-step guide
