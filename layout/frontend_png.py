@@ -1,4 +1,4 @@
-# Front-end layout picture
+# Layout picture
 
 import os
 import sys
@@ -8,6 +8,7 @@ import pya
 gds = os.environ.get("GDS", "build/gds/frontend.gds")
 png = os.environ.get("PNG", "doc/frontend_layout.png")
 size = int(os.environ.get("SIZE", "900"))
+height = int(os.environ.get("HEIGHT", size))
 
 # draw every layer with the kit's colours
 view = pya.LayoutView()
@@ -21,5 +22,5 @@ view.max_hier()
 view.zoom_fit()
 
 print(f"writing {png}")
-view.save_image(png, size, size)
+view.save_image(png, size, height)
 sys.exit(0)

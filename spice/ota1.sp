@@ -13,6 +13,14 @@ xinput_p first inp tail tail sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.4p as=5.1p pd=2
 xmirror_diode mirror mirror vss vss sg13_lv_nmos w=7u l=2u ng=2 ad=1.19p as=2.38p pd=7.68u ps=15.36u $ long channel for first-stage gain
 xmirror_out first mirror vss vss sg13_lv_nmos w=7u l=2u ng=2 ad=1.19p as=2.38p pd=7.68u ps=15.36u $ matched to xmirror_diode
 
+* dummy fingers at both ends of the two pairs
+* They are drawn in the layout, so the kit's LVS needs them here. Every terminal of an input
+* dummy is on tail, the input pair's own well, because a source on vdd would forward-bias it.
+xinput_dummy_left tail tail tail tail sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xinput_dummy_right tail tail tail tail sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmirror_dummy_left vss vss vss vss sg13_lv_nmos w=3.5u l=2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xmirror_dummy_right vss vss vss vss sg13_lv_nmos w=3.5u l=2u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+
 * output stage
 xdriver out first vss vss sg13_lv_nmos w=18u l=2u ng=6 ad=3.06p as=4.08p pd=20.04u ps=26.72u $ same current density as the mirror, so no systematic offset
 xsource out pbias vdd vdd sg13_lv_pmos w=36u l=1u ng=18 ad=6.12p as=6.8p pd=42.12u ps=46.8u $ 18 fingers, 4.3 uA at tt, 1.3x the tail to push the second pole out
