@@ -4,7 +4,8 @@ These are the design failures met while building himtherm, each with its cause a
 the figures that the notes rely on. Every figure names the run that made it. "Schematic" means
 the hand-written netlists with estimated wire loads, and "extracted" means the front-end's netlist
 extracted from layout/frontend.py's GDS, which every testbench has simulated since the front-end
-was drawn. The other blocks are still schematics. "Scratch" marks a run of a copied deck outside
+was drawn. The other blocks are still schematics in the converter's testbenches, although ota1
+is drawn too (see "ota1 layout"). "Scratch" marks a run of a copied deck outside
 the configuration, whose figure only guided a choice.
 
 ## Front-end
@@ -92,6 +93,66 @@ layout, and it is the sign-off check. The kit's result is a pending row.
 | DRC TM2.a on one vss strip | its centre lay off the 5 nm grid, so rounding made it 1.995 µm wide | centres snapped to the grid before the width is added |
 | LVS: cell B's top plates split | cell B's TopMetal1 bus was drawn only to its nearest column | bus spans every B column |
 | Kit's KLayout LVS read no circuit | its reader takes CDL element forms (M, C, Q), not the X instances of the kit's ngspice devices | `make lvs-klayout` converts a copy of the netlist. The deck then still fails, see below |
+
+## ota1 layout
+
+layout/ota1.py draws ota1 from the kit's SG13_dev PCells (nmos, pmos, rhigh, cmim and the 1 µm
+taps) and plain wiring shapes, at exactly the sizes of spice/ota1.sp. `make layout` writes
+build/gds/ota1.gds next to the front-end's, and `make layout-png` draws doc/ota1_layout.png from
+it. The GDS bounding box is 102.9 µm by 27.0 µm, 2,779 µm² (signoff's ota1.area_um2 is 2779.3).
+
+| Part | What is drawn |
+|---|---|
+| NMOS row | bias sink, mirror pair between its dummies, driver and the zero resistor lying along the row, ptap1 ties at both ends and beside the resistor |
+| PMOS row | output source, bias diode and tail in one well on vdd with an ntap1 tie on each side of the source and the tail, then the input pair in its own well on tail |
+| Input pair | one 8-finger device of 5 µm fingers run ABBAABBA, with xinput_n as A, so both halves share one centroid. A single-finger dummy at each end has every terminal on tail |
+| Mirror pair | one 4-finger device of 3.5 µm fingers run ABBA, with xmirror_diode as A, between two single-finger dummies with every terminal on vss |
+| Channel | one Metal3 track for each net between the rows. The NMOS row reaches it on Metal2 straps and the PMOS row on Metal4 straps, so straps of the two rows never meet |
+| Miller capacitor | 25.82 µm cmim beside both rows, its Metal5 bottom plate on out and its TopMetal1 top plate taken out to the left onto zero |
+
+The taps are static copies of the kit's ntap1 and ptap1 cells without their "well" and "sub!"
+texts, so the kit's LVS deck reads them as plain connections. Because the four dummies are
+drawn, spice/ota1.sp carries them too. An input dummy sits in the input pair's well, so its
+terminals are on tail rather than on vdd, which would forward-bias its junctions.
+
+The converter's testbenches still simulate ota1's schematic. signoff/ota1.toml judges the drawn
+ota1 on its own gain and phase margin rows. Its testbench, benches/ota1_alone.sp, is the ota1
+testbench of signoff/himtherm.toml with the bias block, both integrators and ota2 included as
+schematics inside the deck. The figures below come from `signoff run signoff/ota1.toml` on this
+branch (extracted ota1, 121.4 fF of wiring) and from `signoff sim signoff/himtherm.toml ota1
+--corner tt,ss_cold,ff_hot --samples 0` (schematic).
+
+| Corner | Gain, schematic | Gain, extracted | Phase margin, schematic | Phase margin, extracted | Auto-zero phase margin, schematic | Auto-zero phase margin, extracted |
+|---|---|---|---|---|---|---|
+| tt | 58.36 dB | 58.36 dB | 89.6° | 87.1° | 83.6° | 81.0° |
+| ss_cold | 60.90 dB | 60.90 dB | 96.2° | 93.4° | 95.5° | 91.9° |
+| ff_hot | 53.94 dB | 53.94 dB | 72.0° | 70.2° | 66.0° | 64.0° |
+
+The wiring takes 2 to 3° of phase margin at every corner. The auto-zero loop at ff_hot keeps 4°
+above its 60° row in signoff/himtherm.toml.
+
+| Check | Command | Result | CPU time (user) |
+|---|---|---|---|
+| Layout | `make layout` | writes build/gds/frontend.gds and build/gds/ota1.gds | 0.8 s |
+| Sign-off | `signoff run signoff/ota1.toml -j 2` | SIGNOFF PASS: DRC 0 errors, LVS 15 devices and 6 ports match, gain and phase margin rows met at all three corners | 80 s |
+| Kit's KLayout LVS | see below | netlists match | 3.0 s |
+| Picture | `make layout-png` | doc/frontend_layout.png and doc/ota1_layout.png | 4.2 s |
+
+The kit's KLayout LVS runs on a CDL copy of spice/ota1.sp with the inline comments removed and
+the X instances renamed to M, C and R by their model:
+
+    mkdir -p build/lvs_klayout_ota1
+    sed -E -e 's/ \$ .*$//' -e 's/^x([a-z0-9_]+ .* sg13_lv_[np]mos )/M\1/' \
+        -e 's/^x([a-z0-9_]+ .* cap_cmim )/C\1/' -e 's/^x([a-z0-9_]+ .* rhigh )/R\1/' \
+        spice/ota1.sp > build/lvs_klayout_ota1/ota1.cdl
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/ota1.gds \
+        --netlist=build/lvs_klayout_ota1/ota1.cdl --topcell=ota1 --run_dir=build/lvs_klayout_ota1 \
+        --run_mode=deep
+
+| What failed | Cause | Fix |
+|---|---|---|
+| DRC LU.a at three places in the vdd well | one ntap1 at the well's left end left P+ areas of the source and the tail more than 20 µm from a well tie | an ntap1 tie on each side of the source and of the tail |
+| ota1_gain and ota1_pm failed with "bias, integrator1, integrator2, ota2 has no layout yet; met on the schematic" | signoff holds a row of kind analog to the schematic while any cell that its bench uses is listed without a layout, and with those cells unlisted ngspice found no subcircuit bias | benches/ota1_alone.sp includes their schematics in the deck, and signoff/ota1.toml lists ota1 alone. signoff notes the 66 kit devices of the deck that are in no layout |
 
 ## Driver rail
 
