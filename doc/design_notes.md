@@ -129,7 +129,10 @@ branch (extracted ota1, 121.4 fF of wiring) and from `signoff sim signoff/himthe
 | ff_hot | 53.94 dB | 53.94 dB | 72.0° | 70.2° | 66.0° | 64.0° |
 
 The wiring takes 2 to 3° of phase margin at every corner. The auto-zero loop at ff_hot keeps 4°
-above its 60° row in signoff/himtherm.toml.
+above its 60° row in signoff/himtherm.toml. Over the 20 mismatch samples at tt, the extracted
+ota1 gave a gain of 58.27 to 58.52 dB and a phase margin of 83.6 to 90.4° (scratch copy of
+signoff/himtherm.toml with ota1's layout key, `signoff sim ... ota1 --corner tt --samples 20`),
+against 58.3 to 58.5 dB and 87.3 to 93.0° on the schematic.
 
 | Check | Command | Result | CPU time (user) |
 |---|---|---|---|
