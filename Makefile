@@ -105,28 +105,32 @@ supply-pair: cosim layout
 		--out build/supply_pair/signoff 2>&1 | tee build/supply_pair/pair.log
 	grep -h '^code = ' build/supply_pair/signoff/spec/conversion/*/run.log
 
-# ---- front-end layout ----
-# Targets: layout (build/gds/frontend.gds), layout-png (doc/frontend_layout.png) and lvs-klayout
-# (the kit's own KLayout LVS, next to signoff's Magic and netgen).
+# ---- drawn blocks ----
+# Targets: layout (build/gds/BLOCK.gds for every drawn block), layout-png
+# (doc/frontend_layout.png) and lvs-klayout (the kit's own KLayout LVS of every drawn block, next
+# to signoff's Magic and netgen). Each drawn block has its script layout/BLOCK.py and its
+# schematic spice/BLOCK.sp.
+DRAWN := frontend
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/frontend.py build/gds/frontend.gds
+	for block in $(DRAWN); do \
+		KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
 
 layout-png: layout
 	klayout -zz -r layout/frontend_png.py
 
-# The kit's deck reads CDL element forms, so the X instances of the kit's devices are renamed
-# to M, C and Q in a copy of the netlist.
+# Run every block, then fail if any of them does not match.
 lvs-klayout: layout
 	rm -rf build/lvs_klayout
-	mkdir -p build/lvs_klayout
-	sed -E 's/^x(m_[a-z0-9_]+ )/M\1/; s/^x(c_[a-z0-9_]+ )/C\1/; s/^x(q_[a-z0-9_]+ )/Q\1/' \
-		spice/frontend.sp > build/lvs_klayout/frontend.cdl
-	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/frontend.gds \
-		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
-		--run_mode=deep
+	@status=0; \
+	for block in $(DRAWN); do \
+		echo "== kit LVS of $$block"; \
+		$(PYTHON_EXE) layout/kit_lvs.py $$block || status=1; \
+	done; \
+	exit $$status
 
 # ---- digital layout ----
 # The OpenROAD flow of himtherm_digital into build/flow. FLOW_SOURCES can replace its sources.
@@ -141,7 +145,7 @@ measure-tests:
 
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
-test: all backend-reference model-tests measure-tests
+test: all backend-reference model-tests measure-tests lvs-klayout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

@@ -331,9 +331,18 @@ def mos(kind, size, x, nets, side, tie_gate=False):
 
 
 def tap(kind, x, side):
-    """A substrate or well tie at (x, 0), 1 um square."""
-    place(pcell(kind, w=1.0, l=1.0), x, 0, side)
-    strap("vss" if kind == "ptap1" else "vdrv", x + 0.5, 0.75, side)
+    """A substrate or well tie at (x, 0), 1 um square, on vss or vdrv."""
+    # Draw plain ties, not the kit's ntap1 and ptap1 cells. Their "well" and "sub!" labels make
+    # the kit's KLayout LVS extract a tap device, which the schematic does not hold.
+    x = nm(x) / 1000
+    rect("activ", x, 0, x + 1.0, 1.0, side)
+    for cx in (0.16, 0.5, 0.84):
+        for cy in (0.16, 0.5, 0.84):
+            square("cont", x + cx, cy, 0.16, side)
+    rect("m1", x + 0.08, 0.03, x + 0.92, 0.97, side)
+    if kind == "substrate":
+        rect("psd", x - 0.03, -0.03, x + 1.03, 1.03, side)
+    strap("vss" if kind == "substrate" else "vdrv", x + 0.5, 0.75, side)
 
 
 def width(kind, size):
@@ -367,7 +376,7 @@ for side in "ab":
 
     x_npn = CENTRE - NPN_OFFSET
     npn(x_npn, side)
-    tap("ptap1", x_npn + 4.35, side)
+    tap("substrate", x_npn + 4.35, side)
     cursor = x_npn - 3.35 - GAP
 
     def left_of(kind, size, gap=GAP):
@@ -376,7 +385,7 @@ for side in "ab":
         cursor = x - gap
         return x
 
-    tap("ptap1", cursor - 1.0, side)
+    tap("substrate", cursor - 1.0, side)
     cursor -= 1.0 + GAP
 
     # discharge switch between its dummies
@@ -390,7 +399,7 @@ for side in "ab":
     mos("pmos", EMITTER_LIFT, left_of("pmos", EMITTER_LIFT), ("vdrv", n("discharge"), n("emitter")), side)
     mos("pmos", PRECHARGE_LOWER, left_of("pmos", PRECHARGE_LOWER), (n("precharge_mid"), n("precharge_n"), f"top_{side}"), side)
     mos("pmos", PRECHARGE_UPPER, left_of("pmos", PRECHARGE_UPPER), ("vpre", n("precharge_n"), n("precharge_mid")), side)
-    tap("ntap1", cursor - 1.0, side)
+    tap("well", cursor - 1.0, side)
     well_left = cursor - 1.0 - 0.5
     rect("nwell", well_left, -1.2, well_right, 2.6, side)
     cursor = well_left - 1.2
@@ -401,7 +410,7 @@ for side in "ab":
     mos("nmos", UNIT_VSS, left_of("nmos", UNIT_VSS), ("vss", n("vg_unit_n"), n("bottom_unit")), side)
     mos("nmos", REST_VG, left_of("nmos", REST_VG), ("vg", n("vg_rest"), n("bottom_rest")), side)
     mos("nmos", REST_VSS, left_of("nmos", REST_VSS), ("vss", n("vg_rest_n"), n("bottom_rest")), side)
-    tap("ptap1", cursor - 1.0, side)
+    tap("substrate", cursor - 1.0, side)
     cursor -= 1.0 + GAP
 
     # thick-oxide switches under one ThickGateOx
@@ -411,7 +420,7 @@ for side in "ab":
     mos("nmosHV", EXTENSION_SWITCH, left_of("nmosHV", EXTENSION_SWITCH), ("vss", n("extend"), n("bottom_extension")), side)
     oxide_left = cursor + GAP - 0.4
     rect("tgo", oxide_left, -1.1, oxide_right, 1.55, side)
-    tap("ptap1", oxide_left - 2.0, side)
+    tap("substrate", oxide_left - 2.0, side)
 
 # join between the two tops, NMOS left of the centre line and PMOS right of it
 x = nm(CENTRE - 1.0 - 3 * width("nmos", JOIN_N) - 1.2) / 1000
@@ -422,7 +431,7 @@ x = nm(CENTRE + 0.5) / 1000
 x = mos("pmos", JOIN_DUMMY_P, x, ("top_a", "join_vdd", "top_a"), "a") + 0.7
 x = mos("pmos", JOIN_P, x, ("top_a", "join_vdd_n", "top_b"), "a") + 0.7
 x = mos("pmos", JOIN_DUMMY_P, x, ("top_b", "join_vdd", "top_b"), "a") + 0.7
-tap("ntap1", x, "a")
+tap("well", x, "a")
 rect("nwell", CENTRE, -1.2, x + 1.3, 2.6)
 
 # channel tracks and port labels
