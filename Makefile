@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow measure-tests
+.PHONY: all cosim logic backend-reference model model-tests constants records plots typical typical-prerequisites test clean layout layout-png lvs-klayout supply-pair flow measure-tests
 
 all: cosim logic model layout
 
@@ -86,8 +86,21 @@ plots:
 		--agreement $(SIGNOFF_RUN)/agreement --ota1 $(SIGNOFF_RUN)/ota1/tt/ota1_loop.txt --run "$(RUN)"
 
 # ---- converter ----
-typical: cosim
-	signoff sim $(CONFIG) conversion --corner tt --samples 0
+# The 64-cycle conversion at tt, 1.2 V and 25 °C, read through the back-end. It runs from a copy
+# of the configuration without the rows at other supplies, so that signoff sim runs it once.
+TYPICAL := build/typical
+
+typical-prerequisites: build/cosim/short/himtherm_cosim.so layout
+	python3 model/typical.py config $(CONFIG) --out $(TYPICAL)/typical.toml
+	python3 model/typical.py check $(TYPICAL)/typical.toml
+
+typical: typical-prerequisites
+	rm -rf $(TYPICAL)/signoff
+	@echo "Running one 64-cycle conversion at tt, 1.2 V and 25 °C (about 17 CPU-minutes)"
+	set -o pipefail; TIMEFORMAT="conversion: %0R s elapsed, %0U s of CPU"; \
+	time signoff sim $(TYPICAL)/typical.toml conversion --corner tt --samples 0 --out $(TYPICAL)/signoff \
+		2>&1 | tee $(TYPICAL)/sim.log
+	python3 model/typical.py report $(TYPICAL)/signoff
 
 # The supply pair: the 64-cycle conversion at tt, 1.08 and 1.32 V, whose codes must lie within one
 # step of each other (design review R22). It runs a copy of the conversion testbench at the
@@ -156,4 +169,4 @@ test: all backend-reference model-tests measure-tests lvs-klayout
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout build/flow
+	rm -rf build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout build/flow build/typical
