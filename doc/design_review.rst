@@ -273,3 +273,32 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - The rail has a PMOS pass device and its own decoupling, and the controller holds the park
        for 32 cycles (128 µs) after rst_n rises.
      - The rail's kick and start-up rows, and the controller testbench, which checks the park.
+   * - R28
+     - The kit's KLayout LVS (run_lvs.py) reported a mismatch on the drawn front-end and still
+       exited 0. The kit's ntap1 and ptap1 cells carry the labels "well" and "sub!", which make
+       its deck extract tap devices that the schematic does not hold, so the wells and the
+       substrate became nets of their own. Each npn13G2's emitter was connected, and was reported
+       only because the schematic gave the device no emitter size to compare. The 28 dummy pieces
+       of the capacitor ring were in the layout alone.
+     - serious
+     - The ties are drawn as plain shapes without the labels. layout/kit_lvs.py writes the deck's
+       netlist with le = 900 nm and we = 70 nm on each npn13G2, as the kit's schematic symbol
+       does, adds the block's shorted dummies from layout/BLOCK_dummies.cdl, and fails unless the
+       cross-reference matches.
+     - `make lvs-klayout` in `make test`, on every block listed in DRAWN. With
+       tests/faults/layout_tops_shorted.patch applied to a copy it fails with top_a and top_b on
+       one net.
+   * - R34
+     - `make typical` on a fresh clone with an empty HOME stopped after 16 s with "layout of
+       frontend: there is no file build/gds/frontend.gds", because it built the d_cosim libraries
+       but not the GDS. It also ran three conversions, since signoff sim runs a testbench once for
+       each row variant and two supply rows have one at tt, and it printed no temperature.
+     - serious
+     - `make typical` builds the 64-cycle d_cosim library and every drawn block's GDS, runs the
+       conversion from a copy of the configuration without the conversion rows at other supplies
+       (build/typical/typical.toml), and prints the code, μ, the power and the temperature through
+       the back-end's reference (model/backend.py) with the model's trim word at tt. The
+       temperature uses the 64-cycle N_sum of 2,080.
+     - `make typical-prerequisites`, which .ci/run runs on the clean clone before `make test`. It
+       fails if a GDS named by a layout key or a build file named by the conversion testbench is
+       missing. A run of `make typical` on a fresh clone is given in the README.

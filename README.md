@@ -102,16 +102,24 @@ Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C), which prints its code 
     make typical
 
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the
-model's and the parameter generator's tests, the measurement tests and `signoff run` on each
-configuration in signoff/ (himtherm.toml for the converter, frontend.toml for the drawn
+model's and the parameter generator's tests, the measurement tests, the kit's KLayout LVS of every
+drawn block and `signoff run` on each configuration in signoff/ (himtherm.toml for the converter, frontend.toml for the drawn
 front-end), followed by the pending list:
 
     make test
 
-Both commands build the d_cosim libraries of the controller and the front-end's GDS from source
-first. The layout script needs a Python with the klayout module, named by PYTHON_EXE. .ci/run
-installs the missing build packages, finds or installs that Python module, and then runs
-`make test`.
+Both commands build the d_cosim libraries of the controller and the GDS of every drawn block
+from source first. The layout scripts need a Python with the klayout module, named by PYTHON_EXE.
+.ci/run installs the missing build packages, finds or installs that Python module, builds what
+`make typical` needs on the clean tree (`make typical-prerequisites`, which fails if a file that
+the conversion testbench or a layout key names is missing), and then runs `make test`.
+
+`make lvs-klayout` runs the kit's own KLayout LVS on every block in the Makefile's DRAWN list, next
+to signoff's Magic and netgen, and fails if one does not match. A drawn block is added to DRAWN
+with its script layout/BLOCK.py, which writes build/gds/BLOCK.gds, and its schematic
+spice/BLOCK.sp. Draw its substrate and well ties as plain shapes, not with the kit's ntap1 and
+ptap1 cells, and list any shorted dummies that the schematic leaves out in
+layout/BLOCK_dummies.cdl (doc/design_notes.md, "Front-end layout").
 
 Each testbench's measurement code, the part of its control section that turns the simulated
 vectors into figures, is in its own file in benches/measure, which the testbench includes. `make
@@ -155,8 +163,8 @@ sign, a PTAT-shifted VBE after the one-point trim, a 10% npn mismatch near μ = 
 corners given in both orders, and a missing, truncated or garbled parameter file.
 
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
-and 1.08 and 1.32 V at reltol = 1e-4, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
-`make layout-png` draws doc/frontend_layout.png from the GDS. After a `make test`,
+and 1.08 and 1.32 V at reltol = 1e-4, and `make layout-png` draws doc/frontend_layout.png from the
+GDS. After a `make test`,
 `make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
 turns each term of the error budget off in turn, into doc/records, and `make plots RUN="..."`
 draws the datasheet's plots. RUN names the run that made the data, and both write it into their
@@ -170,7 +178,7 @@ output. `make flow` runs the OpenROAD flow of the logic on its own.
 | rtl/ | the controller, its d_cosim wrapper, the temperature back-end and the logic top |
 | model/ | the real-number model, its testbench, parameter generator, charge and noise decks, the typical parameter file, the records and plot scripts, and the back-end's Python reference |
 | flow/ | the OpenROAD flow of the logic top: configuration, constraints and scripts |
-| layout/ | the klayout.db script of the front-end and its picture script |
+| layout/ | the klayout.db script of the front-end, its picture script, the kit's KLayout LVS script and the front-end's dummies for it |
 | benches/ | ngspice testbenches with their measurement code in benches/measure, and the logic bench (logic.sh) |
 | tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests, the model's tests, the planted faults (tests/faults) and the measurement tests (tests/measure) |
 | signoff/ | the locked limits, the two configurations and the pending list |

@@ -39,9 +39,9 @@ reverse current of 2.1 pA at 0.96 V and 2.8 pA at 1.32 V (ff, hbt bcs, 105 °C, 
 
 ## Front-end layout
 
-layout/frontend.py places the kit's own devices (SG13_dev PCells for the MOS devices, cap_cmim
-pieces and taps, and the fixed npn13G2 cell of sg13g2_pr.gds) and draws the wiring as plain
-shapes. `make layout` writes build/gds/frontend.gds, and `make layout-png` draws
+layout/frontend.py places the kit's own devices (SG13_dev PCells for the MOS devices and
+cap_cmim pieces, and the fixed npn13G2 cell of sg13g2_pr.gds) and draws the substrate and well
+ties and the wiring as plain shapes. `make layout` writes build/gds/frontend.gds, and `make layout-png` draws
 doc/frontend_layout.png from it. The core is 109.7 µm by 102.7 µm (11,258 µm² in signoff's area
 figure).
 
@@ -60,7 +60,8 @@ figure).
 | Join | the NMOS and its two dummies left of the centre line, the PMOS and its two dummies right of it, in one well |
 | Channel | Metal3 tracks above the row for source and drain nets (each top between two vss tracks) and below it for gate nets; every terminal reaches its track on a straight Metal2 strap |
 
-Every NWell is on vdrv through ntap1 cells, and vss is the only substrate net. Matching measures
+Every NWell is on vdrv through a well tie, and vss is the only substrate net. The ties are not
+the kit's ntap1 and ptap1 cells, whose labels would make the kit's KLayout LVS extract tap devices. Matching measures
 that are not drawn: an exact common centroid in x (the A and B centroids are 2.7 µm apart, which
 the role pointers cancel to first order), a join that is a mirror image of itself, and equal top
 capacitance (76.4 fF on top_a and 81.6 fF on top_b, because B's bus is on TopMetal1 where A's is on
@@ -72,15 +73,23 @@ TopMetal2).
 | DRC, LVS, extraction | `signoff run signoff/frontend.toml --only drc,lvs,pex` | DRC 0 errors, LVS 66 devices and 22 ports match, extraction passes | 11.0 s |
 | Extraction alone | `signoff extract signoff/frontend.toml frontend` | build/extracted/frontend.spice | 1.3 s |
 | Layout fault | `signoff run signoff/frontend.toml --only faults` | layout_tops_shorted caught by lvs | 3.6 s |
-| Kit's KLayout LVS | `make lvs-klayout` | fails, see below | 3.4 s |
+| Kit's KLayout LVS | `make lvs-klayout` | netlists match, 38 devices once the deck has merged fingers and pieces | 5.0 s |
 | Picture | `make layout-png` | doc/frontend_layout.png, 82 kB | 2.0 s |
 
-The kit's KLayout LVS (`make lvs-klayout`, run_lvs.py in deep mode on a CDL copy of the
-netlist) extracts the layout but reports a mismatch. It extracts the ntap1 and ptap1 ties as
-devices, which put the wells and the substrate on nets of their own, and it leaves each npn13G2's
-emitter on a net of its own, although the kit's fixed cell joins its emitter through Metal1 and
-Via1 to the Metal2 that the route lands on. signoff's lvs (Magic and netgen) matches the same
-layout, and it is the sign-off check. The kit's result is a pending row.
+The kit's KLayout LVS runs next to signoff's lvs (Magic and netgen), which is the sign-off
+check. `make lvs-klayout` runs layout/kit_lvs.py for every block in the Makefile's DRAWN list. The
+script writes a CDL copy of spice/BLOCK.sp, runs run_lvs.py in deep mode, and reads the
+cross-reference of its .lvsdb, because run_lvs.py exits 0 on a mismatch. It prints every net,
+device and pin that does not match, and exits non-zero. In the copy the X instances of the kit's
+devices become M, C, R and Q elements, and each npn13G2 gets le = 900 nm and we = 70 nm, the
+sizes that the kit's schematic symbol writes for LVS. A block whose layout holds shorted dummies
+that the schematic leaves out lists them in layout/BLOCK_dummies.cdl. The front-end's file holds
+the ring of 28 capacitor pieces. In deep mode the deck extracts each piece in its own cell and
+joins the plates only after it has purged shorted devices, so it keeps them. In flat mode it
+would purge them, and the dummy MOS devices with them, which the schematic holds.
+
+With tests/faults/layout_tops_shorted.patch applied to a copy of the tree, `make lvs-klayout`
+reports top_a and top_b as one net and fails.
 
 | What failed | Cause | Fix |
 |---|---|---|
@@ -91,7 +100,11 @@ layout, and it is the sign-off check. The kit's result is a pending row.
 | DRC TM1.b | cell B's TopMetal1 bus lay 0.76 µm below the ring's top plates | bus moved 1 µm lower |
 | DRC TM2.a on one vss strip | its centre lay off the 5 nm grid, so rounding made it 1.995 µm wide | centres snapped to the grid before the width is added |
 | LVS: cell B's top plates split | cell B's TopMetal1 bus was drawn only to its nearest column | bus spans every B column |
-| Kit's KLayout LVS read no circuit | its reader takes CDL element forms (M, C, Q), not the X instances of the kit's ngspice devices | `make lvs-klayout` converts a copy of the netlist. The deck then still fails, see below |
+| Kit's KLayout LVS read no circuit | its reader takes CDL element forms (M, C, Q), not the X instances of the kit's ngspice devices | `make lvs-klayout` converts a copy of the netlist |
+| Kit's KLayout LVS put the wells and the substrate on nets of their own, so every device on them mismatched | the kit's ntap1 and ptap1 cells carry the labels "well" and "sub!", which make the deck extract tap devices that the schematic does not hold | plain ties drawn without the labels, the same diffusion, contacts and Metal1 |
+| Kit's KLayout LVS matched each npn13G2 with a warning and reported its emitter net | the deck compares the emitter's le and we, which the simulation netlist leaves to the model, so the schematic's were read as 0 | the deck's copy of the netlist gives le = 900 nm and we = 70 nm, as the kit's symbol does |
+| Kit's KLayout LVS found 28 capacitors with both plates on vss in the layout alone | the dummy ring is not in the schematic, and the deck keeps shorted devices in deep mode | layout/frontend_dummies.cdl adds the ring to the deck's netlist |
+| DRC pSD.c1 on one plain substrate tie | the tie's origin lay off the 5 nm grid, so rounding left 0.025 µm of pSD around its Activ | the tie's origin snapped to the grid first |
 
 ## Driver rail
 
