@@ -131,9 +131,9 @@ def report(out, trim):
         print(f"  mu error     {float(figures['mu_error']):.4f} against the held front-end voltages")
     print(f"  power        {float(figures['power_uw']):.2f} uW")
     print(f"  temperature  {temperature:.2f} °C with trim word {trim}")
-    print(f"The temperature is the back-end's formula with the {CYCLES}-cycle N_sum of {n_sum}, in place")
-    print(f"of the {backend.n_sum(2500)} of the 2,500-cycle conversion that the back-end is built for. One code")
-    print(f"step is about {step:.2f} °C here. The trim word is the model's at tt ({RECORD.relative_to(ROOT)}).")
+    print(f"The temperature is the back-end's formula with the {CYCLES}-cycle N_sum of {n_sum:,} in place of")
+    print(f"the {backend.n_sum(2500):,} of the 2,500-cycle conversion that the back-end is built for, so one code")
+    print(f"step is about {step:.2f} °C. The trim word is the model's at tt ({RECORD.relative_to(ROOT)}).")
 
 
 def main():

@@ -97,9 +97,18 @@ project depends on `signoff` to judge every row. It builds nothing itself, and i
 verdict: only SIGNOFF PASS is signed off, while SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C), which prints its code and μ:
+Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C):
 
     make typical
+
+It builds the 64-cycle d_cosim library and the GDS of every drawn block, runs the conversion
+testbench once through `signoff sim` from a copy of signoff/himtherm.toml without the rows at
+other supplies (build/typical/typical.toml), and prints the code, μ, the power and the temperature
+that the back-end gives for the code with the model's trim word at tt. The temperature uses the
+64-cycle N_sum of 2,080, not the 3,126,250 of a 2,500-cycle conversion, so one code step is about
+0.3 °C. On a fresh clone of revision f9a9b4c with an empty HOME it took 12.7 minutes, 12.6 of them
+CPU-minutes in ngspice, and printed code 1102, μ = 0.52981, 14.39 µW and 26.66 °C with trim word
+16.
 
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the
 model's and the parameter generator's tests, the measurement tests, the kit's KLayout LVS of every
