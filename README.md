@@ -106,8 +106,8 @@ testbench once through `signoff sim` from a copy of signoff/himtherm.toml withou
 other supplies (build/typical/typical.toml), and prints the code, μ, the power and the temperature
 that the back-end gives for the code with the model's trim word at tt. The temperature uses the
 64-cycle N_sum of 2,080, not the 3,126,250 of a 2,500-cycle conversion, so one code step is about
-0.3 °C. On a fresh clone of revision f9a9b4c with an empty HOME it took 12.7 minutes, 12.6 of them
-CPU-minutes in ngspice, and printed code 1102, μ = 0.52981, 14.39 µW and 26.66 °C with trim word
+0.3 °C. On a fresh clone of revision f9a9b4c with an empty HOME it took 12.7 minutes and 12.6
+CPU-minutes, and printed code 1102, μ = 0.52981, 14.39 µW and 26.66 °C with trim word
 16.
 
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the
