@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow measure-tests
+.PHONY: all cosim logic backend-reference model model-tests constants records plots typical typical-prerequisites test clean layout layout-png lvs-klayout supply-pair flow measure-tests
 
 all: cosim logic model layout
 
@@ -86,8 +86,21 @@ plots:
 		--agreement $(SIGNOFF_RUN)/agreement --ota1 $(SIGNOFF_RUN)/ota1/tt/ota1_loop.txt --run "$(RUN)"
 
 # ---- converter ----
-typical: cosim
-	signoff sim $(CONFIG) conversion --corner tt --samples 0
+# The 64-cycle conversion at tt, 1.2 V and 25 °C, read through the back-end. It runs from a copy
+# of the configuration without the rows at other supplies, so that signoff sim runs it once.
+TYPICAL := build/typical
+
+typical-prerequisites: build/cosim/short/himtherm_cosim.so layout
+	python3 benches/typical.py config $(CONFIG) --out $(TYPICAL)/typical.toml
+	python3 benches/typical.py check $(TYPICAL)/typical.toml
+
+typical: typical-prerequisites
+	rm -rf $(TYPICAL)/signoff
+	@echo "Running one 64-cycle conversion at tt, 1.2 V and 25 °C (about 13 to 20 CPU-minutes)"
+	set -o pipefail; TIMEFORMAT="conversion: %0R s elapsed, %0U s of CPU"; \
+	time signoff sim $(TYPICAL)/typical.toml conversion --corner tt --samples 0 --out $(TYPICAL)/signoff \
+		2>&1 | tee $(TYPICAL)/sim.log
+	python3 benches/typical.py report $(TYPICAL)/signoff
 
 # The supply pair: the 64-cycle conversion at tt, 1.08 and 1.32 V, whose codes must lie within one
 # step of each other (design review R22). It runs a copy of the conversion testbench at the
@@ -106,30 +119,32 @@ supply-pair: cosim layout
 	grep -h '^code = ' build/supply_pair/signoff/spec/conversion/*/run.log
 
 # ---- drawn blocks ----
-# Targets: layout (build/gds/frontend.gds and build/gds/ota1.gds), layout-png
-# (doc/frontend_layout.png and doc/ota1_layout.png) and lvs-klayout (the kit's own KLayout LVS
-# on the front-end, next to signoff's Magic and netgen).
+# Targets: layout (build/gds/BLOCK.gds for every drawn block), layout-png
+# (doc/BLOCK_layout.png) and lvs-klayout (the kit's own KLayout LVS of every drawn block, next
+# to signoff's Magic and netgen). Each drawn block has its script layout/BLOCK.py and its
+# schematic spice/BLOCK.sp.
+DRAWN := frontend ota1
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/frontend.py build/gds/frontend.gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/ota1.py build/gds/ota1.gds
+	for block in $(DRAWN); do \
+		KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; \
+	done
 
 layout-png: layout
 	klayout -zz -r layout/frontend_png.py
 	GDS=build/gds/ota1.gds PNG=doc/ota1_layout.png SIZE=1200 HEIGHT=400 klayout -zz -r layout/frontend_png.py
 
-# The kit's deck reads CDL element forms, so the X instances of the kit's devices are renamed
-# to M, C and Q in a copy of the netlist.
+# Run every block, then fail if any of them does not match.
 lvs-klayout: layout
 	rm -rf build/lvs_klayout
-	mkdir -p build/lvs_klayout
-	sed -E 's/^x(m_[a-z0-9_]+ )/M\1/; s/^x(c_[a-z0-9_]+ )/C\1/; s/^x(q_[a-z0-9_]+ )/Q\1/' \
-		spice/frontend.sp > build/lvs_klayout/frontend.cdl
-	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/frontend.gds \
-		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
-		--run_mode=deep
+	@status=0; \
+	for block in $(DRAWN); do \
+		echo "== kit LVS of $$block"; \
+		$(PYTHON_EXE) layout/kit_lvs.py $$block || status=1; \
+	done; \
+	exit $$status
 
 # ---- digital layout ----
 # The OpenROAD flow of himtherm_digital into build/flow. FLOW_SOURCES can replace its sources.
@@ -144,7 +159,7 @@ measure-tests:
 
 # Run every configuration in signoff/, then print the open items. A failed configuration still
 # lets the others run, and fails the target at the end.
-test: all backend-reference model-tests measure-tests
+test: all backend-reference model-tests measure-tests lvs-klayout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -155,4 +170,4 @@ test: all backend-reference model-tests measure-tests
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout build/flow
+	rm -rf build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout build/flow build/typical
