@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import backend  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
