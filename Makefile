@@ -157,17 +157,32 @@ flow:
 measure-tests:
 	python3 tests/run_measure_tests.py
 
-# Run every configuration in signoff/, then print the open items. A failed configuration still
-# lets the others run, and fails the target at the end.
+# Run every configuration in signoff/, then print the open items. The drawn blocks' configurations
+# run beside the converter's, each into its own log, so that they fill the cores that the
+# converter's last long runs leave idle. A failed configuration still lets the others run, and
+# fails the target at the end.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 test: all backend-reference model-tests measure-tests lvs-klayout
 	@status=0; \
-	for config in $(CONFIGS); do \
+	mkdir -p build/test; \
+	for config in $(BLOCK_CONFIGS); do \
+		log=build/test/$$(basename $$config .toml).log; \
+		echo "== signoff run $$config, into $$log"; \
+		(signoff run $$config > $$log 2>&1; echo $$? > $$log.status) & \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+		log=build/test/$$(basename $$config .toml).log; \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		cat $$log; \
+		[ "$$(cat $$log.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status
 
 clean:
-	rm -rf build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout build/flow build/typical
+	rm -rf build/test build/cosim build/logic build/model build/signoff build/gds build/lvs_klayout build/flow build/typical

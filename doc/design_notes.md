@@ -620,6 +620,62 @@ mostly the simulator's. The converter testbenches keep reltol = 1e-3, because at
 
 ## Testbench times
 
+### Where a conversion spends its time
+
+A conversion at tt was profiled before any change, with `rusage` in scratch copies of the conversion
+testbench's run deck (from `signoff sim` at tt) shortened to five cycles after the park. It took
+12,771 accepted time points, about 2,250 a cycle, and 46,002 Newton iterations, 3.6 a point. 91%
+of the CPU time went into evaluating the kit's device models and 4% into the matrix. The cost of
+a run is the number of iterations times the number of devices, so both were cut.
+
+| Source of time points | Points a cycle | How it was found |
+|---|---|---|
+| Clock edges | about 1,300 | An idle clock takes 33 points. Each of its two edges is a 1 ns ramp with a breakpoint at each end, after which ngspice cuts the step to a tenth and doubles it back to the 10 ns maximum step, about 16 points each |
+| Time-step guide | about 660 | 241, 238 and 236 points in the half clock after each discharge window opens, against 16 in an idle one |
+| Switch edges | the rest | The controller's outputs, each a 0.2 ns ramp from its bridge into the drivers and switches |
+
+Each candidate was run on the same five cycles. Iterations are the figure to compare, because
+wall and CPU times moved by up to 40% with the load that other jobs put on the machine.
+
+| Candidate | Iterations | x1 and held tops against the run before | Taken |
+|---|---|---|---|
+| Run before any change (reltol = 1e-3) | 46,002 | | |
+| The same at reltol = 1e-4 | 102,809 | x1 0.3 to 0.9 mV higher after cycles 1 to 5, tops within 64 µV | |
+| Guide breakpoints from 0.1 ns | 43,622 | within 0.3 µV and 4 µV | yes |
+| Guide from 0.1 ns, every other breakpoint (44% apart) | 40,186 | x1 within 20 µV, tops within 80 µV, both inside the 1e-3 run's own error against 1e-4 | yes |
+| No guide | 36,763 | | no, see Converter testbenches |
+| Clock with smooth edges and no breakpoints | 34,079 | | no: the steps across the clock edges grew to 8.7 to 8.9 ns, so the controller saw each edge up to 9 ns late |
+| Maximum step of 50 ns | 45,432 | | no, 1% |
+| Rail decoupling as one instance with m | 45,968 | identical | yes, 5% less time with 22 devices fewer |
+| Inverter on the complement for each true phase | 43,056 with the guide | | yes, 10% less time than the same run with buffers, both run at once |
+
+A recorded comparison at reltol = 1e-4 checks the thinner guide: `make supply-pair` with it gave
+code 1095 at both 1.08 and 1.32 V (μ errors 0.00073 and 0.00075), as the earlier guide did
+(doc/records/supply_pair.txt). It ran on revision 0f09320, with the drivers still buffers, and took
+47.8 CPU-minutes on two cores.
+
+The inverters change the circuit. The true phase of every switch that also has a complement is
+now an inverter driven by the complement, two devices fewer than the buffer, with the same two
+stages from the controller's output. The drivers' copies in the packet and front-end testbenches
+follow. The packet testbench then read an offset charge of -0.010, -0.033 and +0.014 fC at tt,
+ss_cold and ff_hot (-0.050 fC at tt and -0.030 fC at ff_hot with buffers), and every other packet
+figure moved by under 0.01 fC or 0.04% (signoff sim of the packet testbench at the three corners).
+The conversion at tt gave code 1100 and a μ error of 0.0031 (1102 and 0.0041 with buffers).
+
+The packet testbench's measurement copy of the front-end is now in the circuit for the AC runs
+only: an `.if` on a parameter that the control section clears with `alterparam` and `reset`
+before the transient runs. A packet run at tt took 81 s against 119 s before, with figures equal
+to 0.006 fC (signoff sim of the packet testbench at tt, with the decoupling change).
+
+Two things that the review proposed do not fit signoff. The agreement figure cannot come from
+the conversion testbench's first six cycles, because the locked rows read it from a testbench
+named agreement and signoff shares no result between testbenches. The packet testbench's own
+corner points repeat its 25, -40 and 105 °C runs at tt, ss_cold and ff_hot, because
+packet_offset and packet_method have no temperature list, and giving them the five temperatures
+would make the planted fault that packet_offset catches run fifteen times instead of three.
+
+### CPU time of each testbench
+
 Wall time of each run in `.ci/run` on revision 6c225a4, from its run folder's files, with eight runs
 sharing the 8 cores. Each run is one ngspice or script process on one core, except the flow, which
 uses two. The whole of `.ci/run` took 40.2 minutes and 253 CPU-minutes of user time, over CI's aims
