@@ -105,17 +105,20 @@ supply-pair: cosim layout
 		--out build/supply_pair/signoff 2>&1 | tee build/supply_pair/pair.log
 	grep -h '^code = ' build/supply_pair/signoff/spec/conversion/*/run.log
 
-# ---- front-end layout ----
-# Targets: layout (build/gds/frontend.gds), layout-png (doc/frontend_layout.png) and lvs-klayout
-# (the kit's own KLayout LVS, next to signoff's Magic and netgen).
+# ---- drawn blocks ----
+# Targets: layout (build/gds/frontend.gds and build/gds/integrator1.gds), layout-png
+# (doc/frontend_layout.png and doc/integrator1_layout.png) and lvs-klayout (the kit's own KLayout
+# LVS on the front-end, next to signoff's Magic and netgen).
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/frontend.py build/gds/frontend.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/integrator1.py build/gds/integrator1.gds
 
 layout-png: layout
 	klayout -zz -r layout/frontend_png.py
+	GDS=build/gds/integrator1.gds PNG=doc/integrator1_layout.png klayout -zz -r layout/frontend_png.py
 
 # The kit's deck reads CDL element forms, so the X instances of the kit's devices are renamed
 # to M, C and Q in a copy of the netlist.

@@ -26,8 +26,4 @@ xjoin x1 integrate hold vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2
 xjoin_dummy hold integrate_n hold vss sg13_lv_nmos w=0.55u l=0.2u ng=1 ad=0.187p as=0.187p pd=1.78u ps=1.78u $ a little over half of xjoin, which centres the offset charge over the corners with the gates on the driver rail
 xreset hold reset1 vcm vss sg13_lv_nmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ small, has 3.3 us to reset 4 pF
 
-* wiring estimates
-cw_vg vg vss 20f $ wiring estimate
-cw_x1 x1 vss 10f $ wiring estimate
-
 .ends integrator1
