@@ -213,10 +213,10 @@ tap(x)
 bottom_tab("hold", 47.0)
 
 # tracks and port labels
-# vdd and reset1_n reach no device in this block, so each has a labelled stub only.
+# A port that reaches no device (vdd and reset1_n) gets a labelled stub at the row's left end.
 print("tracks")
-track_points.setdefault("vdd", [44.0, 46.0])
-track_points.setdefault("reset1_n", [44.0, 46.0])
+for net in PORTS:
+    track_points.setdefault(net, [44.0, 46.0])
 for net, xs in sorted(track_points.items()):
     y = GATE_Y - len(GATES) if net == "vdd" else track_y(net)
     x1, x2 = min(xs) - 0.3, max(xs) + 0.3
