@@ -30,9 +30,11 @@ and the failures met on the way, with their causes and fixes, are in doc/design_
 
 ## Results
 
-The front-end is drawn, and every testbench simulates its extracted netlist. The other blocks are
-schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
-revision 6c225a4 with an empty HOME. It passed, and took 40.2 minutes and 253 CPU-minutes of user
+The front-end is drawn, and every testbench simulates its extracted netlist. Integrator 1 is drawn
+too and signed off on its own extraction (signoff/integrator1.toml), while the converter's
+testbenches still simulate its schematic, which no longer carries estimated wire loads. The other
+blocks are schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean
+clone of revision 6c225a4 with an empty HOME. It passed, and took 40.2 minutes and 253 CPU-minutes of user
 time on 8 cores, over CI's aims of 30 minutes and 200 CPU-minutes. The last revision, 657767c,
 changes only the documents, the supply-pair target and a data file that the ota1 testbench writes
 for its plot; its `.ci/run` on a clean clone passed in 38.0 minutes and 241 CPU-minutes with the
@@ -103,14 +105,14 @@ Run a 64-cycle conversion at typical (tt, 1.2 V, 25 °C), which prints its code 
 
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the
 model's and the parameter generator's tests, the measurement tests and `signoff run` on each
-configuration in signoff/ (himtherm.toml for the converter, frontend.toml for the drawn
-front-end), followed by the pending list:
+configuration in signoff/ (himtherm.toml for the converter, frontend.toml and integrator1.toml for
+the drawn blocks), followed by the pending list:
 
     make test
 
-Both commands build the d_cosim libraries of the controller and the front-end's GDS from source
-first. The layout script needs a Python with the klayout module, named by PYTHON_EXE. .ci/run
-installs the missing build packages, finds or installs that Python module, and then runs
+Both commands build the d_cosim libraries of the controller and the GDS of the front-end and
+integrator 1 from source first. The layout scripts need a Python with the klayout module, named by
+PYTHON_EXE. .ci/run installs the missing build packages, finds or installs that Python module, and then runs
 `make test`.
 
 Each testbench's measurement code, the part of its control section that turns the simulated
@@ -156,8 +158,8 @@ corners given in both orders, and a missing, truncated or garbled parameter file
 
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
 and 1.08 and 1.32 V at reltol = 1e-4, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
-`make layout-png` draws doc/frontend_layout.png from the GDS. After a `make test`,
-`make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
+`make layout-png` draws doc/frontend_layout.png and doc/integrator1_layout.png from the GDS files.
+After a `make test`, `make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
 turns each term of the error budget off in turn, into doc/records, and `make plots RUN="..."`
 draws the datasheet's plots. RUN names the run that made the data, and both write it into their
 output. `make flow` runs the OpenROAD flow of the logic on its own.
@@ -170,8 +172,8 @@ output. `make flow` runs the OpenROAD flow of the logic on its own.
 | rtl/ | the controller, its d_cosim wrapper, the temperature back-end and the logic top |
 | model/ | the real-number model, its testbench, parameter generator, charge and noise decks, the typical parameter file, the records and plot scripts, and the back-end's Python reference |
 | flow/ | the OpenROAD flow of the logic top: configuration, constraints and scripts |
-| layout/ | the klayout.db script of the front-end and its picture script |
+| layout/ | the klayout.db scripts of the front-end and integrator 1, and the picture script |
 | benches/ | ngspice testbenches with their measurement code in benches/measure, and the logic bench (logic.sh) |
 | tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests, the model's tests, the planted faults (tests/faults) and the measurement tests (tests/measure) |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the three configurations and the pending list |
 | doc/ | datasheet, design review findings, design notes, the rail's recorded attempts, the model's records (doc/records) and the plots |

@@ -420,6 +420,132 @@ taken into the design (see "Proposals taken").
    rising-edge flop over clocks 35 to 38), so ota1 has a whole clock to recover from the sample
    switches' charge before integrate opens at 40.0.
 
+## Integrator 1 layout
+
+layout/integrator1.py places the kit's own devices (SG13_dev PCells for the two cap_cmim
+capacitors and the seven lv NMOS switches) and draws the wiring and the substrate ties as plain
+shapes. `make layout` writes build/gds/integrator1.gds next to the front-end's GDS, and `make
+layout-png` draws doc/integrator1_layout.png from it. The block is 83.96 µm by 71.49 µm, 6,002 µm²
+from the GDS bounding box, which is also signoff's area figure.
+
+| Part | What is drawn |
+|---|---|
+| C_int1 and C_AZ | one cap_cmim each, 51.64 µm and 25.82 µm square, side by side 3 µm apart with their lower edges aligned |
+| VG | both top plates, joined on TopMetal1 across the gap and taken down (TopVia1 to Metal4) at the store capacitor's lower right corner onto a short Metal3 track that reaches only xground and its dummy |
+| Bottom plates | a Metal5 tab below each plate, taken down on Metal4 to its track (hold from C_int1, inn from C_AZ) |
+| Switch row | one row below the capacitors: a tie, xreset, xjoin_dummy, xjoin, xzero, xzero_dummy and a tie, then past the store capacitor xground, xground_dummy and a tie |
+| Channel | Metal3 tracks above the row for vss, vcm, hold, x1, inn and vg, and below it for the six gate lines; every terminal reaches its track on a straight Metal2 strap |
+| Substrate ties | plain p+ ties on vss, drawn without the sub! label of the kit's ptap1 cell |
+
+VG is the top plates, a drop of about 1 µm and a Metal3 track about 4 µm long. The track lies at the
+end of the row past the store capacitor, where no x1 or hold track runs, and every gate track
+lies below the row while VG stays above it. Each switch sits beside its dummy with the held stripes
+adjacent (hold, inn or VG), and the gate straps of a pair are drawn equally long to neighbouring
+tracks. x1's track reaches only from xjoin to xzero.
+
+Every port is labelled on its Metal3 track with a pin, in the top cell. hold carries a label
+without a pin, so that the testbenches can probe it in the extracted netlist. vdd and reset1_n
+reach no device (the schematic uses neither), so each is a labelled Metal3 stub.
+
+### Wiring
+
+The schematic's wiring estimates (20 fF on VG and 10 fF on x1) were dropped from
+spice/integrator1.sp, as the front-end's were, because signoff's LVS refuses ideal elements and the
+extraction of a drawn block gives its wiring. The extracted netlist (`signoff extract
+signoff/integrator1.toml integrator1`) holds:
+
+| Nets | Capacitance (fF) |
+|---|---|
+| vg to vss | 12.3 |
+| vg to hold, vg to inn | 4.43, 2.40 (in parallel with C_int1 and C_AZ) |
+| vg to x1, autozero, autozero_n | 0.008, 0.011, 0.018 |
+| x1 to vss, hold, inn | 0.81, 0.75, 0.87 |
+| hold to vss, inn to vss | 26.5, 8.9 (mostly the bottom plates) |
+
+signoff/himtherm.toml does not give integrator 1 a layout yet, so the converter's testbenches still
+simulate its schematic, now without the estimates. With the layout key, the packet testbench's
+method check missed at ff_hot (see Results).
+
+### Testbench
+
+signoff/integrator1.toml signs off the drawn block on benches/integrator1_alone.sp, which holds
+integrator 1 alone. signoff fails an analog row whose testbench holds a listed block with no
+layout, so the packet testbench, with every other block still a schematic, can't sign off
+integrator 1 by itself. The stand-ins are the following:
+
+| Neighbour | Stand-in |
+|---|---|
+| driver rail | 0.967 V behind 100 kΩ and 32 pF, as in the front-end's own testbench |
+| bias block | 0.28 V behind 170 kΩ, with 40 pF on vcm and 2 pF on vcm1 |
+| ota1 | gain of 800 with one pole for a 7 MHz crossover, output behind 8 kΩ, 1 pF on x1 and 50 fF on inn |
+| front-end | 30 fF on VG, every plate switch off |
+
+The gates come from sg13g2_buf_1 and sg13g2_inv_1 cells on the rail stand-in, with the controller
+timing of the packet testbench. The testbench runs four cycles after the park and prints the
+charge of each cycle with the sign of a ΔVBE packet. integrator1_offset is the mean of cycles 1 to
+3 and must lie within ±0.1 fC, the bound of packet_offset. A corner takes a few seconds.
+
+### Results
+
+Offset charge of integrator 1 alone (fC):
+
+| Corner | Extracted | Schematic, no estimates | Schematic with the estimates |
+|---|---|---|---|
+| tt | -0.048 | -0.098 | -0.073 |
+| ss_cold | -0.089 | -0.104 | -0.089 |
+| ff_hot | -0.030 | -0.094 | -0.075 |
+
+The packet testbench with the schematic front-end and integrator 1 extracted (`signoff sim` of a
+copy of signoff/integrator1.toml that lists every block of the packet testbench, one run a corner)
+against the same with integrator 1's schematic and its estimates:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| q_offset_fc, extracted | -0.016 | -0.043 | -0.001 |
+| q_offset_fc, schematic | -0.095 | -0.117 | -0.070 |
+| q_dvbe_fc, extracted / schematic | 40.33 / 40.33 | 34.15 / 34.13 | 46.57 / 46.61 |
+| q_vbe_fc, extracted / schematic | 36.56 / 36.67 | 48.88 / 49.01 | 23.83 / 23.89 |
+| dvbe_loss_pct, extracted / schematic | 0.09 / -0.09 | 0.05 / -0.10 | 0.39 / 0.16 |
+| dq_offset_fc, extracted / schematic | -0.005 / -0.001 | 0.009 / 0.013 | 0.002 / 0.002 |
+| check_error_pct, extracted / schematic | -0.16 / -0.01 | -0.07 / -0.02 | -0.76 / -0.42 |
+
+With the extracted front-end, as in signoff/himtherm.toml, q_offset_fc was +0.015, -0.006 and
++0.027 fC at tt, ss_cold and ff_hot with integrator 1 extracted, and -0.072, -0.094 and
+-0.051 fC with its schematic and no estimates. The last CI run, with the estimates, gave
+-0.072 to -0.030 fC. check_error_pct at ff_hot was -0.78% with integrator 1 extracted and -0.40%
+with its schematic, against the row's ±0.5%.
+
+| Check | Command | Result | CPU time (user) |
+|---|---|---|---|
+| Layout | `make layout` | writes both GDS files | 0.4 s for integrator 1 |
+| Sign-off | `signoff run signoff/integrator1.toml` | SIGNOFF PASS, DRC 0 errors, LVS 9 devices and 12 ports match, fault caught | 21 s |
+| Kit's KLayout LVS | see below | netlists match | 2.8 s |
+| Picture | `make layout-png` | doc/integrator1_layout.png | 4.5 s with the front-end's |
+
+The planted fault (tests/faults/integrator1_vg_beside_gate.patch) brings VG out to the block's
+lower edge on Metal3 beside the autozero_n track, which puts 2.1 fF between them. LVS still
+matches, and integrator1_offset reads +1.57, +1.50 and +1.65 fC at tt, ss_cold and ff_hot.
+
+The kit's KLayout LVS reads a CDL copy of the schematic with the X instances renamed by device:
+
+    mkdir -p build/lvs_klayout_integrator1
+    sed -E 's/ \$ .*$//; /sg13_lv_nmos/s/^x/M/; /cap_cmim/s/^x/C/' spice/integrator1.sp \
+        > build/lvs_klayout_integrator1/integrator1.cdl
+    python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+        --layout=build/gds/integrator1.gds --netlist=build/lvs_klayout_integrator1/integrator1.cdl \
+        --topcell=integrator1 --run_dir=build/lvs_klayout_integrator1 --run_mode=deep
+
+It reports "Congratulations! Netlists match." with 0 errors. Its extracted netlist leaves out vdd
+and reset1_n, which reach no device on either side.
+
+### Failures
+
+| What failed | Cause | Fix |
+|---|---|---|
+| DRC V4.c1 at both bottom-plate tabs | the Via4s sat on the edge of the 0.5 µm Metal4 drop, with no endcap | a 1 µm Metal4 pad around the tab's vias |
+| packet_offset in signoff/integrator1.toml failed although it was met at every corner | signoff fails an analog row whose testbench holds listed blocks with no layout ("bias, driver_rail, frontend, ota1, ota2 and 1 more has no layout yet; met on the schematic") | the configuration's row comes from a testbench of integrator 1 alone, as the front-end's does |
+| The schematic-only faults of signoff/himtherm.toml no longer applied with `git apply` | their context held the dropped estimates | patches taken again from the new schematic |
+
 ## OTAs, bias and integrators
 
 | Failure | Cause | Fix |
