@@ -462,9 +462,17 @@ signoff/integrator1.toml integrator1`) holds:
 | x1 to vss, hold, inn | 0.81, 0.75, 0.87 |
 | hold to vss, inn to vss | 26.5, 8.9 (mostly the bottom plates) |
 
+The couplings from VG to hold and inn come to 21 and 23 aF per µm of plate edge, against the
+perimeter term of the kit's MIM card (40 aF/µm), which may already hold part of them. The packet
+testbench takes C_int1 from that card alone, so the 4.4 fF reads as about 0.11% more packet loss
+and 0.11% less check charge than the schematic gives.
+
 signoff/himtherm.toml does not give integrator 1 a layout yet, so the converter's testbenches still
 simulate its schematic, now without the estimates. With the layout key, the packet testbench's
-method check missed at ff_hot (see Results).
+method check missed at ff_hot (see Results). Its two planted faults in integrator 1's schematic are
+still caught without the estimates: packet_offset read +1.47 fC at tt with the output dummy on
+integrate, and inaccuracy 3.19 and 4.43 °C at tt and ff_hot with the 0.15 µm dummy (`signoff sim`
+of the packet and model testbenches in patched copies, one run a corner).
 
 ### Testbench
 
