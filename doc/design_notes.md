@@ -434,7 +434,7 @@ from the GDS bounding box, which is also signoff's area figure.
 | VG | both top plates, joined on TopMetal1 across the gap and taken down (TopVia1 to Metal4) at the store capacitor's lower right corner onto a short Metal3 track that reaches only xground and its dummy |
 | Bottom plates | a Metal5 tab below each plate, taken down on Metal4 to its track (hold from C_int1, inn from C_AZ) |
 | Switch row | one row below the capacitors: a tie, xreset, xjoin_dummy, xjoin, xzero, xzero_dummy and a tie, then past the store capacitor xground, xground_dummy and a tie |
-| Channel | Metal3 tracks above the row for vss, vcm, hold, x1, inn and vg, and below it for the six gate lines; every terminal reaches its track on a straight Metal2 strap |
+| Channel | Metal3 tracks above the row for vss, vcm, hold, x1, inn and vg, and below it for the six gate lines, each terminal reaching its track on a straight Metal2 strap |
 | Substrate ties | plain p+ ties on vss, drawn without the sub! label of the kit's ptap1 cell |
 
 VG is the top plates, a drop of about 1 µm and a Metal3 track about 4 µm long. The track lies at the
@@ -495,7 +495,9 @@ charge of each cycle with the sign of a ΔVBE packet. integrator1_offset is the 
 
 ### Results
 
-Offset charge of integrator 1 alone (fC):
+Offset charge of integrator 1 alone in fC, extracted from `signoff run signoff/integrator1.toml` on
+this branch, and the schematics from `signoff sim signoff/integrator1.toml integrator1 --schematic`,
+one run a corner, with the estimates put back in a scratch copy for the last column:
 
 | Corner | Extracted | Schematic, no estimates | Schematic with the estimates |
 |---|---|---|---|
@@ -517,7 +519,8 @@ against the same with integrator 1's schematic and its estimates:
 | dq_offset_fc, extracted / schematic | -0.005 / -0.001 | 0.009 / 0.013 | 0.002 / 0.002 |
 | check_error_pct, extracted / schematic | -0.16 / -0.01 | -0.07 / -0.02 | -0.76 / -0.42 |
 
-With the extracted front-end, as in signoff/himtherm.toml, q_offset_fc was +0.015, -0.006 and
+With the extracted front-end, as in signoff/himtherm.toml (`signoff sim` of a copy of it that holds
+only the packet testbench and packet_offset, one run a corner), q_offset_fc was +0.015, -0.006 and
 +0.027 fC at tt, ss_cold and ff_hot with integrator 1 extracted, and -0.072, -0.094 and
 -0.051 fC with its schematic and no estimates. The last CI run, with the estimates, gave
 -0.072 to -0.030 fC. check_error_pct at ff_hot was -0.78% with integrator 1 extracted and -0.40%
@@ -526,7 +529,7 @@ with its schematic, against the row's ±0.5%.
 | Check | Command | Result | CPU time (user) |
 |---|---|---|---|
 | Layout | `make layout` | writes both GDS files | 0.4 s for integrator 1 |
-| Sign-off | `signoff run signoff/integrator1.toml` | SIGNOFF PASS, DRC 0 errors, LVS 9 devices and 12 ports match, fault caught | 21 s |
+| Sign-off | `signoff run signoff/integrator1.toml` | SIGNOFF PASS, DRC 0 errors, LVS 9 devices and 12 ports match, fault caught | 21 s (10 s of wall time) |
 | Kit's KLayout LVS | see below | netlists match | 2.8 s |
 | Picture | `make layout-png` | doc/integrator1_layout.png | 4.5 s with the front-end's |
 
