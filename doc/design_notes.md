@@ -524,7 +524,19 @@ only the packet testbench and packet_offset, one run a corner), q_offset_fc was 
 +0.027 fC at tt, ss_cold and ff_hot with integrator 1 extracted, and -0.072, -0.094 and
 -0.051 fC with its schematic and no estimates. The last CI run, with the estimates, gave
 -0.072 to -0.030 fC. check_error_pct at ff_hot was -0.78% with integrator 1 extracted and -0.40%
-with its schematic, against the row's ±0.5%.
+with its schematic, against the row's ±0.5%. Scratch runs of the same copy at ff_hot, each giving
+signoff an edited extraction through the cell's `extracted` key, traced only part of it:
+
+| Extracted netlist | check_error_pct | q_offset_fc |
+|---|---|---|
+| as extracted | -0.78 | +0.027 |
+| without the couplings from VG to hold and inn | -0.66 | +0.028 |
+| the same with 10 fF put back on x1 | -0.66 | +0.024 |
+| the same without hold's 26.5 fF to vss | -0.66 | +0.011 |
+| as extracted with pre_layout=1 on every switch | -0.78 | +0.034 |
+
+The rest of the shift is still open, and it stands in the way of giving integrator 1 its layout key
+in signoff/himtherm.toml.
 
 | Check | Command | Result | CPU time (user) |
 |---|---|---|---|
