@@ -123,7 +123,7 @@ supply-pair: cosim layout
 # (doc/BLOCK_layout.png) and lvs-klayout (the kit's own KLayout LVS of every drawn block, next
 # to signoff's Magic and netgen). Each drawn block has its script layout/BLOCK.py and its
 # schematic spice/BLOCK.sp.
-DRAWN := frontend ota1
+DRAWN := frontend ota1 integrator1
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout:
@@ -135,6 +135,7 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/frontend_png.py
 	GDS=build/gds/ota1.gds PNG=doc/ota1_layout.png SIZE=1200 HEIGHT=400 klayout -zz -r layout/frontend_png.py
+	GDS=build/gds/integrator1.gds PNG=doc/integrator1_layout.png klayout -zz -r layout/frontend_png.py
 
 # Run every block, then fail if any of them does not match.
 lvs-klayout: layout

@@ -21,6 +21,8 @@ rrail rail_source rail 100
 * The loop is broken at ota1's inverting input, where vt and it inject for the
 * double-injection (Tian) loop gain. The 20 Mohm paths only set the operating point.
 xnetwork vdd 0 vg x1 inn vcm low rail rail low low rail integrator1
+cw_vg vg 0 20f $ VG route estimate, as in the top level
+cw_x1 x1 0 10f $ x1 route estimate
 vt inn_ota inn dc 0 ac {1-run}
 it 0 inn dc 0 ac {run}
 xota vdd 0 vcm1 inn_ota x1 nbias1 ota1
@@ -39,6 +41,8 @@ rdc_inn2 x2 inn2 20meg
 * A bench current through the 20 Mohm path holds x1 at vcm + shift, where the switches that pass
 * x1 are at their weakest.
 xnetwork_swing vdd 0 vg_swing x1_swing inn_swing vcm low rail rail low low rail integrator1
+cw_vg_swing vg_swing 0 20f $ VG route estimate, as in the top level
+cw_x1_swing x1_swing 0 10f $ x1 route estimate
 vt_swing inn_ota_swing inn_swing dc 0 ac {1-run}
 it_swing 0 inn_swing dc 0 ac {run}
 xota_swing vdd 0 vcm1 inn_ota_swing x1_swing nbias1 ota1
@@ -55,6 +59,8 @@ rdc_inn2_swing x2_swing inn2_swing 20meg
 
 * auto-zero loop
 xnetwork_az vdd 0 vg_az x1_az inn_az vcm rail low low rail rail low integrator1
+cw_vg_az vg_az 0 20f $ VG route estimate, as in the top level
+cw_x1_az x1_az 0 10f $ x1 route estimate
 vt_az inn_ota_az inn_az dc 0 ac {1-run}
 it_az 0 inn_az dc 0 ac {run}
 xota_az vdd 0 vcm1 inn_ota_az x1_az nbias1 ota1
@@ -100,6 +106,8 @@ rreset_n reset_n_src reset_n 100
 rreset2 reset2_src reset2 100
 rreset2_n reset2_n_src reset2_n 100
 xnetwork_st vdd 0 vg_st x1_st inn_st vcm_low autozero autozero_n integrate integrate_n reset reset_n integrator1
+cw_vg_st vg_st 0 20f $ VG route estimate, as in the top level
+cw_x1_st x1_st 0 10f $ x1 route estimate
 xota_st vdd 0 vcm1_low inn_st x1_st nbias1_low ota1
 xsecond_st vdd 0 x1_st x2_st inn2_st vcm_low sample sample_n release release_n low high high low reset2 reset2_n integrator2
 xota2_st vdd 0 vcm_low inn2_st x2_st nbias2_low ota2

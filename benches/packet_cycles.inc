@@ -16,6 +16,8 @@ xfrontend vdrv vpre 0 vg precharge_a_n precharge_b_n discharge_a discharge_b ext
 xota1 vdd 0 vcm1 inn1 x1 nbias1 ota1
 xintegrator1 vdd 0 vg x1 inn1 vcm autozero autozero_n integrate integrate_n reset1 reset1_n
 + integrator1
+cw_vg vg 0 20f $ VG route estimate, as in the top level
+cw_x1 x1 0 10f $ x1 route estimate
 
 * next stage on x1
 xota2 vdd 0 vcm inn2 x2 nbias2 ota2

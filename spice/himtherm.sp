@@ -17,6 +17,8 @@ xfrontend vdrv vpre vss vg precharge_a_n precharge_b_n discharge_a discharge_b e
 * integrator 1
 xota1 vdd vss vcm1 inn1 x1 nbias1 ota1
 xintegrator1 vdd vss vg x1 inn1 vcm autozero autozero_n integrate integrate_n reset1 reset1_n integrator1
+cw_vg vg vss 20f $ VG route estimate, while integrator 1 is simulated as a schematic
+cw_x1 x1 vss 10f $ x1 route estimate
 
 * integrator 2
 xota2 vdd vss vcm inn2 x2 nbias2 ota2

@@ -115,7 +115,7 @@ CPU-minutes, and printed code 1102, μ = 0.52981, 14.39 µW and 26.66 °C with t
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the
 model's and the parameter generator's tests, the measurement tests, the kit's KLayout LVS of every
 drawn block and `signoff run` on each configuration in signoff/ (himtherm.toml for the converter,
-frontend.toml and ota1.toml for the drawn front-end and ota1), followed by the pending list:
+frontend.toml, ota1.toml and integrator1.toml for the drawn blocks), followed by the pending list:
 
     make test
 
@@ -192,5 +192,5 @@ output. `make flow` runs the OpenROAD flow of the logic on its own.
 | layout/ | the klayout.db scripts of the drawn blocks, their picture script, the kit's KLayout LVS script and the front-end's dummies for it |
 | benches/ | ngspice testbenches with their measurement code in benches/measure, and the logic bench (logic.sh) |
 | tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests, the model's tests, the planted faults (tests/faults) and the measurement tests (tests/measure) |
-| signoff/ | the locked limits, the two configurations and the pending list |
+| signoff/ | the locked limits, the three configurations and the pending list |
 | doc/ | datasheet, design review findings, design notes, the rail's recorded attempts, the model's records (doc/records) and the plots |
