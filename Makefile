@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow measure-tests
+.PHONY: all cosim logic backend-reference model model-tests constants records plots typical test clean layout layout-png lvs-klayout supply-pair flow measure-tests areas
 
 all: cosim logic model layout
 
@@ -127,6 +127,12 @@ lvs-klayout: layout
 	python3 $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/frontend.gds \
 		--netlist=build/lvs_klayout/frontend.cdl --topcell=frontend --run_dir=build/lvs_klayout \
 		--run_mode=deep
+
+# ---- block areas ----
+# The datasheet's area table: drawn blocks from their GDS in build/gds, the others estimated from
+# their devices in spice/ with a layout factor taken from the front-end.
+areas: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/areas.py
 
 # ---- digital layout ----
 # The OpenROAD flow of himtherm_digital into build/flow. FLOW_SOURCES can replace its sources.
