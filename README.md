@@ -156,7 +156,8 @@ corners given in both orders, and a missing, truncated or garbled parameter file
 
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
 and 1.08 and 1.32 V at reltol = 1e-4, `make lvs-klayout` runs the kit's own KLayout LVS on the front-end, and
-`make layout-png` draws doc/frontend_layout.png from the GDS. After a `make test`,
+`make layout-png` draws doc/frontend_layout.png from the GDS. `make areas` prints the
+datasheet's table of block areas from the drawn GDS and the schematics. After a `make test`,
 `make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
 turns each term of the error budget off in turn, into doc/records, and `make plots RUN="..."`
 draws the datasheet's plots. RUN names the run that made the data, and both write it into their
@@ -170,7 +171,7 @@ output. `make flow` runs the OpenROAD flow of the logic on its own.
 | rtl/ | the controller, its d_cosim wrapper, the temperature back-end and the logic top |
 | model/ | the real-number model, its testbench, parameter generator, charge and noise decks, the typical parameter file, the records and plot scripts, and the back-end's Python reference |
 | flow/ | the OpenROAD flow of the logic top: configuration, constraints and scripts |
-| layout/ | the klayout.db script of the front-end and its picture script |
+| layout/ | the klayout.db script of the front-end, its picture script and the area script |
 | benches/ | ngspice testbenches with their measurement code in benches/measure, and the logic bench (logic.sh) |
 | tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests, the model's tests, the planted faults (tests/faults) and the measurement tests (tests/measure) |
 | signoff/ | the locked limits, the two configurations and the pending list |

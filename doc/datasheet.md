@@ -129,6 +129,62 @@ two discharges about 30 instead of 32, which cancels most of the npn13G2's emiss
 vcm lies between about 0.26 V (ff_hot) and 0.30 V (ss_cold), which is why every switch in the
 integrators is an NMOS and the OTAs have PMOS input pairs.
 
+## Area
+
+The front-end's area is the bounding box of its GDS. Every other analog block is estimated from
+its schematic: the gate area w × l of each MOS device (w is the total over its fingers), w × l of
+each cap_cmim, rhigh and rppd device, the kit's cell of each npn13G2 (sg13g2_pr.gds) and pnpMPA
+(SG13_dev PCell) and the LEF size of each standard cell are summed, and the sum is multiplied by
+a layout factor of 6.93 for wiring, spacing, wells and guard rings. The factor is the front-end's
+drawn area (11,477 µm²) over the same sum of its own devices (1,656 µm²). The logic top's figure
+is the cell area from the OpenROAD flow.
+
+The table is printed by `make areas` (layout/areas.py), here from revision d95d773, in about a
+second. Estimates are rounded to three figures.
+
+| Block | Devices (µm²) | Area (µm²) | Source |
+|---|---:|---:|---|
+| frontend | 1,656 | 11,477 | drawn (GDS bounding box) |
+| ota1 | 841 | 5,830 | estimated (devices × 6.93) |
+| ota2 | 382 | 2,650 | estimated (devices × 6.93) |
+| bias | 34,067 | 236,000 | estimated (devices × 6.93) |
+| integrator1 | 3,334 | 23,100 | estimated (devices × 6.93) |
+| integrator2 | 401 | 2,780 | estimated (devices × 6.93) |
+| adder | 136 | 945 | estimated (devices × 6.93) |
+| comparator | 71 | 493 | estimated (devices × 6.93) |
+| drivers | 267 | 1,850 | estimated (devices × 6.93) |
+| driver_rail | 37,549 | 260,000 | estimated (devices × 6.93) |
+| logic top | | 28,000 | from the flow |
+| IP total | | 573,000 | |
+
+Note that the front-end is mostly routing channel and dummy capacitor pieces around small
+switches, so its factor overstates the blocks that consist of a few large capacitors and long
+resistors. The bias, driver_rail and integrator1 blocks hold 519,000 µm² of the total, and their
+device sums are a lower bound. With no factor on any estimated block, the IP takes 117,000 µm².
+When you draw a block, add it to the list of drawn blocks at the top of layout/areas.py. `make
+areas` then prints its drawn area against its devices, which shows how far the front-end's factor
+carries over. The script stops with an error if the GDS of a listed block is missing or if it
+cannot read a device line.
+
+The driver rail's decoupling is 24 sg13_hv_nmos devices of 100/10 µm in 10 fingers, 12 on vdrv
+and 12 on vpre. Their 24,000 µm² of gate are 64% of the rail's devices and about twice the drawn
+front-end. Drawn as an array of the kit's nmosHV cells (104.6 × 11.0 µm each) they take
+27,700 µm² before their guard ring, about a sixth of their share of the factored estimate, so the
+rail will come out well below its estimate when it is drawn. The kit's hv gate oxide (7.43 nm)
+gives 4.65 fF/µm², and 3.9 to 4.2 fF/µm² were measured at 0.9 V (doc/design_notes.md, "Driver
+rail"), about 48 pF an output. cap_cmim alone, at the kit's 1.5 fF/µm², would need about 2.7 times
+the area. The decoupling can be made smaller in three ways:
+
+- cap_cmim can be stacked over the MOS devices, because its bottom plate is Metal5 and its top
+  plate lies under TopMetal1, above their wiring. It adds 1.5 fF/µm² to about 4 fF/µm², so the same capacitance
+  needs 27% less area, about 17,500 µm².
+- lv NMOS devices have a 2.24 nm oxide in the kit, 15.4 fF/µm² or 3.3 times the hv density, but
+  their gate current at vdrv must first be checked against the 18 µW budget.
+- vdrv's part shrinks with a larger kick allowance. The kick is set by the capacitance alone,
+  and its worst case is 1.67 mV against rail_kick's 2 mV, so within that limit vdrv can lose at
+  most two of its 12 devices. A 4 mV limit would halve vdrv's decoupling. vpre's decoupling is
+  set by rail_sag (22.4 mV worst against 25 mV).
+
 ## Results
 
 Every row of the specification, and the project's own rows, at every corner that it names, from
