@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/himtherm.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim logic backend-reference model model-tests constants records plots typical typical-prerequisites test clean layout layout-png lvs-klayout supply-pair flow measure-tests
+.PHONY: all cosim logic backend-reference model model-tests constants records plots typical typical-prerequisites test clean layout layout-png lvs-klayout supply-pair flow measure-tests areas
 
 all: cosim logic model layout
 
@@ -146,6 +146,12 @@ lvs-klayout: layout
 		$(PYTHON_EXE) layout/kit_lvs.py $$block || status=1; \
 	done; \
 	exit $$status
+
+# ---- block areas ----
+# The datasheet's area table: drawn blocks from their GDS in build/gds, the others estimated from
+# their devices in spice/ with a layout factor taken from the drawn blocks.
+areas: layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/areas.py
 
 # ---- digital layout ----
 # The OpenROAD flow of himtherm_digital into build/flow. FLOW_SOURCES can replace its sources.

@@ -174,8 +174,9 @@ sign, a PTAT-shifted VBE after the one-point trim, a 10% npn mismatch near μ = 
 corners given in both orders, and a missing, truncated or garbled parameter file.
 
 Records too long for CI are make targets: `make supply-pair` runs the 64-cycle conversion at tt
-and 1.08 and 1.32 V at reltol = 1e-4, and `make layout-png` draws doc/BLOCK_layout.png of every
-drawn block from its GDS. After a `make test`,
+and 1.08 and 1.32 V at reltol = 1e-4, `make layout-png` draws doc/BLOCK_layout.png of every
+drawn block from its GDS, and `make areas` prints the datasheet's table of block areas from the
+drawn GDS and the schematics. After a `make test`,
 `make records RUN="..."` runs the model at 1 °C steps for every corner and mismatch sample and
 turns each term of the error budget off in turn, into doc/records, and `make plots RUN="..."`
 draws the datasheet's plots. RUN names the run that made the data, and both write it into their
@@ -189,8 +190,8 @@ output. `make flow` runs the OpenROAD flow of the logic on its own.
 | rtl/ | the controller, its d_cosim wrapper, the temperature back-end and the logic top |
 | model/ | the real-number model, its testbench, parameter generator, charge and noise decks, the typical parameter file, the records and plot scripts, and the back-end's Python reference |
 | flow/ | the OpenROAD flow of the logic top: configuration, constraints and scripts |
-| layout/ | the klayout.db scripts of the drawn blocks, their picture script, the kit's KLayout LVS script and the front-end's dummies for it |
+| layout/ | the klayout.db scripts of the drawn blocks, their picture script, the kit's KLayout LVS script, the front-end's dummies for it and the area script |
 | benches/ | ngspice testbenches with their measurement code in benches/measure, and the logic bench (logic.sh) |
 | tests/ | the logic testbenches (tests/logic), the back-end's vectors (tests/cases) and their generator, the back-end's reference tests, the model's tests, the planted faults (tests/faults) and the measurement tests (tests/measure) |
-| signoff/ | the locked limits, the three configurations and the pending list |
+| signoff/ | the locked limits, the four configurations and the pending list |
 | doc/ | datasheet, design review findings, design notes, the rail's recorded attempts, the model's records (doc/records) and the plots |
