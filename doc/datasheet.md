@@ -139,7 +139,7 @@ cell are summed, and the sum is multiplied by a layout factor of 3.46 for wiring
 and guard rings. The factor is the three drawn blocks' area (20,259 µm²) over the same sum of
 their devices (5,849 µm²). The logic top's figure is the cell area from the OpenROAD flow.
 
-The table is printed by `make areas` (layout/areas.py), here from revision REVISION, in about a
+The table is printed by `make areas` (layout/areas.py), here from revision 5289e01, in about a
 second. Estimates are rounded to three figures.
 
 | Block | Devices (µm²) | Area (µm²) | Source |
