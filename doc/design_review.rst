@@ -288,6 +288,20 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - `make lvs-klayout` in `make test`, on every block listed in DRAWN. With
        tests/faults/layout_tops_shorted.patch applied to a copy it fails with top_a and top_b on
        one net.
+   * - R29
+     - A clean-clone `.ci/run` took 36.7 to 40.2 minutes and 219 to 253 CPU-minutes on 8 cores,
+       so a 2-core machine would need 110 to 127 minutes against CI's stop at 120. The seven
+       64-cycle conversions took about half, at about 2,250 time points a cycle.
+     - serious
+     - A profile of the conversion (doc/design_notes.md, "Testbench times") found the clock
+       edges, the time-step guide and the device count behind the time. The rail's decoupling is
+       one instance with m on each rail, the guide's breakpoints start at 0.13 ns and lie 44%
+       apart (code 1095 at 1.08 and 1.32 V at reltol = 1e-4, as before), every true switch phase
+       that has a complement is an inverter on the complement, the conversion run ends at its
+       code's read, the packet testbench drops its measurement copy of the front-end before its
+       transient runs, and the drawn blocks' configurations run beside the converter's.
+     - The recorded CPU time of each testbench and of the whole of CI. ci_time stays in
+       signoff/pending while CI is above 150 CPU-minutes.
    * - R34
      - `make typical` on a fresh clone with an empty HOME stopped after 16 s with "layout of
        frontend: there is no file build/gds/frontend.gds", because it built the d_cosim libraries
