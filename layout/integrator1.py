@@ -5,9 +5,7 @@ import sys
 
 import klayout.db as db
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from drawing import Sheet, nm
 
 OUTPUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds"
 
@@ -35,54 +33,14 @@ TRACKS = ["vss", "vcm", "hold", "x1", "inn", "vg"]
 GATES = ["reset1", "reset1_n", "integrate", "integrate_n", "autozero", "autozero_n"]
 PORTS = ["vdd", "vss", "vg", "x1", "inn", "vcm"] + GATES
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
-    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
-    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-    "m3pin": (30, 2), "m3text": (30, 25),
-}
 
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-top = layout.create_cell("integrator1")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)),
-                                          nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    x, y, half = nm(x), nm(y), int(round(size * 500))
-    top.shapes(layer[name]).insert(db.Box(x - half, y - half, x + half, y + half))
-
-
-# kit cells, one for each size
-cells = {}
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in cells:
-        text = {k: (f"{v:g}u" if k in ("w", "l") else str(v)) for k, v in params.items()}
-        cells[key] = layout.create_cell(name, "SG13_dev", text)
-        print(f"  made {name} {text}")
-    return cells[key]
+sheet = Sheet("integrator1")
+layout, top, layer = sheet.layout, sheet.top, sheet.layer
+rect, square, pcell, boxes = sheet.rect, sheet.square, sheet.pcell, sheet.boxes
 
 
 def place(cell, x, y):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
-
-
-def boxes(cell, name):
-    found = {(b.left, b.bottom, b.right, b.top) for b in
-             (shape.box for shape in cell.shapes(layer[name]).each() if shape.is_box())}
-    return sorted(tuple(v / 1000 for v in b) for b in found)
 
 
 # net bookkeeping
