@@ -545,7 +545,9 @@ testbench takes C_int1 from that card alone, so the 4.4 fF reads as about 0.11% 
 and 0.11% less check charge than the schematic gives.
 
 signoff/himtherm.toml does not give integrator 1 a layout yet, so the converter's testbenches still
-simulate its schematic, now without the estimates. With the layout key, the packet testbench's
+simulate its schematic. The two estimates now sit at its instance (spice/himtherm.sp, and the packet
+cycles and ota1 testbench that stand in for the top level) as the VG and x1 routes between the
+blocks. With the layout key, the packet testbench's
 method check missed at ff_hot (see Results). Its two planted faults in integrator 1's schematic are
 still caught without the estimates: packet_offset read +1.47 fC at tt with the output dummy on
 integrate, and inaccuracy 3.19 and 4.43 °C at tt and ff_hot with the 0.15 µm dummy (`signoff sim`
