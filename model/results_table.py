@@ -10,10 +10,11 @@ from pathlib import Path
 # What each testbench simulates
 NETLIST = {
     "model": "model",
-    "agreement": "extracted front-end, against the model",
+    "agreement": "extracted front-end and ota1, against the model",
     "frontend": "extracted front-end",
-    "packet": "extracted front-end",
-    "conversion": "extracted front-end",
+    "ota1": "extracted ota1",
+    "packet": "extracted front-end and ota1",
+    "conversion": "extracted front-end and ota1",
     "logic": "RTL",
     "flow": "OpenROAD layout",
 }
