@@ -792,18 +792,26 @@ wall and CPU times moved by up to 40% with the load that other jobs put on the m
 |---|---|---|---|
 | Run before any change (reltol = 1e-3) | 46,002 | | |
 | The same at reltol = 1e-4 | 102,809 | x1 0.3 to 0.9 mV higher after cycles 1 to 5, tops within 64 µV | |
-| Guide breakpoints from 0.1 ns | 43,622 | within 0.3 µV and 4 µV | yes |
-| Guide from 0.1 ns, every other breakpoint (44% apart) | 40,186 | x1 within 20 µV, tops within 80 µV, both inside the 1e-3 run's own error against 1e-4 | yes |
+| Guide breakpoints from 0.1 ns | 43,622 | within 0.3 µV and 4 µV | no, see below |
+| Guide from 0.1 ns, every other breakpoint (44% apart) | 40,186 | x1 within 20 µV, tops within 80 µV, both inside the 1e-3 run's own error against 1e-4 | taken, then withdrawn, see below |
 | No guide | 36,763 | | no, see Converter testbenches |
 | Clock with smooth edges and no breakpoints | 34,079 | | no: the steps across the clock edges grew to 8.7 to 8.9 ns, so the controller saw each edge up to 9 ns late |
 | Maximum step of 50 ns | 45,432 | | no, 1% |
 | Rail decoupling as one instance with m | 45,968 | identical | yes, 5% less time with 22 devices fewer |
 | Inverter on the complement for each true phase | 43,056 with the guide | | yes, 10% less time than the same run with buffers, both run at once |
 
-A recorded comparison at reltol = 1e-4 checks the thinner guide: `make supply-pair` with it gave
+A recorded comparison at reltol = 1e-4 checked the thinner guide: `make supply-pair` with it gave
 code 1095 at both 1.08 and 1.32 V (μ errors 0.00073 and 0.00075), as the earlier guide did
 (doc/records/supply_pair.txt). It ran on revision 0f09320, with the drivers still buffers, and took
-47.8 CPU-minutes on two cores.
+47.8 CPU-minutes on two cores. The guide was withdrawn all the same. With the drawn ota1 in the
+converter, the conversion at tt stopped with "timestep too small" in cell B's npn13G2 at clock 0.5
+of cycle 58, where the emitter is lifted under a floating top and the diode carries no current
+(`signoff sim` of the conversion testbench at tt on revision beee8c7). The extracted front-end's
+npn13G2 lines carry no selft=0, so every testbench that simulates the extraction runs the diode
+with the kit's self-heating, whose thermal node stalls at zero current (see Front-end). Scratch
+copies of that run went to the end with the earlier guide (code 1101, μ error 0.0034) and with
+selft=0 put on the extracted diodes (code 1101, μ error 0.0034), so the testbenches keep the
+earlier guide.
 
 The inverters change the circuit. The true phase of every switch that also has a complement is
 now an inverter driven by the complement, two devices fewer than the buffer, with the same two
