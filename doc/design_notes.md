@@ -798,7 +798,7 @@ wall and CPU times moved by up to 40% with the load that other jobs put on the m
 | Clock with smooth edges and no breakpoints | 34,079 | | no: the steps across the clock edges grew to 8.7 to 8.9 ns, so the controller saw each edge up to 9 ns late |
 | Maximum step of 50 ns | 45,432 | | no, 1% |
 | Rail decoupling as one instance with m | 45,968 | identical | yes, 5% less time with 22 devices fewer |
-| Inverter on the complement for each true phase | 43,056 with the guide | | yes, 10% less time than the same run with buffers, both run at once |
+| Inverter on the complement for each true phase | 43,056 with the thinner guide | | yes, 10% less time than the same run with buffers, both run at once |
 
 A recorded comparison at reltol = 1e-4 checked the thinner guide: `make supply-pair` with it gave
 code 1095 at both 1.08 and 1.32 V (μ errors 0.00073 and 0.00075), as the earlier guide did
