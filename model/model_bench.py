@@ -7,6 +7,7 @@ import re
 import statistics
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -80,6 +81,12 @@ def ngspice(folder, pattern, expected):
     return lines
 
 
+def ngspice_each(jobs):
+    """ngspice(folder, pattern, expected) for every job at once, with the results in order."""
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        return list(pool.map(lambda job: ngspice(*job), jobs))
+
+
 def run_model(params, plan_lines, folder, name, noise=False, seed=1):
     plan = folder / f"{name}.plan"
     plan.write_text("\n".join(plan_lines) + "\n")
@@ -119,17 +126,25 @@ def main():
 
     # Charge runs
     run_lines = [f"run corner={corner} seed={int(seed_text) if sample else 0}"]
+    jobs = []
     for temp_c in (SAMPLE_CHARGE_TEMPS if sample else CHARGE_TEMPS):
         folder = work / f"charges_{temp_c}"
         prepare(folder, header, temp_c, "model/charges.sp", {"$SUPPLIES": supply_list})
         print(f"model: charge run at {temp_c} °C, {supply_list} V", flush=True)
-        run_lines += ngspice(folder, "charges ", len(supplies))
+        jobs.append((folder, "charges ", len(supplies)))
 
     # ota1's gain and noise at 25 °C and the corner's supply
     folder = work / "ota1"
     prepare(folder, header, 25, "model/ota1_noise.sp", {})
     print("model: ota1 gain and noise", flush=True)
-    ota = himtherm_params.parse_fields(ngspice(folder, "ota1 ", 1)[0], folder / "run.log", 0)
+    jobs.append((folder, "ota1 ", 1))
+
+    # Run the decks side by side, each ngspice on one thread, so that a corner's run takes the time
+    # of its longest deck. The CPU time is the same.
+    *charges, ota_lines = ngspice_each(jobs)
+    for lines in charges:
+        run_lines += lines
+    ota = himtherm_params.parse_fields(ota_lines[0], folder / "run.log", 0)
     kt = BOLTZMANN * (25 + 273.15)
     noise_in = ota["x1_noise_uv"] * 1e-6 / ota["noise_gain"]
     noise = {}
