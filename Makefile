@@ -96,7 +96,7 @@ typical-prerequisites: build/cosim/short/himtherm_cosim.so layout
 
 typical: typical-prerequisites
 	rm -rf $(TYPICAL)/signoff
-	@echo "Running one 64-cycle conversion at tt, 1.2 V and 25 °C (about 13 to 20 CPU-minutes)"
+	@echo "Running one 64-cycle conversion at tt, 1.2 V and 25 °C (about 10 to 15 CPU-minutes)"
 	set -o pipefail; TIMEFORMAT="conversion: %0R s elapsed, %0U s of CPU"; \
 	time signoff sim $(TYPICAL)/typical.toml conversion --corner tt --samples 0 --out $(TYPICAL)/signoff \
 		2>&1 | tee $(TYPICAL)/sim.log

@@ -30,65 +30,68 @@ and the failures met on the way, with their causes and fixes, are in doc/design_
 
 ## Results
 
-The front-end is drawn, and every testbench simulates its extracted netlist. ota1 is drawn too,
-and signoff/ota1.toml signs it off on its own gain and phase margin, but the converter's
-testbenches still simulate its schematic. The other blocks are schematics with estimated wire
-loads. Every figure below comes from `.ci/run` on a clean clone of
-revision 6c225a4 with an empty HOME. It passed, and took 40.2 minutes and 253 CPU-minutes of user
-time on 8 cores, over CI's aims of 30 minutes and 200 CPU-minutes. The last revision, 657767c,
-changes only the documents, the supply-pair target and a data file that the ota1 testbench writes
-for its plot; its `.ci/run` on a clean clone passed in 38.0 minutes and 241 CPU-minutes with the
-same figures and verdicts (see signoff/pending and
-doc/design_notes.md, "Testbench times"). signoff/frontend.toml ended SIGNOFF PASS, and
-signoff/himtherm.toml ended SIGNOFF OPEN with 43 of 45 rows met, all three planted faults caught,
-and the two rail rows that miss on the pending list. Rows judged by the model are model figures
-from charges simulated with the extracted front-end. signoff/pending holds every open item with
-its figure or reason, and `make test` prints it.
+The front-end and ota1 are drawn, and every testbench simulates their extracted netlists.
+Integrator 1 is drawn too and signed off on its own (signoff/integrator1.toml), but the converter's
+testbenches still simulate its schematic, because with its extraction the packet testbench's
+method check misses at ff_hot (signoff/pending, integrator1_extracted). The other blocks are
+schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
+revision cdce510 with an empty HOME. It passed, and took 30.9 minutes and 188 CPU-minutes of user
+time on 8 cores, against CI's aims of 30 minutes and 150 CPU-minutes (doc/design_notes.md,
+"Testbench times"). signoff/frontend.toml, signoff/ota1.toml and signoff/integrator1.toml ended
+SIGNOFF PASS, each with its planted layout fault caught where it has one, and signoff/himtherm.toml
+ended SIGNOFF OPEN with 43 of 45 rows met, all three planted faults caught, and the two rail rows
+that miss on the pending list. Rows judged by the model are model figures from charges simulated
+with the extracted front-end and ota1. signoff/pending holds every open item with its figure or
+reason, and `make test` prints it.
 
 | Row | Specification | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| inaccuracy (error after the 25 °C trim, -40 to 105 °C) | ±2.5 °C | 1.10 / 0.91 / 1.79 °C | tt / ss_cold / ff_hot | model |
-| inaccuracy_mismatch | ±2.5 °C | 0.96 to 1.39 °C over 20 samples | tt | model |
-| inaccuracy_stretch (stretch) | ±1.0 °C | 1.79 °C at ff_hot, missed | all | model |
-| pss (1.08 to 1.32 V) | ≤ 1 °C/V | 0.085 / 0.159 / 0.407 °C/V | tt / ss_cold / ff_hot | model |
-| pss_stretch (stretch) | ≤ 0.2 °C/V | 0.407 °C/V at ff_hot, missed | all | model |
-| resolution (10 ms, noise estimate) | ≤ 30 mK | 16.3 / 15.2 / 17.5 mK | tt / ss_cold / ff_hot | model |
-| int1_agreement (first 6 cycles) | ≤ 5 mV | 0.56 / 0.34 / 0.12 mV | tt / ss_cold / ff_hot | extracted front-end against the model |
-| dvbe (ΔVBE against (kT/q)·ln 32, -40 and 105 °C) | ±2% | -1.51% to +0.99% | all | extracted |
-| dvbe_mismatch | ±2% | 40 values from -1.61% to +0.95% | tt, 20 samples | extracted |
-| function_typical, function_corners (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0039 / 0.0009 / 0.0015 | tt / ss_cold / ff_hot | extracted |
-| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0039 and 0.0040 at 1.08 V (tt, ff_hot), 0.0004 and 0.0007 at 1.32 V (tt, ss_cold) | | extracted |
+| inaccuracy (error after the 25 °C trim, -40 to 105 °C) | ±2.5 °C | 1.10 / 0.94 / 1.88 °C | tt / ss_cold / ff_hot | model |
+| inaccuracy_mismatch | ±2.5 °C | 1.48 °C at worst over 20 samples | tt | model |
+| inaccuracy_stretch (stretch) | ±1.0 °C | 1.88 °C at ff_hot, missed | all | model |
+| pss (1.08 to 1.32 V) | ≤ 1 °C/V | 0.090 / 0.191 / 0.252 °C/V | tt / ss_cold / ff_hot | model |
+| pss_stretch (stretch) | ≤ 0.2 °C/V | 0.252 °C/V at ff_hot, missed | all | model |
+| resolution (10 ms, noise estimate) | ≤ 30 mK | 16.7 / 15.5 / 17.3 mK | tt / ss_cold / ff_hot | model |
+| int1_agreement (first 6 cycles) | ≤ 5 mV | 0.48 / 0.39 / 0.15 mV | tt / ss_cold / ff_hot | extracted front-end and ota1 against the model |
+| dvbe (ΔVBE against (kT/q)·ln 32, -40 and 105 °C) | ±2% | -1.51% at worst | all | extracted front-end |
+| dvbe_mismatch | ±2% | -1.60% at worst over 40 values | tt, 20 samples | extracted front-end |
+| function_typical, function_corners (μ error of a 64-cycle conversion) | ≤ 0.01 | 0.0034 / 0.0015 / 0.0006 | tt / ss_cold / ff_hot | extracted |
+| function_supply_low, function_supply_high (own rows) | ≤ 0.01 | 0.0029 and 0.0016 at 1.08 V (tt, ff_hot), 0.0005 and 0.0017 at 1.32 V (tt, ss_cold) | | extracted |
 | power | ≤ 18 µW | 14.4 µW | tt | extracted |
 | power_corners (own stretch row) | ≤ 18 µW | 11.0 to 19.9 µW, missed at ff_hot | all | extracted |
-| ota1_gain, ota1_pm, ota1_pm_autozero | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 72.0 to 96.2°, 66.0 to 95.5° | all | schematic |
-| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.3 to 58.5 dB, 87.3 to 93.0° | tt, 20 samples | schematic |
-| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.1 dB, 70.9 to 93.9° | all | schematic |
-| ota2 mismatch rows | ≥ 40 dB, ≥ 60° | 58.0 to 58.3 dB, 76.6 to 82.5° | tt, 20 samples | schematic |
+| ota1_gain, ota1_pm, ota1_pm_autozero, ota1_pm_swing | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 70.2 to 93.4°, 64.0 to 91.9°, 69.9 to 90.9° | all | extracted ota1 |
+| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.3 dB and 83.6° at worst | tt, 20 samples | extracted ota1 |
+| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.2 dB, 70.9 to 93.9° | all | schematic |
+| ota2 mismatch rows | ≥ 40 dB, ≥ 60° | 58.0 dB and 76.6° at worst | tt, 20 samples | schematic |
 | comparator_offset, comparator_hysteresis (own rows, 1.08 and 1.32 V) | ±10 mV, ±2 mV | -0.8 to +6.1 mV, -1.26 to +0.30 mV | all | schematic |
 | rail_level (vdrv, -40 to 105 °C) | 0.95 to 0.98 V | 0.961 to 0.972 V | all | schematic |
-| rail_rejection, rail_rejection_precharge | ≥ 40 dB | 38.5 to 48.4 dB (missed at ff_hot), 39.8 to 44.0 dB (missed at ss_cold), both out of reach after three recorded attempts | all | schematic |
+| rail_rejection, rail_rejection_precharge | ≥ 40 dB | 38.5 to 48.4 dB (missed at ff_hot), 39.8 to 43.9 dB (missed at ss_cold), both out of reach after three recorded attempts | all | schematic |
 | rail_kick, rail_sag, rail_startup, rail_pm | ≤ 2 mV, ≤ 25 mV, ≤ 128 µs, ≥ 45° | 1.25 to 1.67 mV, 17.4 to 22.4 mV, 48 to 67 µs, 55.3 to 81.5° | all | schematic |
-| packet_loss (-40 to 105 °C) | ±0.3% | -0.28% to +0.12% | all | extracted |
-| packet_gap | ≤ 0.05 mV | 0.0007 mV at most | all | extracted |
-| packet_offset | ±0.1 fC | -0.072 to -0.030 fC | all | extracted |
-| packet_supply_offset, _dvbe, _vbe (1.08 to 1.32 V, -40 to 105 °C) | ±0.03 fC | -0.012 to +0.018 fC | all | extracted |
+| packet_loss (-40 to 105 °C) | ±0.3% | -0.26% at worst | all | extracted |
+| packet_gap | ≤ 0.05 mV | 0.0006 mV at most | all | extracted |
+| packet_offset | ±0.1 fC | -0.032 to +0.017 fC | all | extracted |
+| packet_supply_offset, _dvbe, _vbe (1.08 to 1.32 V, -40 to 105 °C) | ±0.03 fC | -0.015 to +0.017 fC | all | extracted |
+| packet_method (own row) | ±0.5% | -0.46% at worst (ff_hot) | all | extracted |
 | logic_bench (controller, back-end, reset and model-loop testbenches) | 0 failures | 0 | tt | RTL |
 | flow_violations | 0 | 0 | tt | OpenROAD, sg13g2_stdcell |
-| flow_slack_slow, flow_slack_fast (5% derate) | ≥ 0 ns | 0.317 ns, 0.129 ns | tt | OpenROAD, sg13g2_stdcell |
+| flow_slack_slow, flow_slack_fast (5% derate) | ≥ 0 ns | 0.389 ns, 0.160 ns | tt | OpenROAD, sg13g2_stdcell |
 
-The model's trim words were 16 (tt), -121 (ss_cold), 133 (ff_hot) and -45 to 75 over the 20
-mismatch samples, against a range of ±2047. The three planted faults are a dummy of integrator 1
-driven on the wrong phase (caught by packet_offset), a dummy of integrator 1 drawn too narrow
-(caught by inaccuracy through the model) and a ΔVBE role pointer that toggles every cycle (caught
-by logic_bench).
+"Extracted" in the packet and conversion rows means the extracted front-end and ota1. The
+model's trim words were 16 (tt), -122 (ss_cold), 138 (ff_hot) and -24 to 72 over the 20 mismatch
+samples, against a range of ±2047. The five planted faults are a dummy of integrator 1 driven on
+the wrong phase (caught by packet_offset), a dummy of integrator 1 drawn too narrow (caught by
+inaccuracy through the model), a ΔVBE role pointer that toggles every cycle (caught by
+logic_bench), the front-end's two tops shorted in the layout (caught by signoff's LVS in
+signoff/frontend.toml) and VG routed beside the autozero_n gate line in integrator 1's layout
+(caught by integrator1_offset on the extraction in signoff/integrator1.toml).
 
-The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1102 and 1093 in the same CI run,
-nine steps apart against the one-step aim of the design review (R22), and the agreement
-testbench's first six cycles a μ about 0.002 above the model's. Both come from the converter
-testbenches' reltol = 1e-3. Run at the configuration's 1e-4, the pair gives code 1095 at both
-supplies (`make supply-pair`, doc/records/supply_pair.txt), and x1 after six cycles agrees with the
-model to about 0.1 mV (doc/design_notes.md, "Model against the whole converter"). CI keeps 1e-3,
-because at 1e-4 each 64-cycle conversion takes about 35 minutes of one core.
+The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1100 and 1095 in the same CI run, five
+steps apart against the one-step aim of the design review (R22), and the agreement testbench's
+first six cycles a μ about 0.002 above the model's. Both come from the converter testbenches'
+reltol = 1e-3. Run at the configuration's 1e-4, the pair gives the same code at both supplies
+(`make supply-pair`, doc/records/supply_pair.txt), and x1 after six cycles agrees with the model
+to about 0.1 mV (doc/design_notes.md, "Model against the whole converter"). CI keeps 1e-3,
+because at 1e-4 each 64-cycle conversion takes about 25 minutes of one core.
 
 ## Getting started
 
@@ -110,7 +113,8 @@ that the back-end gives for the code with the model's trim word at tt. The tempe
 64-cycle N_sum of 2,080, not the 3,126,250 of a 2,500-cycle conversion, so one code step is about
 0.3 °C. On a fresh clone of revision f9a9b4c with an empty HOME it took 12.7 minutes and 12.6
 CPU-minutes, and printed code 1102, μ = 0.52981, 14.39 µW and 26.66 °C with trim word
-16.
+16. The conversion at tt in the CI run of revision cdce510, read the same way, gave code 1101,
+μ = 0.52933, 14.39 µW and 26.02 °C.
 
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the
 model's and the parameter generator's tests, the measurement tests, the kit's KLayout LVS of every

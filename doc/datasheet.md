@@ -7,8 +7,10 @@ current source. A second-order feed-forward switched-capacitor incremental delta
 balances VBE against a capacitor-scaled ΔVBE, and a SystemVerilog controller sequences the switches
 and decimates the bitstream with a CoI² filter. A conversion takes 2,500 cycles of 4 µs (10 ms).
 
-The front-end is drawn (layout/frontend.py), and every figure that involves it comes from its
-extracted netlist. The other blocks are schematics with estimated wire loads. The temperature
+The front-end and ota1 are drawn (layout/frontend.py, layout/ota1.py), and every figure that
+involves them comes from their extracted netlists. Integrator 1 is drawn and signed off on its own
+(layout/integrator1.py), while the converter's testbenches still simulate its schematic. The other
+blocks are schematics with estimated wire loads. The temperature
 back-end turns the code and a trim word into degrees Celsius, and a real-number model of the whole
 converter (model/himtherm_model.sv) serves chip simulations and judges the accuracy, supply and
 resolution rows. The run that made each figure is named beside it.
@@ -187,30 +189,33 @@ the area. The decoupling can be made smaller in three ways:
 ## Results
 
 Every row of the specification, and the project's own rows, at every corner that it names, from
-`.ci/run` on a clean clone of revision 6c225a4. The corners are tt (1.2 V, 25 °C), ss_cold (ss
+`.ci/run` on a clean clone of revision cdce510. The corners are tt (1.2 V, 25 °C), ss_cold (ss
 MOS with res, cap and hbt at wcs, 1.08 V, -40 °C) and ff_hot (ff MOS with bcs, 1.32 V, 105 °C); a row with
 temperatures or supplies runs at each of them inside its corner. "Model" marks a figure of the
-real-number model, whose charges are simulated with the extracted front-end; "extracted front-end"
-a testbench on transistors with the drawn front-end and the other blocks as schematics;
-"schematic" a testbench of schematics alone. Stretch rows are printed and gate nothing.
+real-number model, whose charges are simulated with the drawn front-end and ota1 extracted;
+"extracted front-end and ota1" a testbench on transistors with those two blocks drawn and
+extracted and the other blocks as schematics; "extracted ota1" the ota1 testbench with ota1
+extracted; "schematic" a testbench of schematics alone. Stretch rows are printed and gate nothing.
+Integrator 1 is drawn too and signed off alone (signoff/integrator1.toml), but these testbenches
+still simulate its schematic.
 
 | Row | Limit | Corner | Worst | Margin | Netlist |
 |---|---|---|---|---|---|
-| dvbe | -2 to 2 % | ff_hot (2 values) | -1.452 | 0.548 | extracted front-end |
-| dvbe | -2 to 2 % | ss_cold (2 values) | -1.512 | 0.488 | extracted front-end |
-| dvbe | -2 to 2 % | tt (2 values) | -1.473 | 0.527 | extracted front-end |
-| dvbe_mismatch | -2 to 2 % | tt, samples (40 values) | -1.612 | 0.388 | extracted front-end |
-| ota1_gain | ≥ 40 dB | ff_hot | 53.94 | 13.9 | schematic |
-| ota1_gain | ≥ 40 dB | ss_cold | 60.9 | 20.9 | schematic |
-| ota1_gain | ≥ 40 dB | tt | 58.36 | 18.4 | schematic |
-| ota1_pm | ≥ 60 deg | ff_hot | 71.99 | 12 | schematic |
-| ota1_pm | ≥ 60 deg | ss_cold | 96.18 | 36.2 | schematic |
-| ota1_pm | ≥ 60 deg | tt | 89.57 | 29.6 | schematic |
-| ota1_pm_autozero | ≥ 60 deg | ff_hot | 65.97 | 5.97 | schematic |
-| ota1_pm_autozero | ≥ 60 deg | ss_cold | 95.46 | 35.5 | schematic |
-| ota1_pm_autozero | ≥ 60 deg | tt | 83.62 | 23.6 | schematic |
-| ota1_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.26 | 18.3 | schematic |
-| ota1_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 87.32 | 27.3 | schematic |
+| dvbe | -2 to 2 % | ff_hot (2 values) | -1.455 | 0.545 | extracted front-end |
+| dvbe | -2 to 2 % | ss_cold (2 values) | -1.509 | 0.491 | extracted front-end |
+| dvbe | -2 to 2 % | tt (2 values) | -1.477 | 0.523 | extracted front-end |
+| dvbe_mismatch | -2 to 2 % | tt, samples (40 values) | -1.597 | 0.403 | extracted front-end |
+| ota1_gain | ≥ 40 dB | ff_hot | 53.94 | 13.9 | extracted ota1 |
+| ota1_gain | ≥ 40 dB | ss_cold | 60.9 | 20.9 | extracted ota1 |
+| ota1_gain | ≥ 40 dB | tt | 58.36 | 18.4 | extracted ota1 |
+| ota1_pm | ≥ 60 deg | ff_hot | 70.23 | 10.2 | extracted ota1 |
+| ota1_pm | ≥ 60 deg | ss_cold | 93.39 | 33.4 | extracted ota1 |
+| ota1_pm | ≥ 60 deg | tt | 87.08 | 27.1 | extracted ota1 |
+| ota1_pm_autozero | ≥ 60 deg | ff_hot | 64.04 | 4.04 | extracted ota1 |
+| ota1_pm_autozero | ≥ 60 deg | ss_cold | 91.85 | 31.9 | extracted ota1 |
+| ota1_pm_autozero | ≥ 60 deg | tt | 81.04 | 21 | extracted ota1 |
+| ota1_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.27 | 18.3 | extracted ota1 |
+| ota1_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 83.55 | 23.6 | extracted ota1 |
 | ota2_gain | ≥ 40 dB | ff_hot | 50.7 | 10.7 | schematic |
 | ota2_gain | ≥ 40 dB | ss_cold | 61.15 | 21.1 | schematic |
 | ota2_gain | ≥ 40 dB | tt | 58.18 | 18.2 | schematic |
@@ -219,64 +224,64 @@ a testbench on transistors with the drawn front-end and the other blocks as sche
 | ota2_pm | ≥ 60 deg | tt | 80.62 | 20.6 | schematic |
 | ota2_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.01 | 18 | schematic |
 | ota2_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 76.6 | 16.6 | schematic |
-| function_typical | ≤ 0.01 | tt | 0.003886 | 0.00611 | extracted front-end |
-| function_corners | ≤ 0.01 | ff_hot | 0.001529 | 0.00847 | extracted front-end |
-| function_corners | ≤ 0.01 | ss_cold | 0.0009328 | 0.00907 | extracted front-end |
-| function_corners | ≤ 0.01 | tt | 0.003886 | 0.00611 | extracted front-end |
-| power | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end |
-| int1_agreement | ≤ 5 mV | ff_hot | 0.1158 | 4.88 | extracted front-end, against the model |
-| int1_agreement | ≤ 5 mV | ss_cold | 0.3423 | 4.66 | extracted front-end, against the model |
-| int1_agreement | ≤ 5 mV | tt | 0.5598 | 4.44 | extracted front-end, against the model |
-| inaccuracy | ≤ 2.5 C | ff_hot | 1.789 | 0.711 | model |
-| inaccuracy | ≤ 2.5 C | ss_cold | 0.9102 | 1.59 | model |
+| function_typical | ≤ 0.01 | tt | 0.003405 | 0.00659 | extracted front-end and ota1 |
+| function_corners | ≤ 0.01 | ff_hot | 0.0005768 | 0.00942 | extracted front-end and ota1 |
+| function_corners | ≤ 0.01 | ss_cold | 0.0015 | 0.0085 | extracted front-end and ota1 |
+| function_corners | ≤ 0.01 | tt | 0.003405 | 0.00659 | extracted front-end and ota1 |
+| power | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end and ota1 |
+| int1_agreement | ≤ 5 mV | ff_hot | 0.1504 | 4.85 | extracted front-end and ota1, against the model |
+| int1_agreement | ≤ 5 mV | ss_cold | 0.392 | 4.61 | extracted front-end and ota1, against the model |
+| int1_agreement | ≤ 5 mV | tt | 0.4769 | 4.52 | extracted front-end and ota1, against the model |
+| inaccuracy | ≤ 2.5 C | ff_hot | 1.877 | 0.623 | model |
+| inaccuracy | ≤ 2.5 C | ss_cold | 0.9414 | 1.56 | model |
 | inaccuracy | ≤ 2.5 C | tt | 1.103 | 1.4 | model |
-| inaccuracy_mismatch | ≤ 2.5 C | tt, samples (20 values) | 1.391 | 1.11 | model |
-| inaccuracy_stretch (stretch) | ≤ 1 C | ff_hot | 1.789 | -0.789 | model |
-| inaccuracy_stretch (stretch) | ≤ 1 C | ss_cold | 0.9102 | 0.0898 | model |
+| inaccuracy_mismatch | ≤ 2.5 C | tt, samples (20 values) | 1.475 | 1.03 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | ff_hot | 1.877 | -0.877 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | ss_cold | 0.9414 | 0.0586 | model |
 | inaccuracy_stretch (stretch) | ≤ 1 C | tt | 1.103 | -0.103 | model |
-| pss | ≤ 1 C/V | ff_hot | 0.4069 | 0.593 | model |
-| pss | ≤ 1 C/V | ss_cold | 0.1587 | 0.841 | model |
-| pss | ≤ 1 C/V | tt | 0.0854 | 0.915 | model |
-| pss_stretch (stretch) | ≤ 0.2 C/V | ff_hot | 0.4069 | -0.207 | model |
-| pss_stretch (stretch) | ≤ 0.2 C/V | ss_cold | 0.1587 | 0.0413 | model |
-| pss_stretch (stretch) | ≤ 0.2 C/V | tt | 0.0854 | 0.115 | model |
-| resolution | ≤ 30 mK | ff_hot | 17.54 | 12.5 | model |
-| resolution | ≤ 30 mK | ss_cold | 15.24 | 14.8 | model |
-| resolution | ≤ 30 mK | tt | 16.27 | 13.7 | model |
+| pss | ≤ 1 C/V | ff_hot | 0.2523 | 0.748 | model |
+| pss | ≤ 1 C/V | ss_cold | 0.1912 | 0.809 | model |
+| pss | ≤ 1 C/V | tt | 0.0895 | 0.91 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | ff_hot | 0.2523 | -0.0523 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | ss_cold | 0.1912 | 0.0088 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | tt | 0.0895 | 0.111 | model |
+| resolution | ≤ 30 mK | ff_hot | 17.25 | 12.7 | model |
+| resolution | ≤ 30 mK | ss_cold | 15.48 | 14.5 | model |
+| resolution | ≤ 30 mK | tt | 16.65 | 13.3 | model |
 | logic_bench | ≤ 0 | tt | 0 | 0 | RTL |
 | flow_violations | ≤ 0 | tt | 0 | 0 | OpenROAD layout |
-| flow_slack_slow | ≥ 0 ns | tt | 0.317 | 0.317 | OpenROAD layout |
-| flow_slack_fast | ≥ 0 ns | tt | 0.129 | 0.129 | OpenROAD layout |
-| function_supply_low | ≤ 0.01 | ff_hot vdd=1.08 | 0.00397 | 0.00603 | extracted front-end |
-| function_supply_low | ≤ 0.01 | tt vdd=1.08 | 0.003882 | 0.00612 | extracted front-end |
-| function_supply_high | ≤ 0.01 | ss_cold vdd=1.32 | 0.0006841 | 0.00932 | extracted front-end |
-| function_supply_high | ≤ 0.01 | tt vdd=1.32 | 0.0004254 | 0.00957 | extracted front-end |
-| power_corners (stretch) | ≤ 18 uW | ff_hot | 19.94 | -1.94 | extracted front-end |
-| power_corners (stretch) | ≤ 18 uW | ss_cold | 11 | 7 | extracted front-end |
-| power_corners (stretch) | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end |
+| flow_slack_slow | ≥ 0 ns | tt | 0.389 | 0.389 | OpenROAD layout |
+| flow_slack_fast | ≥ 0 ns | tt | 0.16 | 0.16 | OpenROAD layout |
+| function_supply_low | ≤ 0.01 | ff_hot vdd=1.08 | 0.001561 | 0.00844 | extracted front-end and ota1 |
+| function_supply_low | ≤ 0.01 | tt vdd=1.08 | 0.002915 | 0.00708 | extracted front-end and ota1 |
+| function_supply_high | ≤ 0.01 | ss_cold vdd=1.32 | 0.001691 | 0.00831 | extracted front-end and ota1 |
+| function_supply_high | ≤ 0.01 | tt vdd=1.32 | 0.0005355 | 0.00946 | extracted front-end and ota1 |
+| power_corners (stretch) | ≤ 18 uW | ff_hot | 19.91 | -1.91 | extracted front-end and ota1 |
+| power_corners (stretch) | ≤ 18 uW | ss_cold | 10.99 | 7.01 | extracted front-end and ota1 |
+| power_corners (stretch) | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end and ota1 |
 | rail_level | 0.95 to 0.98 V | ff_hot (3 values) | 0.961 | 0.011 | schematic |
-| rail_level | 0.95 to 0.98 V | ss_cold (3 values) | 0.9715 | 0.00847 | schematic |
+| rail_level | 0.95 to 0.98 V | ss_cold (3 values) | 0.9715 | 0.00846 | schematic |
 | rail_level | 0.95 to 0.98 V | tt (3 values) | 0.9682 | 0.0118 | schematic |
-| rail_precharge | 50 to 100 mV | ff_hot (3 values) | 68.7 | 18.7 | schematic |
-| rail_precharge | 50 to 100 mV | ss_cold (3 values) | 78.96 | 21 | schematic |
-| rail_precharge | 50 to 100 mV | tt (3 values) | 72.08 | 22.1 | schematic |
-| rail_precharge_floor | ≥ 0.85 V | ff_hot | 0.8915 | 0.0415 | schematic |
+| rail_precharge | 50 to 100 mV | ff_hot (3 values) | 68.68 | 18.7 | schematic |
+| rail_precharge | 50 to 100 mV | ss_cold (3 values) | 78.95 | 21 | schematic |
+| rail_precharge | 50 to 100 mV | tt (3 values) | 72.07 | 22.1 | schematic |
+| rail_precharge_floor | ≥ 0.85 V | ff_hot | 0.8916 | 0.0416 | schematic |
 | rail_precharge_floor | ≥ 0.85 V | ss_cold | 0.89 | 0.04 | schematic |
 | rail_precharge_floor | ≥ 0.85 V | tt | 0.8891 | 0.0391 | schematic |
-| rail_rejection | ≥ 40 dB | ff_hot | 38.54 | -1.46 | schematic |
-| rail_rejection | ≥ 40 dB | ss_cold | 40.8 | 0.795 | schematic |
-| rail_rejection | ≥ 40 dB | tt | 48.38 | 8.38 | schematic |
-| rail_rejection_precharge | ≥ 40 dB | ff_hot | 41.18 | 1.18 | schematic |
-| rail_rejection_precharge | ≥ 40 dB | ss_cold | 39.82 | -0.179 | schematic |
-| rail_rejection_precharge | ≥ 40 dB | tt | 43.96 | 3.96 | schematic |
+| rail_rejection | ≥ 40 dB | ff_hot | 38.53 | -1.47 | schematic |
+| rail_rejection | ≥ 40 dB | ss_cold | 40.79 | 0.791 | schematic |
+| rail_rejection | ≥ 40 dB | tt | 48.37 | 8.37 | schematic |
+| rail_rejection_precharge | ≥ 40 dB | ff_hot | 41.17 | 1.17 | schematic |
+| rail_rejection_precharge | ≥ 40 dB | ss_cold | 39.81 | -0.186 | schematic |
+| rail_rejection_precharge | ≥ 40 dB | tt | 43.94 | 3.94 | schematic |
 | rail_kick | ≤ 2 mV | ff_hot | 1.668 | 0.332 | schematic |
 | rail_kick | ≤ 2 mV | ss_cold | 1.246 | 0.754 | schematic |
 | rail_kick | ≤ 2 mV | tt | 1.411 | 0.589 | schematic |
 | rail_sag | ≤ 25 mV | ff_hot | 17.39 | 7.61 | schematic |
 | rail_sag | ≤ 25 mV | ss_cold | 22.37 | 2.63 | schematic |
 | rail_sag | ≤ 25 mV | tt | 19.71 | 5.29 | schematic |
-| rail_startup | ≤ 128 us | ff_hot | 66.08 | 61.9 | schematic |
-| rail_startup | ≤ 128 us | ss_cold | 67.13 | 60.9 | schematic |
+| rail_startup | ≤ 128 us | ff_hot | 66.07 | 61.9 | schematic |
+| rail_startup | ≤ 128 us | ss_cold | 67.09 | 60.9 | schematic |
 | rail_startup | ≤ 128 us | tt | 47.65 | 80.4 | schematic |
 | comparator_offset | -10 to 10 mV | ff_hot vdd=1.08 | 2.548 | 7.45 | schematic |
 | comparator_offset | -10 to 10 mV | ff_hot vdd=1.32 | 6.061 | 3.94 | schematic |
@@ -293,61 +298,65 @@ a testbench on transistors with the drawn front-end and the other blocks as sche
 | rail_pm | ≥ 45 deg | ff_hot | 81.5 | 36.5 | schematic |
 | rail_pm | ≥ 45 deg | ss_cold | 55.33 | 10.3 | schematic |
 | rail_pm | ≥ 45 deg | tt | 71.86 | 26.9 | schematic |
-| rail_current | ≤ 1 uA | tt | 0.9223 | 0.0777 | schematic |
-| packet_loss | -0.3 to 0.3 % | ff_hot (5 values) | -0.2788 | 0.0212 | extracted front-end |
-| packet_loss | -0.3 to 0.3 % | ss_cold (5 values) | -0.1827 | 0.117 | extracted front-end |
-| packet_loss | -0.3 to 0.3 % | tt (5 values) | -0.1945 | 0.106 | extracted front-end |
-| packet_gap | ≤ 0.05 mV | ff_hot (5 values) | 0.0006 | 0.0494 | extracted front-end |
-| packet_gap | ≤ 0.05 mV | ss_cold (5 values) | 0.0007 | 0.0493 | extracted front-end |
-| packet_gap | ≤ 0.05 mV | tt (5 values) | 0.0004 | 0.0496 | extracted front-end |
-| packet_offset | -0.1 to 0.1 fC | ff_hot | -0.03028 | 0.0697 | extracted front-end |
-| packet_offset | -0.1 to 0.1 fC | ss_cold | -0.07225 | 0.0278 | extracted front-end |
-| packet_offset | -0.1 to 0.1 fC | tt | -0.04961 | 0.0504 | extracted front-end |
-| packet_supply_offset | -0.03 to 0.03 fC | ff_hot (5 values) | 0.009545 | 0.0205 | extracted front-end |
-| packet_supply_offset | -0.03 to 0.03 fC | ss_cold (5 values) | 0.01569 | 0.0143 | extracted front-end |
-| packet_supply_offset | -0.03 to 0.03 fC | tt (5 values) | -0.0035 | 0.0265 | extracted front-end |
-| packet_supply_dvbe | -0.03 to 0.03 fC | ff_hot (5 values) | 0.018 | 0.012 | extracted front-end |
-| packet_supply_dvbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0058 | 0.0242 | extracted front-end |
-| packet_supply_dvbe | -0.03 to 0.03 fC | tt (5 values) | -0.0084 | 0.0216 | extracted front-end |
-| packet_supply_vbe | -0.03 to 0.03 fC | ff_hot (5 values) | -0.0089 | 0.0211 | extracted front-end |
-| packet_supply_vbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0118 | 0.0182 | extracted front-end |
-| packet_supply_vbe | -0.03 to 0.03 fC | tt (5 values) | -0.0026 | 0.0274 | extracted front-end |
-| packet_method | -0.5 to 0.5 % | ff_hot | -0.4136 | 0.0864 | extracted front-end |
-| packet_method | -0.5 to 0.5 % | ss_cold | -0.02254 | 0.477 | extracted front-end |
-| packet_method | -0.5 to 0.5 % | tt | -0.007836 | 0.492 | extracted front-end |
-| ota1_pm_swing | ≥ 60 deg | ff_hot | 71.68 | 11.7 | schematic |
-| ota1_pm_swing | ≥ 60 deg | ss_cold | 93.83 | 33.8 | schematic |
-| ota1_pm_swing | ≥ 60 deg | tt | 88.65 | 28.7 | schematic |
+| rail_current | ≤ 1 uA | tt | 0.9221 | 0.0779 | schematic |
+| packet_loss | -0.3 to 0.3 % | ff_hot (5 values) | -0.2626 | 0.0374 | extracted front-end and ota1 |
+| packet_loss | -0.3 to 0.3 % | ss_cold (5 values) | -0.1424 | 0.158 | extracted front-end and ota1 |
+| packet_loss | -0.3 to 0.3 % | tt (5 values) | -0.1516 | 0.148 | extracted front-end and ota1 |
+| packet_gap | ≤ 0.05 mV | ff_hot (5 values) | 0.0006 | 0.0494 | extracted front-end and ota1 |
+| packet_gap | ≤ 0.05 mV | ss_cold (5 values) | 0.0006 | 0.0494 | extracted front-end and ota1 |
+| packet_gap | ≤ 0.05 mV | tt (5 values) | 0.0005 | 0.0495 | extracted front-end and ota1 |
+| packet_offset | -0.1 to 0.1 fC | ff_hot | 0.01694 | 0.0831 | extracted front-end and ota1 |
+| packet_offset | -0.1 to 0.1 fC | ss_cold | -0.03227 | 0.0677 | extracted front-end and ota1 |
+| packet_offset | -0.1 to 0.1 fC | tt | -0.005676 | 0.0943 | extracted front-end and ota1 |
+| packet_supply_offset | -0.03 to 0.03 fC | ff_hot (5 values) | 0.004432 | 0.0256 | extracted front-end and ota1 |
+| packet_supply_offset | -0.03 to 0.03 fC | ss_cold (5 values) | 0.01588 | 0.0141 | extracted front-end and ota1 |
+| packet_supply_offset | -0.03 to 0.03 fC | tt (5 values) | -0.004319 | 0.0257 | extracted front-end and ota1 |
+| packet_supply_dvbe | -0.03 to 0.03 fC | ff_hot (5 values) | 0.0171 | 0.0129 | extracted front-end and ota1 |
+| packet_supply_dvbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0073 | 0.0227 | extracted front-end and ota1 |
+| packet_supply_dvbe | -0.03 to 0.03 fC | tt (5 values) | -0.0062 | 0.0238 | extracted front-end and ota1 |
+| packet_supply_vbe | -0.03 to 0.03 fC | ff_hot (5 values) | -0.0039 | 0.0261 | extracted front-end and ota1 |
+| packet_supply_vbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.015 | 0.015 | extracted front-end and ota1 |
+| packet_supply_vbe | -0.03 to 0.03 fC | tt (5 values) | -0.0024 | 0.0276 | extracted front-end and ota1 |
+| packet_method | -0.5 to 0.5 % | ff_hot | -0.4618 | 0.0382 | extracted front-end and ota1 |
+| packet_method | -0.5 to 0.5 % | ss_cold | -0.02043 | 0.48 | extracted front-end and ota1 |
+| packet_method | -0.5 to 0.5 % | tt | -0.009247 | 0.491 | extracted front-end and ota1 |
+| ota1_pm_swing | ≥ 60 deg | ff_hot | 69.92 | 9.92 | extracted ota1 |
+| ota1_pm_swing | ≥ 60 deg | ss_cold | 90.93 | 30.9 | extracted ota1 |
+| ota1_pm_swing | ≥ 60 deg | tt | 86.19 | 26.2 | extracted ota1 |
 
-Made by model/results_table.py from CI on revision 6c225a4. A negative margin is a miss.
+Made by model/results_table.py from CI on revision cdce510. A negative margin is a miss.
 
-The model testbench's trim searches found the words 16 (tt), -121 (ss_cold) and 133 (ff_hot), and
--45 to 75 over the 20 mismatch samples (same run), well inside the range of ±2047.
+The model testbench's trim searches found the words 16 (tt), -122 (ss_cold) and 138 (ff_hot), and
+-24 to 72 over the 20 mismatch samples (same run), well inside the range of ±2047.
 
-![Error after the 25 °C trim at every corner and mismatch sample, model, 1 °C steps (make records, parameters of CI on revision 6c225a4)](error_after_trim.png)
+![Error after the 25 °C trim at every corner and mismatch sample, model, 1 °C steps (make records, parameters of CI on revision cdce510)](error_after_trim.png)
 
-![Held ΔVBE against (kT/q)·ln 32, mean of both cell orders, from the model testbench's charge runs (CI on revision 6c225a4)](dvbe_error.png)
+![Held ΔVBE against (kT/q)·ln 32, mean of both cell orders, from the model testbench's charge runs (CI on revision cdce510)](dvbe_error.png)
 
-![Integrator 1 over the first six cycles, transistors against the model on the same bitstream (agreement testbench, CI on revision 6c225a4)](int1_agreement.png)
+![Integrator 1 over the first six cycles, transistors against the model on the same bitstream (agreement testbench, CI on revision cdce510)](int1_agreement.png)
 
-![ota1's integration loop gain and phase in the transfer at tt (signoff sim of the ota1 testbench)](ota1_loop.png)
+![ota1's integration loop gain and phase in the transfer at tt, extracted ota1 (CI on revision cdce510)](ota1_loop.png)
 
 ![Front-end layout](frontend_layout.png)
+
+![ota1 layout](ota1_layout.png)
+
+![Integrator 1 layout](integrator1_layout.png)
 
 ## Error budget
 
 Each term is turned off in the model in turn (`make records`, parameters of CI on revision
-6c225a4, eight temperatures from -40 to 105 °C, trimmed at 25 °C and 1.2 V). The figure is the
+cdce510, eight temperatures from -40 to 105 °C, trimmed at 25 °C and 1.2 V). The figure is the
 largest change of the error after trim that the term makes.
 
 | Term | How it is turned off | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| curvature of the charges over temperature | each charge a straight line in T through its runs | 1.38 °C | 1.47 °C | 1.00 °C |
-| residual offset charge | offset charge of integrator 1 left out | 0.51 °C | 0.51 °C | 0.59 °C |
-| packet charge errors | each packet is the drawn capacitance times the held tops | 0.07 °C | 0.10 °C | 0.78 °C |
-| ota1 finite gain | infinite gain | 0.009 °C | 0.024 °C | 0.010 °C |
-| VBE spread against tt | the corner's VBE packets scaled to tt's held V_L | - | 0.018 °C | 0.009 °C |
-| noise | the noise estimate is on only in the resolution row | 16.3 mK rms | 15.2 mK rms | 17.5 mK rms |
+| curvature of the charges over temperature | each charge a straight line in T through its runs | 1.36 °C | 1.43 °C | 1.00 °C |
+| residual offset charge | offset charge of integrator 1 left out | 0.33 °C | 0.31 °C | 0.32 °C |
+| packet charge errors | each packet is the drawn capacitance times the held tops | 0.03 °C | 0.18 °C | 0.80 °C |
+| ota1 finite gain | infinite gain | 0.009 °C | 0.008 °C | 0.011 °C |
+| VBE spread against tt | the corner's VBE packets scaled to tt's held V_L | - | 0.027 °C | 0.027 °C |
+| noise | the noise estimate is on only in the resolution row | 16.7 mK rms | 15.5 mK rms | 17.3 mK rms |
 
 The curvature left after the straight T = A·μ' - B is the largest term, and the one-point trim
 cannot remove it. The VBE spread of the corners trims out, as design review R8 intended.
@@ -395,10 +404,10 @@ about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at 
 `signoff sim` of the packet testbench on revision 85eedeb). The packet testbench measures it, and
 the real-number model takes the simulated packet charges rather than the nominal ratio.
 
-In the CI runs the 64-cycle conversions at tt, 1.08 and 1.32 V differ by nine code steps (codes
-1102 and 1093, CI on revision 6c225a4), and the agreement testbench's first six cycles give a μ
+In the CI runs the 64-cycle conversions at tt, 1.08 and 1.32 V differ by five code steps (codes
+1100 and 1095, CI on revision cdce510), and the agreement testbench's first six cycles give a μ
 about 0.002 above the model's. Both come from the converter testbenches' reltol = 1e-3: at the
-configuration's 1e-4 the pair gives code 1095 at both supplies (make supply-pair,
+configuration's 1e-4 the pair gives the same code at both supplies (make supply-pair,
 doc/records/supply_pair.txt) and x1 after six cycles agrees with the model to about 0.1 mV, so
 the model's charges and its pss figure stand for the whole converter (design review R22).
 

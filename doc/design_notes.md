@@ -835,32 +835,36 @@ would make the planted fault that packet_offset catches run fifteen times instea
 
 ### CPU time of each testbench
 
-Wall time of each run in `.ci/run` on revision 6c225a4, from its run folder's files, with eight runs
-sharing the 8 cores. Each run is one ngspice or script process on one core, except the flow, which
-uses two. The whole of `.ci/run` took 40.2 minutes and 253 CPU-minutes of user time, over CI's aims
-of 30 minutes and 200 CPU-minutes, which is listed in signoff/pending (ci_time). Alone on the
-machine a run is about 15% shorter (the model testbench at tt took 204 s alone and 237 s in CI).
+Wall time of each run in `.ci/run` on a clean clone of revision cdce510, from its run folder's
+files, with eight runs sharing the 8 cores. Each run is one ngspice or script process on one core,
+except the flow, which uses two. The whole of `.ci/run` took 30.9 minutes and 188 CPU-minutes of
+user time (1.2 of system), against CI's aims of 30 minutes and 150 CPU-minutes, so ci_time stays in
+signoff/pending. The rows took 24.2 minutes of it and the planted faults 5.6 minutes. Revision
+6c225a4's run, before these changes, took 40.2 minutes and 253 CPU-minutes.
 
-| Testbench | Time of one run | Runs in CI | Sum |
-|---|---|---|---|
-| conversion | 16 to 20 min | 3 corners and 4 supply ends | 124 min |
-| packet | 95 to 174 s | 3 corners at 5 temperatures, and the 3 corners' own points | 38 min |
-| model | 65 to 77 s for a mismatch sample, 212 to 237 s for a corner | 3 corners and 20 mismatch samples | 34 min |
-| frontend | 14 to 24 s for one temperature | 3 corners and 20 mismatch samples at 2 temperatures | 14 min |
-| agreement | 156 to 163 s, of which about 30 s is the model's charge run | 3 corners | 8 min |
-| driver_rail | 23 to 41 s | 3 corners, at 3 temperatures for the level rows | 6 min |
-| ota1 | 11 to 15 s | 3 corners and 20 mismatch samples | 5 min |
-| flow | 175 s on 2 cores (about 4.3 CPU-minutes) | once | 3 min |
-| comparator | 24 to 29 s | 3 corners at 2 supplies | 3 min |
-| logic | 31 s | once | 0.5 min |
-| ota2 | about 1 s | 3 corners and 20 mismatch samples | 0.3 min |
+| Testbench | Time of one run | Runs | Sum | Sum on 6c225a4 |
+|---|---|---|---|---|
+| conversion | 743 to 881 s | 3 corners and 4 supply ends | 91.8 min | 124 min |
+| model | 55 to 171 s | 3 corners and 20 mismatch samples | 27.7 min | 34 min |
+| packet | 63 to 100 s | 3 corners at 5 temperatures, and the 3 corners' own points | 23.1 min | 38 min |
+| frontend | 10 to 25 s | 3 corners and 20 mismatch samples at 2 temperatures | 10.3 min | 14 min |
+| ota1 | 22 to 25 s | 3 corners and 20 mismatch samples | 9.0 min | 5 min |
+| agreement | 80 to 86 s | 3 corners | 4.1 min | 8 min |
+| driver_rail | 15 to 18 s | 3 corners, at 3 temperatures for the level rows | 3.2 min | 6 min |
+| flow | 138 s on 2 cores | once | 2.3 min | 3 min |
+| comparator | 21 to 27 s | 3 corners at 2 supplies | 2.3 min | 3 min |
+| logic | 24 s | once | 0.4 min | 0.5 min |
+| ota2 | about 1 s | 3 corners and 20 mismatch samples | 0.2 min | 0.3 min |
+| signoff/frontend.toml's frontend | 18 to 21 s | 3 corners at 2 temperatures | 1.9 min | |
+| signoff/ota1.toml's ota1 | 42 to 43 s | 3 corners | 2.1 min | |
+| signoff/integrator1.toml's integrator1 | 2 to 3 s | 3 corners | 0.1 min | |
 
-The planted faults add three packet runs, three model runs and one logic run, 7.5 minutes of wall
-time on 8 cores. A profile of the agreement testbench at tt (`rusage` in a copy of its run) put 94%
-of its 104 s in the evaluation of the kit's transistor models, over 16,883 time points for seven
-and a half cycles, and ngspice's KLU and sparse solvers took the same time on the charge deck, so
-the converter testbenches cannot be made faster by the solver. No run was found that could be
-shortened without easing a row.
+The ota1 testbench takes about twice its former time since it simulates the drawn ota1's
+extraction, whose wiring adds nodes to each of its five loops. The planted faults ran side by side
+after the rows: the logic fault 27 s, the dummy-phase fault three packet runs of 64 to 93 s, and
+the dummy-width fault three model runs of 165 to 171 s in 337 s of wall time. The model testbench
+has since run its decks side by side, which made a corner's run take 71 s of wall time instead of
+170 s at the same figures (`signoff sim` of the model testbench at tt).
 
 ## Crossings
 
