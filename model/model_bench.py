@@ -81,9 +81,9 @@ def ngspice(folder, pattern, expected):
     return lines
 
 
-def ngspice_each(jobs):
-    """ngspice(folder, pattern, expected) for every job at once, with the results in order."""
-    with ThreadPoolExecutor(len(jobs)) as pool:
+def ngspice_each(jobs, side_by_side):
+    """ngspice(folder, pattern, expected) for every job, at once or one after another, in order."""
+    with ThreadPoolExecutor(len(jobs) if side_by_side else 1) as pool:
         return list(pool.map(lambda job: ngspice(*job), jobs))
 
 
@@ -139,9 +139,10 @@ def main():
     print("model: ota1 gain and noise", flush=True)
     jobs.append((folder, "ota1 ", 1))
 
-    # Run the decks side by side, each ngspice on one thread, so that a corner's run takes the time
-    # of its longest deck. The CPU time is the same.
-    *charges, ota_lines = ngspice_each(jobs)
+    # Run a corner's decks side by side, each ngspice on one thread, so that the run takes the time
+    # of its longest deck. A mismatch sample runs its decks one after another, because the 20
+    # samples already fill the cores and more processes than cores cost CPU time.
+    *charges, ota_lines = ngspice_each(jobs, side_by_side=not sample)
     for lines in charges:
         run_lines += lines
     ota = himtherm_params.parse_fields(ota_lines[0], folder / "run.log", 0)
