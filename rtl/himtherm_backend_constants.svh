@@ -2,9 +2,9 @@
 `ifndef HIMTHERM_BACKEND_CONSTANTS_SVH
 `define HIMTHERM_BACKEND_CONSTANTS_SVH
 
-// T = A*mu' - B in 1/1024 degC, A = 601.7398 and B = 291.8380 fitted at 1.2 V over
-// -40 to 105 degC, largest curvature residual 0.599 degC
-`define HIMTHERM_SLOPE 616182
-`define HIMTHERM_OFFSET 298842
+// T = A*mu' - B in 1/1024 degC, A = 601.8920 and B = 292.2427 fitted at 1.2 V over
+// -40 to 105 degC, largest curvature residual 0.601 degC
+`define HIMTHERM_SLOPE 616337
+`define HIMTHERM_OFFSET 299257
 
 `endif
