@@ -131,11 +131,11 @@ xdrive_vg_unit_b vg_unit_b vg_unit_b_n vdrv 0 sg13g2_inv_1
 xinv_vg_unit_b vg_unit_b_n vg_unit_b_in vdrv 0 sg13g2_inv_1
 xdrive_vg_rest_b vg_rest_b vg_rest_b_n vdrv 0 sg13g2_inv_1
 xinv_vg_rest_b vg_rest_b_n vg_rest_b_in vdrv 0 sg13g2_inv_1
-xbuf_autozero autozero autozero_in vdrv 0 sg13g2_buf_1
+xdrive_autozero autozero autozero_n vdrv 0 sg13g2_inv_1
 xinv_autozero autozero_n autozero_in vdrv 0 sg13g2_inv_1
-xbuf_integrate integrate integrate_in vdrv 0 sg13g2_buf_1
+xdrive_integrate integrate integrate_n vdrv 0 sg13g2_inv_1
 xinv_integrate integrate_n integrate_in vdrv 0 sg13g2_inv_1
-xbuf_reset1 reset1 reset1_in vdrv 0 sg13g2_buf_1
+xdrive_reset1 reset1 reset1_n vdrv 0 sg13g2_inv_1
 xinv_reset1 reset1_n reset1_in vdrv 0 sg13g2_inv_1
 xdrive_sample sample sample_n vdrv 0 sg13g2_inv_1
 xinv_sample sample_n sample_in vdrv 0 sg13g2_inv_1

@@ -9,8 +9,7 @@
 + vg_unit_a vg_unit_a_n vg_unit_b vg_unit_b_n vg_rest_a vg_rest_a_n vg_rest_b vg_rest_b_n
 
 * Where a switch needs both phases, the true phase is an inverter on the complement, two devices
-* fewer than a buffer, with the same two stages from the controller's output. Integrator 1's
-* switches are the exception.
+* fewer than a buffer, with the same two stages from the controller's output.
 
 * input receivers
 xclock clock clk vdd vss sg13g2_buf_1
@@ -40,14 +39,11 @@ xreset2_n reset2_n reset2_in vdrv vss sg13g2_inv_1
 * integrator 1 switches on vdrv
 * Their channel charge and gate current reach VG and the floating output plate, so their
 * gate level must not follow vdd. Inputs at vdd levels only turn the cells' PMOS harder off.
-* Both phases come from the controller's output, because an inverter on the complement lags the
-* complement by a whole edge, and that skew between each switch and its dummy moved integrator 1's
-* offset charge by -0.06 to -0.12 fC.
-xautozero autozero autozero_in vdrv vss sg13g2_buf_1
+xautozero autozero autozero_n vdrv vss sg13g2_inv_1
 xautozero_n autozero_n autozero_in vdrv vss sg13g2_inv_1
-xintegrate integrate integrate_in vdrv vss sg13g2_buf_1
+xintegrate integrate integrate_n vdrv vss sg13g2_inv_1
 xintegrate_n integrate_n integrate_in vdrv vss sg13g2_inv_1
-xreset1 reset1 reset1_in vdrv vss sg13g2_buf_1
+xreset1 reset1 reset1_n vdrv vss sg13g2_inv_1
 xreset1_n reset1_n reset1_in vdrv vss sg13g2_inv_1
 
 * front-end precharge, discharge and extension on vdrv
