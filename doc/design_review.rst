@@ -296,7 +296,7 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
      - A profile of the conversion (doc/design_notes.md, "Testbench times") found the clock
        edges, the time-step guide and the device count behind the time. The rail's decoupling is
        one instance with m on each rail, every true switch phase that has a complement is an
-       inverter on the complement except integrator 1's, the conversion run ends at its
+       inverter on the complement, the conversion run ends at its
        code's read, the packet testbench drops its measurement copy of the front-end before its
        transient runs, and the drawn blocks' configurations run beside the converter's.
      - The recorded CPU time of each testbench and of the whole of CI. ci_time stays in

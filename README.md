@@ -33,7 +33,9 @@ and the failures met on the way, with their causes and fixes, are in doc/design_
 The front-end and ota1 are drawn, and every testbench simulates their extracted netlists.
 Integrator 1 is drawn too and signed off on its own (signoff/integrator1.toml), but the converter's
 testbenches still simulate its schematic, because with its extraction the packet testbench's
-method check misses at ff_hot (signoff/pending, integrator1_extracted). The other blocks are
+method check misses at ff_hot (signoff/pending, integrator1_extracted). Its own testbench drives
+its switches from buffers, where the converter's drivers now use inverters on the complements, and
+with those it misses its offset row (integrator1_drivers). The other blocks are
 schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
 revision cdce510 with an empty HOME. It passed, and took 30.9 minutes and 188 CPU-minutes of user
 time on 8 cores, against CI's aims of 30 minutes and 150 CPU-minutes (doc/design_notes.md,
@@ -88,8 +90,9 @@ signoff/frontend.toml) and VG routed beside the autozero_n gate line in integrat
 The 64-cycle conversions at tt, 1.08 and 1.32 V gave codes 1100 and 1095 in the same CI run, five
 steps apart against the one-step aim of the design review (R22), and the agreement testbench's
 first six cycles a μ about 0.002 above the model's. Both come from the converter testbenches'
-reltol = 1e-3. Run at the configuration's 1e-4, the pair gives the same code at both supplies
-(`make supply-pair`, doc/records/supply_pair.txt), and x1 after six cycles agrees with the model
+reltol = 1e-3. Run at the configuration's 1e-4, the pair gave the same code at both supplies
+(`make supply-pair`, doc/records/supply_pair.txt, recorded on revision 311be92 before the drivers'
+inverters and the drawn ota1, and not run again since), and x1 after six cycles agrees with the model
 to about 0.1 mV (doc/design_notes.md, "Model against the whole converter"). CI keeps 1e-3,
 because at 1e-4 each 64-cycle conversion takes about 25 minutes of one core.
 

@@ -407,8 +407,9 @@ the real-number model takes the simulated packet charges rather than the nominal
 In the CI runs the 64-cycle conversions at tt, 1.08 and 1.32 V differ by five code steps (codes
 1100 and 1095, CI on revision cdce510), and the agreement testbench's first six cycles give a μ
 about 0.002 above the model's. Both come from the converter testbenches' reltol = 1e-3: at the
-configuration's 1e-4 the pair gives the same code at both supplies (make supply-pair,
-doc/records/supply_pair.txt) and x1 after six cycles agrees with the model to about 0.1 mV, so
+configuration's 1e-4 the pair gave the same code at both supplies (make supply-pair,
+doc/records/supply_pair.txt, recorded on revision 311be92 before the drivers' inverters and the
+drawn ota1, and not run again since) and x1 after six cycles agrees with the model to about 0.1 mV, so
 the model's charges and its pss figure stand for the whole converter (design review R22).
 
 The driver rail rejects vdd by 38.5 dB (vdrv, ff_hot) and 39.8 dB (vpre, ss_cold) against its

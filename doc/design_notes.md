@@ -815,8 +815,8 @@ earlier guide.
 
 The inverters change the circuit. The true phase of every switch that also has a complement is
 now an inverter driven by the complement, two devices fewer than the buffer, with the same two
-stages from the controller's output, except integrator 1's three pairs (see below). The drivers'
-copies in the packet and front-end testbenches follow. The packet testbench then read an offset charge of -0.010, -0.033 and +0.014 fC at tt,
+stages from the controller's output. The drivers' copies in the packet and front-end testbenches
+follow. The packet testbench then read an offset charge of -0.010, -0.033 and +0.014 fC at tt,
 ss_cold and ff_hot (-0.050 fC at tt and -0.030 fC at ff_hot with buffers), and every other packet
 figure moved by under 0.01 fC or 0.04% (signoff sim of the packet testbench at the three corners).
 The conversion at tt gave code 1100 and a μ error of 0.0031 (1102 and 0.0041 with buffers).
@@ -825,10 +825,13 @@ Integrator 1's own testbench (signoff/integrator1.toml), with the inverters copi
 offset charge of -0.111, -0.211 and -0.153 fC at tt, ss_cold and ff_hot against its ±0.1 fC, where
 the buffers give -0.048, -0.089 and -0.030 fC. An inverter on the complement switches only after
 the complement's own edge, and that skew between each of integrator 1's switches and its dummy
-leaves charge on VG and the floating plate. Integrator 1's autozero, integrate and reset1 pairs
-are therefore driven by a buffer and an inverter from the controller's output again, and the
-packet testbench then read -0.073 to -0.026 fC over the corners (`signoff sim` of the packet
-testbench at the three corners on revision a530f6a).
+leaves charge on VG and the floating plate. Driving integrator 1's autozero, integrate and reset1
+pairs from a buffer and an inverter again (revision a530f6a) passed that testbench, and the packet
+testbench read -0.073 to -0.026 fC over the corners, but the conversion at ss_cold then stopped with
+"timestep too small" in cell B's npn13G2 at 56.4 µs, the self-heating stall of extracted_selft
+(CI on revision 8673b2f). That change was reverted, so the converter keeps the inverters, and
+integrator 1's own testbench keeps the buffers with which it was signed off. Both are open in
+signoff/pending (integrator1_drivers).
 
 The packet testbench's measurement copy of the front-end is now in the circuit for the AC runs
 only: an `.if` on a parameter that the control section clears with `alterparam` and `reset`
