@@ -19,6 +19,11 @@ NETLIST = {
     "flow": "OpenROAD layout",
 }
 
+# Conditions that a row's corner does not name
+CONDITION = {
+    "rail_startup": "10 µs vdd ramp from 0 V",
+}
+
 
 def rows_of(config):
     data = tomllib.loads(Path(config).read_text())
@@ -71,7 +76,9 @@ def main():
             missing.append(name)
             continue
         bench = row["figure"].split(".")[0]
-        label = name + (" (stretch)" if row.get("stretch") else "")
+        notes = [CONDITION[name]] if name in CONDITION else []
+        notes += ["stretch"] if row.get("stretch") else []
+        label = name + (f" ({', '.join(notes)})" if notes else "")
         for group, found in sorted(values[name].items()):
             worst = min(found, key=lambda value: margin(value, row))
             count = f" ({len(found)} values)" if len(found) > 1 else ""

@@ -69,7 +69,7 @@ reason, and `make test` prints it.
 | comparator_offset, comparator_hysteresis (own rows, 1.08 and 1.32 V) | ±10 mV, ±2 mV | -0.8 to +6.1 mV, -1.26 to +0.30 mV | all | schematic |
 | rail_level (vdrv, -40 to 105 °C) | 0.95 to 0.98 V | 0.961 to 0.972 V | all | schematic |
 | rail_rejection, rail_rejection_precharge | ≥ 40 dB | 38.5 to 48.4 dB (missed at ff_hot), 39.8 to 43.9 dB (missed at ss_cold), both out of reach after three recorded attempts | all | schematic |
-| rail_kick, rail_sag, rail_startup, rail_pm | ≤ 2 mV, ≤ 25 mV, ≤ 128 µs, ≥ 45° | 1.25 to 1.67 mV, 17.4 to 22.4 mV, 48 to 67 µs, 55.3 to 81.5° | all | schematic |
+| rail_kick, rail_sag, rail_startup (10 µs vdd ramp from 0 V), rail_pm | ≤ 2 mV, ≤ 25 mV, ≤ 128 µs, ≥ 45° | 1.25 to 1.67 mV, 17.4 to 22.4 mV, 48 to 67 µs, 55.3 to 81.5° | all | schematic |
 | packet_loss (-40 to 105 °C) | ±0.3% | -0.26% at worst | all | extracted |
 | packet_gap | ≤ 0.05 mV | 0.0006 mV at most | all | extracted |
 | packet_offset | ±0.1 fC | -0.032 to +0.017 fC | all | extracted |

@@ -66,9 +66,12 @@ While rst_n is low, and for 32 cycles (1,280 clocks, 128 µs) after it rises, th
 the analog: ota1 in auto-zero with VG on ground, both integrator resets on, both plates of Cs2 on
 vcm, and the tops, emitters and extension plates of both CBD cells on vss. Every node then has one
 DC level, and the first conversion starts from the same state as any other. The park after reset
-covers the start-up of the driver rail, which settles within 64 µs of a vdd ramp from 0 V at every
-corner (driver_rail testbench). rst_n must stay low until vdd is within 1.08 to 1.32 V, and can
-then be released at once, because the park times the rail's start-up.
+covers the start-up of the driver rail, which settles within 67.1 µs of a 10 µs vdd ramp from 0 V
+at every corner (driver_rail testbench, CI on revision cdce510). After a faster ramp vdrv and vpre
+follow vdd up and fall back only through their dividers, and after a 1 µs ramp both were still
+above their levels at the end of the park. rst_n must stay low until vdd is within 1.08 to 1.32 V.
+After a ramp of 10 µs or slower it can then be released at once. After a faster ramp, discard the
+first conversion.
 
 ## Cycle timing
 
@@ -280,9 +283,9 @@ still simulate its schematic.
 | rail_sag | ≤ 25 mV | ff_hot | 17.39 | 7.61 | schematic |
 | rail_sag | ≤ 25 mV | ss_cold | 22.37 | 2.63 | schematic |
 | rail_sag | ≤ 25 mV | tt | 19.71 | 5.29 | schematic |
-| rail_startup | ≤ 128 us | ff_hot | 66.07 | 61.9 | schematic |
-| rail_startup | ≤ 128 us | ss_cold | 67.09 | 60.9 | schematic |
-| rail_startup | ≤ 128 us | tt | 47.65 | 80.4 | schematic |
+| rail_startup (10 µs vdd ramp from 0 V) | ≤ 128 us | ff_hot | 66.07 | 61.9 | schematic |
+| rail_startup (10 µs vdd ramp from 0 V) | ≤ 128 us | ss_cold | 67.09 | 60.9 | schematic |
+| rail_startup (10 µs vdd ramp from 0 V) | ≤ 128 us | tt | 47.65 | 80.4 | schematic |
 | comparator_offset | -10 to 10 mV | ff_hot vdd=1.08 | 2.548 | 7.45 | schematic |
 | comparator_offset | -10 to 10 mV | ff_hot vdd=1.32 | 6.061 | 3.94 | schematic |
 | comparator_offset | -10 to 10 mV | ss_cold vdd=1.08 | -0.8134 | 9.19 | schematic |
@@ -395,7 +398,7 @@ reason:
 |---|---|---|
 | Reverse base-emitter voltage of the npn13G2 during a VBE packet | vdrv, at most 0.98 V, against the model's vbe_max of 1.6 V | driver rail level, rail_level row |
 | Reverse base-emitter current at that voltage | 2.1 pA at 0.96 V, 2.8 pA at 1.32 V (ff, hbt bcs, 105 °C) | operating point of one npn13G2, base and collector on ground |
-| Minimum reset | rst_n low until vdd is within 1.08 to 1.32 V; the park then holds the analog for 128 µs | controller testbench, driver_rail start-up row |
+| Minimum reset | rst_n low until vdd is within 1.08 to 1.32 V, with a vdd ramp of 10 µs or slower; the park then holds the analog for 128 µs. After a faster ramp, discard the first conversion | controller testbench, driver_rail start-up row |
 
 ## Known limits
 
