@@ -271,8 +271,11 @@ test does not exist yet says so, and its row is on the pending list (signoff/pen
        cycle 0 started at the first clock after reset.
      - moderate
      - The rail has a PMOS pass device and its own decoupling, and the controller holds the park
-       for 32 cycles (128 µs) after rst_n rises.
-     - The rail's kick and start-up rows, and the controller testbench, which checks the park.
+       for 32 cycles (128 µs) after rst_n rises. The datasheet's Minimum reset asks for a vdd ramp
+       of 10 µs or slower, or the first conversion discarded.
+     - The rail's kick and start-up rows, the start-up row after a 10 µs vdd ramp from 0 V (47.6
+       to 67.1 µs, schematic, CI on revision 538f21f), and the controller testbench, which checks
+       the park.
    * - R28
      - The kit's KLayout LVS (run_lvs.py) reported a mismatch on the drawn front-end and still
        exited 0. The kit's ntap1 and ptap1 cells carry the labels "well" and "sub!", which make

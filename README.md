@@ -39,8 +39,8 @@ with those it misses its offset row (integrator1_drivers). The other blocks are
 schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
 revision cdce510 with an empty HOME. It passed, and took 30.9 minutes and 188 CPU-minutes of user
 time on 8 cores, against CI's aims of 30 minutes and 150 CPU-minutes (doc/design_notes.md,
-"Testbench times"). The last revision, 18e78d9, simulates the same circuit, and its `.ci/run` on a
-clean clone passed in 30.7 minutes and 214 CPU-minutes with the same verdicts. signoff/frontend.toml, signoff/ota1.toml and signoff/integrator1.toml ended
+"Testbench times"). Revisions 18e78d9 and 538f21f simulate the same circuit, and their `.ci/run` on a
+clean clone passed in 30.7 and 24.9 minutes, with 214 and 173 CPU-minutes, and the same verdicts. signoff/frontend.toml, signoff/ota1.toml and signoff/integrator1.toml ended
 SIGNOFF PASS, each with its planted layout fault caught where it has one, and signoff/himtherm.toml
 ended SIGNOFF OPEN with 43 of 45 rows met, all three planted faults caught, and the two rail rows
 that miss on the pending list. Rows judged by the model are model figures from charges simulated
