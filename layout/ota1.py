@@ -194,6 +194,8 @@ def tap(kind, x, net):
 
 
 # NMOS row: bias sink, mirror pair between its dummies, driver and the zero resistor
+# A tie on each side of the driver keeps every part of every N+ area within the 20 um of a
+# substrate tie that the latch-up rule LU.b allows: no part is more than 13.5 um from one.
 print("nmos row")
 x = tap("ptap1", 0.0, "vss") + GAP
 x = mos("nmos", BIAS_SINK, x, ["vss", "pbias", "vss", "pbias"], "nbias") + GAP
@@ -203,6 +205,7 @@ x = mos("nmos", MIRROR_DUMMY, x, "vss", "vss", tie_gate=True) + DUMMY_GAP
 # and the output's drain is the middle one, which its two fingers share.
 x = mos("nmos", MIRROR_PAIR, x, ["mirror", "vss", "first", "vss", "mirror"], "mirror") + DUMMY_GAP
 x = mos("nmos", MIRROR_DUMMY, x, "vss", "vss", tie_gate=True) + GAP
+x = tap("ptap1", x, "vss") + GAP
 x = mos("nmos", DRIVER, x, ["vss", "out"] * 3 + ["vss"], "first") + GAP
 x = tap("ptap1", x, "vss") + GAP
 

@@ -116,7 +116,7 @@ it. The GDS bounding box is 102.9 µm by 27.0 µm, 2,779 µm² (signoff's ota1.a
 
 | Part | What is drawn |
 |---|---|
-| NMOS row | bias sink, mirror pair between its dummies, driver and the zero resistor lying along the row, ptap1 ties at both ends and beside the resistor |
+| NMOS row | bias sink, mirror pair between its dummies, driver and the zero resistor lying along the row, ptap1 ties at both ends and on each side of the driver, so that no part of an N+ area is more than 13.5 µm from a substrate tie |
 | PMOS row | output source, bias diode and tail in one well on vdd with an ntap1 tie on each side of the source and the tail, then the input pair in its own well on tail |
 | Input pair | one 8-finger device of 5 µm fingers run ABBAABBA, with xinput_n as A, so both halves share one centroid. A single-finger dummy at each end has every terminal on tail |
 | Mirror pair | one 4-finger device of 3.5 µm fingers run ABBA, with xmirror_diode as A, between two single-finger dummies with every terminal on vss |
@@ -132,7 +132,7 @@ The converter's testbenches still simulate ota1's schematic. signoff/ota1.toml j
 ota1 on its own gain and phase margin rows. Its testbench, benches/ota1_alone.sp, is the ota1
 testbench of signoff/himtherm.toml with the bias block, both integrators and ota2 included as
 schematics inside the deck. The figures below come from `signoff run signoff/ota1.toml` on this
-branch (extracted ota1, 121.4 fF of wiring) and from `signoff sim signoff/himtherm.toml ota1
+branch (extracted ota1, 121.2 fF of wiring) and from `signoff sim signoff/himtherm.toml ota1
 --corner tt,ss_cold,ff_hot --samples 0` (schematic).
 
 | Corner | Gain, schematic | Gain, extracted | Phase margin, schematic | Phase margin, extracted | Auto-zero phase margin, schematic | Auto-zero phase margin, extracted |
@@ -168,6 +168,7 @@ the X instances renamed to M, C and R by their model:
 | What failed | Cause | Fix |
 |---|---|---|
 | DRC LU.a at three places in the vdd well | one ntap1 at the well's left end left P+ areas of the source and the tail more than 20 µm from a well tie | an ntap1 tie on each side of the source and of the tail |
+| LU.b at (22, -1.75): part of an N+ area more than 20 µm from a substrate tie. The kit's KLayout deck reports none, as it passes every N+ area that its sized ties touch anywhere | ptap1 ties only at the NMOS row's left end and right of the driver left the mirror pair's N+ area from x = 21 to 23 µm up to 21 µm from the nearer tie | a ptap1 tie between the mirror pair's right dummy and the driver |
 | ota1_gain and ota1_pm failed with "bias, integrator1, integrator2, ota2 has no layout yet; met on the schematic" | signoff holds a row of kind analog to the schematic while any cell that its bench uses is listed without a layout, and with those cells unlisted ngspice found no subcircuit bias | benches/ota1_alone.sp includes their schematics in the deck, and signoff/ota1.toml lists ota1 alone. signoff notes the 66 kit devices of the deck that are in no layout |
 
 ## Driver rail
