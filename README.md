@@ -37,10 +37,10 @@ method check misses at ff_hot (signoff/pending, integrator1_extracted). Its own 
 its switches from buffers, where the converter's drivers now use inverters on the complements, and
 with those it misses its offset row (integrator1_drivers). The other blocks are
 schematics with estimated wire loads. Every figure below comes from `.ci/run` on a clean clone of
-revision cdce510 with an empty HOME. It passed, and took 30.9 minutes and 188 CPU-minutes of user
-time on 8 cores, against CI's aims of 30 minutes and 150 CPU-minutes (doc/design_notes.md,
-"Testbench times"). Revisions 18e78d9 and 538f21f simulate the same circuit, and their `.ci/run` on a
-clean clone passed in 30.7 and 24.9 minutes, with 214 and 173 CPU-minutes, and the same verdicts. signoff/frontend.toml, signoff/ota1.toml and signoff/integrator1.toml ended
+revision 1c8ddcc with an empty HOME. It passed, and took 33.3 minutes and 233 CPU-minutes of user
+time on 8 cores, against CI's aims of 30 minutes and 150 CPU-minutes (the run of revision
+cdce510, 30.9 minutes and 188 CPU-minutes, is profiled in doc/design_notes.md, "Testbench times",
+and signoff/pending's ci_time lists the runs since). signoff/frontend.toml, signoff/ota1.toml and signoff/integrator1.toml ended
 SIGNOFF PASS, each with its planted layout fault caught where it has one, and signoff/himtherm.toml
 ended SIGNOFF OPEN with 43 of 45 rows met, all three planted faults caught, and the two rail rows
 that miss on the pending list. Rows judged by the model are model figures from charges simulated
@@ -49,12 +49,12 @@ reason, and `make test` prints it.
 
 | Row | Specification | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| inaccuracy (error after the 25 °C trim, -40 to 105 °C) | ±2.5 °C | 1.10 / 0.94 / 1.88 °C | tt / ss_cold / ff_hot | model |
+| inaccuracy (error after the 25 °C trim, -40 to 105 °C) | ±2.5 °C | 1.11 / 0.94 / 1.88 °C | tt / ss_cold / ff_hot | model |
 | inaccuracy_mismatch | ±2.5 °C | 1.48 °C at worst over 20 samples | tt | model |
 | inaccuracy_stretch (stretch) | ±1.0 °C | 1.88 °C at ff_hot, missed | all | model |
-| pss (1.08 to 1.32 V) | ≤ 1 °C/V | 0.090 / 0.191 / 0.252 °C/V | tt / ss_cold / ff_hot | model |
-| pss_stretch (stretch) | ≤ 0.2 °C/V | 0.252 °C/V at ff_hot, missed | all | model |
-| resolution (10 ms, noise estimate) | ≤ 30 mK | 16.7 / 15.5 / 17.3 mK | tt / ss_cold / ff_hot | model |
+| pss (1.08 to 1.32 V) | ≤ 1 °C/V | 0.102 / 0.191 / 0.273 °C/V | tt / ss_cold / ff_hot | model |
+| pss_stretch (stretch) | ≤ 0.2 °C/V | 0.273 °C/V at ff_hot, missed | all | model |
+| resolution (10 ms, noise estimate) | ≤ 30 mK | 17.5 / 15.8 / 18.4 mK | tt / ss_cold / ff_hot | model |
 | int1_agreement (first 6 cycles) | ≤ 5 mV | 0.48 / 0.39 / 0.15 mV | tt / ss_cold / ff_hot | extracted front-end and ota1 against the model |
 | dvbe (ΔVBE against (kT/q)·ln 32, -40 and 105 °C) | ±2% | -1.51% at worst | all | extracted front-end |
 | dvbe_mismatch | ±2% | -1.60% at worst over 40 values | tt, 20 samples | extracted front-end |
@@ -63,8 +63,8 @@ reason, and `make test` prints it.
 | power | ≤ 18 µW | 14.4 µW | tt | extracted |
 | power_corners (own stretch row) | ≤ 18 µW | 11.0 to 19.9 µW, missed at ff_hot | all | extracted |
 | ota1_gain, ota1_pm, ota1_pm_autozero, ota1_pm_swing | ≥ 40 dB, ≥ 60° | 53.9 to 60.9 dB, 70.2 to 93.4°, 64.0 to 91.9°, 69.9 to 90.9° | all | extracted ota1 |
-| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.3 dB and 83.6° at worst | tt, 20 samples | extracted ota1 |
-| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.2 dB, 70.9 to 93.9° | all | schematic |
+| ota1 mismatch rows | ≥ 40 dB, ≥ 60° | 58.3 dB and 83.5° at worst | tt, 20 samples | extracted ota1 |
+| ota2_gain, ota2_pm | ≥ 40 dB, ≥ 60° | 50.7 to 61.1 dB, 70.9 to 93.9° | all | schematic |
 | ota2 mismatch rows | ≥ 40 dB, ≥ 60° | 58.0 dB and 76.6° at worst | tt, 20 samples | schematic |
 | comparator_offset, comparator_hysteresis (own rows, 1.08 and 1.32 V) | ±10 mV, ±2 mV | -0.8 to +6.1 mV, -1.26 to +0.30 mV | all | schematic |
 | rail_level (vdrv, -40 to 105 °C) | 0.95 to 0.98 V | 0.961 to 0.972 V | all | schematic |
@@ -80,7 +80,7 @@ reason, and `make test` prints it.
 | flow_slack_slow, flow_slack_fast (5% derate) | ≥ 0 ns | 0.389 ns, 0.160 ns | tt | OpenROAD, sg13g2_stdcell |
 
 "Extracted" in the packet and conversion rows means the extracted front-end and ota1. The
-model's trim words were 16 (tt), -122 (ss_cold), 138 (ff_hot) and -24 to 72 over the 20 mismatch
+model's trim words were 16 (tt), -122 (ss_cold), 138 (ff_hot) and -23 to 72 over the 20 mismatch
 samples, against a range of ±2047. The five planted faults are a dummy of integrator 1 driven on
 the wrong phase (caught by packet_offset), a dummy of integrator 1 drawn too narrow (caught by
 inaccuracy through the model), a ΔVBE role pointer that toggles every cycle (caught by
@@ -117,7 +117,7 @@ that the back-end gives for the code with the model's trim word at tt. The tempe
 64-cycle N_sum of 2,080, not the 3,126,250 of a 2,500-cycle conversion, so one code step is about
 0.3 °C. On a fresh clone of revision f9a9b4c with an empty HOME it took 12.7 minutes and 12.6
 CPU-minutes, and printed code 1102, μ = 0.52981, 14.39 µW and 26.66 °C with trim word
-16. The conversion at tt in the CI run of revision cdce510, read the same way, gave code 1101,
+16. The conversion at tt in the CI run of revision 1c8ddcc, read the same way, gave code 1101,
 μ = 0.52933, 14.39 µW and 26.02 °C.
 
 Run the tests, that is the controller testbench, the back-end's Python reference tests, the

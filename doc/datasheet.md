@@ -67,7 +67,7 @@ the analog: ota1 in auto-zero with VG on ground, both integrator resets on, both
 vcm, and the tops, emitters and extension plates of both CBD cells on vss. Every node then has one
 DC level, and the first conversion starts from the same state as any other. The park after reset
 covers the start-up of the driver rail, which settles within 67.1 µs of a 10 µs vdd ramp from 0 V
-at every corner (driver_rail testbench, CI on revision cdce510). After a faster ramp vdrv and vpre
+at every corner (driver_rail testbench, CI on revision 1c8ddcc). After a faster ramp vdrv and vpre
 follow vdd up and fall back only through their dividers, and after a 1 µs ramp both were still
 above their levels at the end of the park. rst_n must stay low until vdd is within 1.08 to 1.32 V.
 After a ramp of 10 µs or slower it can then be released at once. After a faster ramp, discard the
@@ -192,7 +192,7 @@ the area. The decoupling can be made smaller in three ways:
 ## Results
 
 Every row of the specification, and the project's own rows, at every corner that it names, from
-`.ci/run` on a clean clone of revision cdce510. The corners are tt (1.2 V, 25 °C), ss_cold (ss
+`.ci/run` on a clean clone of revision 1c8ddcc. The corners are tt (1.2 V, 25 °C), ss_cold (ss
 MOS with res, cap and hbt at wcs, 1.08 V, -40 °C) and ff_hot (ff MOS with bcs, 1.32 V, 105 °C); a row with
 temperatures or supplies runs at each of them inside its corner. "Model" marks a figure of the
 real-number model, whose charges are simulated with the drawn front-end and ota1 extracted;
@@ -214,11 +214,11 @@ still simulate its schematic.
 | ota1_pm | ≥ 60 deg | ff_hot | 70.23 | 10.2 | extracted ota1 |
 | ota1_pm | ≥ 60 deg | ss_cold | 93.39 | 33.4 | extracted ota1 |
 | ota1_pm | ≥ 60 deg | tt | 87.08 | 27.1 | extracted ota1 |
-| ota1_pm_autozero | ≥ 60 deg | ff_hot | 64.04 | 4.04 | extracted ota1 |
+| ota1_pm_autozero | ≥ 60 deg | ff_hot | 64.03 | 4.03 | extracted ota1 |
 | ota1_pm_autozero | ≥ 60 deg | ss_cold | 91.85 | 31.9 | extracted ota1 |
-| ota1_pm_autozero | ≥ 60 deg | tt | 81.04 | 21 | extracted ota1 |
-| ota1_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.27 | 18.3 | extracted ota1 |
-| ota1_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 83.55 | 23.6 | extracted ota1 |
+| ota1_pm_autozero | ≥ 60 deg | tt | 81.03 | 21 | extracted ota1 |
+| ota1_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.29 | 18.3 | extracted ota1 |
+| ota1_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 83.5 | 23.5 | extracted ota1 |
 | ota2_gain | ≥ 40 dB | ff_hot | 50.7 | 10.7 | schematic |
 | ota2_gain | ≥ 40 dB | ss_cold | 61.15 | 21.1 | schematic |
 | ota2_gain | ≥ 40 dB | tt | 58.18 | 18.2 | schematic |
@@ -227,40 +227,40 @@ still simulate its schematic.
 | ota2_pm | ≥ 60 deg | tt | 80.62 | 20.6 | schematic |
 | ota2_gain_mismatch | ≥ 40 dB | tt, samples (20 values) | 58.01 | 18 | schematic |
 | ota2_pm_mismatch | ≥ 60 deg | tt, samples (20 values) | 76.6 | 16.6 | schematic |
-| function_typical | ≤ 0.01 | tt | 0.003405 | 0.00659 | extracted front-end and ota1 |
-| function_corners | ≤ 0.01 | ff_hot | 0.0005768 | 0.00942 | extracted front-end and ota1 |
-| function_corners | ≤ 0.01 | ss_cold | 0.0015 | 0.0085 | extracted front-end and ota1 |
-| function_corners | ≤ 0.01 | tt | 0.003405 | 0.00659 | extracted front-end and ota1 |
+| function_typical | ≤ 0.01 | tt | 0.003406 | 0.00659 | extracted front-end and ota1 |
+| function_corners | ≤ 0.01 | ff_hot | 0.0005769 | 0.00942 | extracted front-end and ota1 |
+| function_corners | ≤ 0.01 | ss_cold | 0.001494 | 0.00851 | extracted front-end and ota1 |
+| function_corners | ≤ 0.01 | tt | 0.003406 | 0.00659 | extracted front-end and ota1 |
 | power | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end and ota1 |
-| int1_agreement | ≤ 5 mV | ff_hot | 0.1504 | 4.85 | extracted front-end and ota1, against the model |
-| int1_agreement | ≤ 5 mV | ss_cold | 0.392 | 4.61 | extracted front-end and ota1, against the model |
-| int1_agreement | ≤ 5 mV | tt | 0.4769 | 4.52 | extracted front-end and ota1, against the model |
-| inaccuracy | ≤ 2.5 C | ff_hot | 1.877 | 0.623 | model |
-| inaccuracy | ≤ 2.5 C | ss_cold | 0.9414 | 1.56 | model |
-| inaccuracy | ≤ 2.5 C | tt | 1.103 | 1.4 | model |
+| int1_agreement | ≤ 5 mV | ff_hot | 0.1509 | 4.85 | extracted front-end and ota1, against the model |
+| int1_agreement | ≤ 5 mV | ss_cold | 0.3923 | 4.61 | extracted front-end and ota1, against the model |
+| int1_agreement | ≤ 5 mV | tt | 0.4786 | 4.52 | extracted front-end and ota1, against the model |
+| inaccuracy | ≤ 2.5 C | ff_hot | 1.882 | 0.618 | model |
+| inaccuracy | ≤ 2.5 C | ss_cold | 0.9434 | 1.56 | model |
+| inaccuracy | ≤ 2.5 C | tt | 1.107 | 1.39 | model |
 | inaccuracy_mismatch | ≤ 2.5 C | tt, samples (20 values) | 1.475 | 1.03 | model |
-| inaccuracy_stretch (stretch) | ≤ 1 C | ff_hot | 1.877 | -0.877 | model |
-| inaccuracy_stretch (stretch) | ≤ 1 C | ss_cold | 0.9414 | 0.0586 | model |
-| inaccuracy_stretch (stretch) | ≤ 1 C | tt | 1.103 | -0.103 | model |
-| pss | ≤ 1 C/V | ff_hot | 0.2523 | 0.748 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | ff_hot | 1.882 | -0.882 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | ss_cold | 0.9434 | 0.0566 | model |
+| inaccuracy_stretch (stretch) | ≤ 1 C | tt | 1.107 | -0.107 | model |
+| pss | ≤ 1 C/V | ff_hot | 0.2726 | 0.727 | model |
 | pss | ≤ 1 C/V | ss_cold | 0.1912 | 0.809 | model |
-| pss | ≤ 1 C/V | tt | 0.0895 | 0.91 | model |
-| pss_stretch (stretch) | ≤ 0.2 C/V | ff_hot | 0.2523 | -0.0523 | model |
+| pss | ≤ 1 C/V | tt | 0.1017 | 0.898 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | ff_hot | 0.2726 | -0.0726 | model |
 | pss_stretch (stretch) | ≤ 0.2 C/V | ss_cold | 0.1912 | 0.0088 | model |
-| pss_stretch (stretch) | ≤ 0.2 C/V | tt | 0.0895 | 0.111 | model |
-| resolution | ≤ 30 mK | ff_hot | 17.25 | 12.7 | model |
-| resolution | ≤ 30 mK | ss_cold | 15.48 | 14.5 | model |
-| resolution | ≤ 30 mK | tt | 16.65 | 13.3 | model |
+| pss_stretch (stretch) | ≤ 0.2 C/V | tt | 0.1017 | 0.0983 | model |
+| resolution | ≤ 30 mK | ff_hot | 18.41 | 11.6 | model |
+| resolution | ≤ 30 mK | ss_cold | 15.78 | 14.2 | model |
+| resolution | ≤ 30 mK | tt | 17.49 | 12.5 | model |
 | logic_bench | ≤ 0 | tt | 0 | 0 | RTL |
 | flow_violations | ≤ 0 | tt | 0 | 0 | OpenROAD layout |
 | flow_slack_slow | ≥ 0 ns | tt | 0.389 | 0.389 | OpenROAD layout |
 | flow_slack_fast | ≥ 0 ns | tt | 0.16 | 0.16 | OpenROAD layout |
-| function_supply_low | ≤ 0.01 | ff_hot vdd=1.08 | 0.001561 | 0.00844 | extracted front-end and ota1 |
+| function_supply_low | ≤ 0.01 | ff_hot vdd=1.08 | 0.00156 | 0.00844 | extracted front-end and ota1 |
 | function_supply_low | ≤ 0.01 | tt vdd=1.08 | 0.002915 | 0.00708 | extracted front-end and ota1 |
 | function_supply_high | ≤ 0.01 | ss_cold vdd=1.32 | 0.001691 | 0.00831 | extracted front-end and ota1 |
-| function_supply_high | ≤ 0.01 | tt vdd=1.32 | 0.0005355 | 0.00946 | extracted front-end and ota1 |
+| function_supply_high | ≤ 0.01 | tt vdd=1.32 | 0.0005356 | 0.00946 | extracted front-end and ota1 |
 | power_corners (stretch) | ≤ 18 uW | ff_hot | 19.91 | -1.91 | extracted front-end and ota1 |
-| power_corners (stretch) | ≤ 18 uW | ss_cold | 10.99 | 7.01 | extracted front-end and ota1 |
+| power_corners (stretch) | ≤ 18 uW | ss_cold | 11 | 7 | extracted front-end and ota1 |
 | power_corners (stretch) | ≤ 18 uW | tt | 14.39 | 3.61 | extracted front-end and ota1 |
 | rail_level | 0.95 to 0.98 V | ff_hot (3 values) | 0.961 | 0.011 | schematic |
 | rail_level | 0.95 to 0.98 V | ss_cold (3 values) | 0.9715 | 0.00846 | schematic |
@@ -302,43 +302,43 @@ still simulate its schematic.
 | rail_pm | ≥ 45 deg | ss_cold | 55.33 | 10.3 | schematic |
 | rail_pm | ≥ 45 deg | tt | 71.86 | 26.9 | schematic |
 | rail_current | ≤ 1 uA | tt | 0.9221 | 0.0779 | schematic |
-| packet_loss | -0.3 to 0.3 % | ff_hot (5 values) | -0.2626 | 0.0374 | extracted front-end and ota1 |
-| packet_loss | -0.3 to 0.3 % | ss_cold (5 values) | -0.1424 | 0.158 | extracted front-end and ota1 |
-| packet_loss | -0.3 to 0.3 % | tt (5 values) | -0.1516 | 0.148 | extracted front-end and ota1 |
+| packet_loss | -0.3 to 0.3 % | ff_hot (5 values) | -0.261 | 0.039 | extracted front-end and ota1 |
+| packet_loss | -0.3 to 0.3 % | ss_cold (5 values) | -0.1395 | 0.161 | extracted front-end and ota1 |
+| packet_loss | -0.3 to 0.3 % | tt (5 values) | -0.1495 | 0.151 | extracted front-end and ota1 |
 | packet_gap | ≤ 0.05 mV | ff_hot (5 values) | 0.0006 | 0.0494 | extracted front-end and ota1 |
 | packet_gap | ≤ 0.05 mV | ss_cold (5 values) | 0.0006 | 0.0494 | extracted front-end and ota1 |
 | packet_gap | ≤ 0.05 mV | tt (5 values) | 0.0005 | 0.0495 | extracted front-end and ota1 |
-| packet_offset | -0.1 to 0.1 fC | ff_hot | 0.01694 | 0.0831 | extracted front-end and ota1 |
-| packet_offset | -0.1 to 0.1 fC | ss_cold | -0.03227 | 0.0677 | extracted front-end and ota1 |
-| packet_offset | -0.1 to 0.1 fC | tt | -0.005676 | 0.0943 | extracted front-end and ota1 |
-| packet_supply_offset | -0.03 to 0.03 fC | ff_hot (5 values) | 0.004432 | 0.0256 | extracted front-end and ota1 |
-| packet_supply_offset | -0.03 to 0.03 fC | ss_cold (5 values) | 0.01588 | 0.0141 | extracted front-end and ota1 |
-| packet_supply_offset | -0.03 to 0.03 fC | tt (5 values) | -0.004319 | 0.0257 | extracted front-end and ota1 |
-| packet_supply_dvbe | -0.03 to 0.03 fC | ff_hot (5 values) | 0.0171 | 0.0129 | extracted front-end and ota1 |
-| packet_supply_dvbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0073 | 0.0227 | extracted front-end and ota1 |
-| packet_supply_dvbe | -0.03 to 0.03 fC | tt (5 values) | -0.0062 | 0.0238 | extracted front-end and ota1 |
-| packet_supply_vbe | -0.03 to 0.03 fC | ff_hot (5 values) | -0.0039 | 0.0261 | extracted front-end and ota1 |
-| packet_supply_vbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.015 | 0.015 | extracted front-end and ota1 |
-| packet_supply_vbe | -0.03 to 0.03 fC | tt (5 values) | -0.0024 | 0.0276 | extracted front-end and ota1 |
-| packet_method | -0.5 to 0.5 % | ff_hot | -0.4618 | 0.0382 | extracted front-end and ota1 |
-| packet_method | -0.5 to 0.5 % | ss_cold | -0.02043 | 0.48 | extracted front-end and ota1 |
-| packet_method | -0.5 to 0.5 % | tt | -0.009247 | 0.491 | extracted front-end and ota1 |
+| packet_offset | -0.1 to 0.1 fC | ff_hot | 0.01687 | 0.0831 | extracted front-end and ota1 |
+| packet_offset | -0.1 to 0.1 fC | ss_cold | -0.03205 | 0.068 | extracted front-end and ota1 |
+| packet_offset | -0.1 to 0.1 fC | tt | -0.005648 | 0.0944 | extracted front-end and ota1 |
+| packet_supply_offset | -0.03 to 0.03 fC | ff_hot (5 values) | 0.004121 | 0.0259 | extracted front-end and ota1 |
+| packet_supply_offset | -0.03 to 0.03 fC | ss_cold (5 values) | 0.01574 | 0.0143 | extracted front-end and ota1 |
+| packet_supply_offset | -0.03 to 0.03 fC | tt (5 values) | -0.004262 | 0.0257 | extracted front-end and ota1 |
+| packet_supply_dvbe | -0.03 to 0.03 fC | ff_hot (5 values) | 0.0166 | 0.0134 | extracted front-end and ota1 |
+| packet_supply_dvbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0077 | 0.0223 | extracted front-end and ota1 |
+| packet_supply_dvbe | -0.03 to 0.03 fC | tt (5 values) | -0.006 | 0.024 | extracted front-end and ota1 |
+| packet_supply_vbe | -0.03 to 0.03 fC | ff_hot (5 values) | -0.004 | 0.026 | extracted front-end and ota1 |
+| packet_supply_vbe | -0.03 to 0.03 fC | ss_cold (5 values) | -0.0152 | 0.0148 | extracted front-end and ota1 |
+| packet_supply_vbe | -0.03 to 0.03 fC | tt (5 values) | -0.0026 | 0.0274 | extracted front-end and ota1 |
+| packet_method | -0.5 to 0.5 % | ff_hot | -0.4648 | 0.0352 | extracted front-end and ota1 |
+| packet_method | -0.5 to 0.5 % | ss_cold | -0.01798 | 0.482 | extracted front-end and ota1 |
+| packet_method | -0.5 to 0.5 % | tt | -0.01151 | 0.488 | extracted front-end and ota1 |
 | ota1_pm_swing | ≥ 60 deg | ff_hot | 69.92 | 9.92 | extracted ota1 |
 | ota1_pm_swing | ≥ 60 deg | ss_cold | 90.93 | 30.9 | extracted ota1 |
-| ota1_pm_swing | ≥ 60 deg | tt | 86.19 | 26.2 | extracted ota1 |
+| ota1_pm_swing | ≥ 60 deg | tt | 86.18 | 26.2 | extracted ota1 |
 
-Made by model/results_table.py from CI on revision cdce510. A negative margin is a miss.
+Made by model/results_table.py from CI on revision 1c8ddcc. A negative margin is a miss.
 
 The model testbench's trim searches found the words 16 (tt), -122 (ss_cold) and 138 (ff_hot), and
--24 to 72 over the 20 mismatch samples (same run), well inside the range of ±2047.
+-23 to 72 over the 20 mismatch samples (same run), well inside the range of ±2047.
 
-![Error after the 25 °C trim at every corner and mismatch sample, model, 1 °C steps (make records, parameters of CI on revision cdce510)](error_after_trim.png)
+![Error after the 25 °C trim at every corner and mismatch sample, model, 1 °C steps (make records, parameters of CI on revision 1c8ddcc)](error_after_trim.png)
 
-![Held ΔVBE against (kT/q)·ln 32, mean of both cell orders, from the model testbench's charge runs (CI on revision cdce510)](dvbe_error.png)
+![Held ΔVBE against (kT/q)·ln 32, mean of both cell orders, from the model testbench's charge runs (CI on revision 1c8ddcc)](dvbe_error.png)
 
-![Integrator 1 over the first six cycles, transistors against the model on the same bitstream (agreement testbench, CI on revision cdce510)](int1_agreement.png)
+![Integrator 1 over the first six cycles, transistors against the model on the same bitstream (agreement testbench, CI on revision 1c8ddcc)](int1_agreement.png)
 
-![ota1's integration loop gain and phase in the transfer at tt, extracted ota1 (CI on revision cdce510)](ota1_loop.png)
+![ota1's integration loop gain and phase in the transfer at tt, extracted ota1 (CI on revision 1c8ddcc)](ota1_loop.png)
 
 ![Front-end layout](frontend_layout.png)
 
@@ -349,17 +349,17 @@ The model testbench's trim searches found the words 16 (tt), -122 (ss_cold) and 
 ## Error budget
 
 Each term is turned off in the model in turn (`make records`, parameters of CI on revision
-cdce510, eight temperatures from -40 to 105 °C, trimmed at 25 °C and 1.2 V). The figure is the
+1c8ddcc, eight temperatures from -40 to 105 °C, trimmed at 25 °C and 1.2 V). The figure is the
 largest change of the error after trim that the term makes.
 
 | Term | How it is turned off | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | curvature of the charges over temperature | each charge a straight line in T through its runs | 1.36 °C | 1.43 °C | 1.00 °C |
-| residual offset charge | offset charge of integrator 1 left out | 0.33 °C | 0.31 °C | 0.32 °C |
-| packet charge errors | each packet is the drawn capacitance times the held tops | 0.03 °C | 0.18 °C | 0.80 °C |
-| ota1 finite gain | infinite gain | 0.009 °C | 0.008 °C | 0.011 °C |
-| VBE spread against tt | the corner's VBE packets scaled to tt's held V_L | - | 0.027 °C | 0.027 °C |
-| noise | the noise estimate is on only in the resolution row | 16.7 mK rms | 15.5 mK rms | 17.3 mK rms |
+| residual offset charge | offset charge of integrator 1 left out | 0.29 °C | 0.33 °C | 0.32 °C |
+| packet charge errors | each packet is the drawn capacitance times the held tops | 0.04 °C | 0.18 °C | 0.77 °C |
+| ota1 finite gain | infinite gain | 0.023 °C | 0.025 °C | 0.010 °C |
+| VBE spread against tt | the corner's VBE packets scaled to tt's held V_L | - | 0.017 °C | 0.028 °C |
+| noise | the noise estimate is on only in the resolution row | 17.5 mK rms | 15.8 mK rms | 18.4 mK rms |
 
 The curvature left after the straight T = A·μ' - B is the largest term, and the one-point trim
 cannot remove it. The VBE spread of the corners trims out, as design review R8 intended.
@@ -408,7 +408,7 @@ about 3% above 225·C_u/(30 + e) from the piece sizes (473 fF against 459 fF at 
 the real-number model takes the simulated packet charges rather than the nominal ratio.
 
 In the CI runs the 64-cycle conversions at tt, 1.08 and 1.32 V differ by five code steps (codes
-1100 and 1095, CI on revision cdce510), and the agreement testbench's first six cycles give a μ
+1100 and 1095, CI on revision 1c8ddcc), and the agreement testbench's first six cycles give a μ
 about 0.002 above the model's. Both come from the converter testbenches' reltol = 1e-3: at the
 configuration's 1e-4 the pair gave the same code at both supplies (make supply-pair,
 doc/records/supply_pair.txt, recorded on revision 311be92 before the drivers' inverters and the

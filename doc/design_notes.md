@@ -128,12 +128,13 @@ texts, so the kit's LVS deck reads them as plain connections. Because the four d
 drawn, spice/ota1.sp carries them too. An input dummy sits in the input pair's well, so its
 terminals are on tail rather than on vdd, which would forward-bias its junctions.
 
-The converter's testbenches still simulate ota1's schematic. signoff/ota1.toml judges the drawn
-ota1 on its own gain and phase margin rows. Its testbench, benches/ota1_alone.sp, is the ota1
-testbench of signoff/himtherm.toml with the bias block, both integrators and ota2 included as
-schematics inside the deck. The figures below come from `signoff run signoff/ota1.toml` on this
-branch (extracted ota1, 121.2 fF of wiring) and from `signoff sim signoff/himtherm.toml ota1
---corner tt,ss_cold,ff_hot --samples 0` (schematic).
+signoff/ota1.toml judges the drawn ota1 on its own gain and phase margin rows, and
+signoff/himtherm.toml simulates its extraction in every testbench. The testbench of
+signoff/ota1.toml, benches/ota1_alone.sp, is the ota1 testbench of signoff/himtherm.toml with the
+bias block, both integrators and ota2 included as schematics inside the deck. The extracted
+columns below come from signoff/ota1.toml in CI on revision 1c8ddcc (121.2 fF of wiring), and the
+schematic columns from `signoff sim signoff/himtherm.toml ota1 --corner tt,ss_cold,ff_hot
+--samples 0`, run while that configuration still simulated ota1's schematic.
 
 | Corner | Gain, schematic | Gain, extracted | Phase margin, schematic | Phase margin, extracted | Auto-zero phase margin, schematic | Auto-zero phase margin, extracted |
 |---|---|---|---|---|---|---|
@@ -143,9 +144,8 @@ branch (extracted ota1, 121.2 fF of wiring) and from `signoff sim signoff/himthe
 
 The wiring takes 2 to 3° of phase margin at every corner. The auto-zero loop at ff_hot keeps 4°
 above its 60° row in signoff/himtherm.toml. Over the 20 mismatch samples at tt, the extracted
-ota1 gave a gain of 58.27 to 58.52 dB and a phase margin of 83.6 to 90.4° (scratch copy of
-signoff/himtherm.toml with ota1's layout key, `signoff sim ... ota1 --corner tt --samples 20`),
-against 58.3 to 58.5 dB and 87.3 to 93.0° on the schematic.
+ota1 gave a gain of 58.29 to 58.53 dB and a phase margin of 83.5 to 90.0° (ota1 mismatch rows of
+signoff/himtherm.toml, CI on revision 1c8ddcc), against 58.3 to 58.5 dB and 87.3 to 93.0° on the schematic.
 
 | Check | Command | Result | CPU time (user) |
 |---|---|---|---|
